@@ -1,0 +1,33 @@
+SHELL := /bin/bash
+export HOME ?= /tmp
+
+LEAVES := tcam_cell tcam_dummy ml_ctrl ml_sa ml_slice ml_bias timing_gen wl_drv bl_drv sl_drv
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+STIM := build/stim/search_stim.spice build/stim/slice_stim.spice build/stim/slice_ic.spice
+
+.PHONY: all netlists stim test clean
+all: netlists stim rtl
+
+include mk/rtl.mk
+
+netlists: $(NETLISTS)
+
+# ml_slice pulls its children into its own netlist
+build/xschem/ml_slice.spice: xschem/ml_ctrl.sch xschem/ml_ctrl.sym xschem/ml_sa.sch xschem/ml_sa.sym
+
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc -o $(@D) $<
+	@test -s $@ && grep -q '^\.subckt $*' $@
+
+stim: $(STIM)
+
+$(STIM) &: tcl/stim.tcl tcl/tcam_ref.tcl benches/search_table.tcl benches/slice_table.tcl
+	tclsh tcl/stim.tcl build/stim
+
+test: all
+	tclsh tests/all.tcl
+	signoff run signoff/daematchsense.toml
+
+clean:
+	rm -rf build

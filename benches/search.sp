@@ -1,0 +1,56 @@
+daematchsense search bench: power-up, write the complement table, write the table, 16 searches
+.include $ROOT/spice/tcam_row.spice
+.include $ROOT/spice/replica_row.spice
+.include $ROOT/spice/tcam_array.spice
+.include $ROOT/spice/tcam16x16.spice
+.include $ROOT/spice/tcam_prienc_cosim.spice
+.include $ROOT/build/stim/search_stim.spice
+
+* VREF
+vvref vref_src 0 {vdd/2}
+rvref vref_src vref 2k
+
+* MACRO
+xmacro clk
++ key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15 
++ vref
++ wl_sel0 wl_sel1 wl_sel2 wl_sel3 wl_sel4 wl_sel5 wl_sel6 wl_sel7 wl_sel8 wl_sel9 wl_sel10 wl_sel11 wl_sel12 wl_sel13 wl_sel14 wl_sel15 
++ wdx0 wdx1 wdx2 wdx3 wdx4 wdx5 wdx6 wdx7 wdx8 wdx9 wdx10 wdx11 wdx12 wdx13 wdx14 wdx15 
++ wdy0 wdy1 wdy2 wdy3 wdy4 wdy5 wdy6 wdy7 wdy8 wdy9 wdy10 wdy11 wdy12 wdy13 wdy14 wdy15 
++ match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 
++ vdd vddt 0 tcam16x16
+
+* ENCODER
+xencoder clk rst_n
++ match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 
++ hit addr0 addr1 addr2 addr3 vdd 0 tcam_prienc_cosim
+
+.control
+set num_threads=1
+save v(clk) v(hit) v(addr0) v(addr1) v(addr2) v(addr3) v(vdd) v(vddt) i(vvdd) i(vvddt)
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    save v(xmacro.xarray.xrow{$row}.xcell{$column}.qx) v(xmacro.xarray.xrow{$row}.xcell{$column}.qy)
+  end
+end
+run
+rusage totaltime
+let points = length(time)
+echo "sim_points = $&points"
+
+set wr_singlescale
+set wr_vecnames
+wrdata search.dat v(clk) v(hit) v(addr0) v(addr1) v(addr2) v(addr3) v(vdd) v(vddt) i(vvdd) i(vvddt)
+
+* STORAGE AT THE END OF THE RUN
+let last = length(time) - 1
+shell rm -f storage.dat
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let qx = v(xmacro.xarray.xrow{$row}.xcell{$column}.qx)[last]
+    let qy = v(xmacro.xarray.xrow{$row}.xcell{$column}.qy)[last]
+    echo "$row $column $&qx $&qy" >> storage.dat
+  end
+end
+.endc
+.end

@@ -1,0 +1,9 @@
+# ENCODER FOR CO-SIMULATION
+IVERILOG ?= iverilog
+
+.PHONY: rtl
+rtl: build/rtl/tcam_prienc.vvp
+
+build/rtl/tcam_prienc.vvp: rtl/tcam_prienc.sv mk/rtl.mk
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -o $@ $<

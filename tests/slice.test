@@ -1,0 +1,394 @@
+package require tcltest 2
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl stim.tcl]
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] slice-test-[pid]]
+file mkdir $scratch
+configure -tmpdir $scratch
+
+set table [stim::slice_table]
+set entries [dict get $table entries]
+set keys [dict get $table keys]
+set line_m [dict get $table line_m]
+set line_w [dict get $table line_w]
+set line_f [dict get $table line_f]
+
+proc matches {r k} {
+    global entries keys
+    tcam::matches [lindex $entries $r] [lindex $keys $k]
+}
+
+# SLICE TABLE
+
+test slice-table-1 {line roles} -body {
+    list [lindex $entries $line_m] [lindex $entries $line_w] [lindex $entries $line_f]
+} -result {1110100111000101 0110100111000101 1001011000111010}
+
+test slice-table-2 {key 1 flips bit 15 of key 0, key 2 repeats it, key 3 is its complement} -body {
+    lassign $keys k0 k1 k2 k3
+    list [tcam::mismatches $k0 $k1] [tcam::bit $k0 15] [tcam::bit $k1 15] [expr {$k2 eq $k0}] \
+        [tcam::mismatches $k0 $k3]
+} -result {1 0 1 1 16}
+
+test slice-table-3 {M matches key 1 with no wildcard and sits beside W} -body {
+    list [lmap k {0 1 2 3} {matches $line_m $k}] [regexp -all {[xn]} [lindex $entries $line_m]] \
+        [expr {abs($line_m - $line_w)}]
+} -result {{0 1 0 0} 0 1}
+
+test slice-table-4 {W misses key 1 on column 15 alone and matches keys 0 and 2} -body {
+    set w [lindex $entries $line_w]
+    list [lmap k {0 1 2 3} {matches $line_w $k}] [tcam::mismatches $w [lindex $keys 1]] \
+        [tcam::mismatches $w [string replace [lindex $keys 1] 0 0 0]] [regexp -all {[xn]} $w]
+} -result {{1 0 1 0} 1 0 0}
+
+test slice-table-5 {F misses keys 0 and 2 on every bit and matches key 3} -body {
+    lmap key $keys {tcam::mismatches [lindex $entries $line_f] $key}
+} -result {16 15 16 0}
+
+test slice-table-6 {decisions of the whole table} -body {
+    lmap k {0 1 2 3} {
+        set hits {}
+        for {set r 0} {$r < 16} {incr r} {
+            if {[matches $r $k]} {
+                lappend hits $r
+            }
+        }
+        set hits
+    }
+} -result {{0 3 6 8 10 13 14} {0 5 7 10 13 14} {0 3 6 8 10 13 14} {2 5 11 14 15}}
+
+# SYNTHETIC RUN
+# Searches start at 1, 6, 11 and 16 ns. Within a search, at offsets from its
+# rising edge: reset ends at 0.4 ns, a miss line peaks at 0.8 ns and settles at
+# 0.25 V, PREDICT rises at 1.4 ns, CLK falls at 2.5 ns, SAE rises at 2.6 ns and
+# MATCH switches 0.6 ns after CLK falls (0.8 ns for line W in search 1).
+
+set vdd 1.8
+
+proc pwl_value {points time} {
+    lassign $points t0 v0
+    foreach {t1 v1} $points {
+        if {$time <= $t1} {
+            if {$t1 == $t0} {
+                return $v1
+            }
+            return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $v0
+}
+
+proc step {name time level} {
+    upvar 1 signals signals
+    set last [lindex [dict get $signals $name] end]
+    dict lappend signals $name [expr {$time - 50e-12}] $last [expr {$time + 50e-12}] $level
+}
+
+proc option {options name k r default} {
+    if {[dict exists $options $name "$k $r"]} {
+        return [dict get $options $name "$k $r"]
+    }
+    return $default
+}
+
+proc slice_data {directory args} {
+    global vdd line_w
+    set options [dict merge {peak {} predict {} sense {} flip {} no_reset {} drop {} no_sae -1
+        delay 0.8e-9 vbp {-30e-3 20e-3}} $args]
+    set names {v(clk) v(xmacro.sae) v(xmacro.predict)}
+    for {set r 0} {$r < 16} {incr r} {
+        lappend names v(xmacro.ml$r)
+    }
+    lappend names v(xmacro.ml_rep)
+    for {set r 0} {$r < 16} {incr r} {
+        lappend names v(match$r)
+    }
+    lappend names v(vref) v(xmacro.vbp) v(vdd)
+
+    set signals [dict create]
+    foreach name $names {
+        dict set signals $name {0 0}
+    }
+    dict set signals v(vref) [list 0 [expr {$vdd / 2}]]
+    dict set signals v(vdd) [list 0 $vdd]
+
+    # Bias kicks: one before edge 0 that the measurement must skip, then one
+    # in search 1 and one in search 2
+    dict set signals v(xmacro.vbp) {0 0.7 0.4e-9 0.7 0.5e-9 0.8 0.6e-9 0.7}
+    lassign [dict get $options vbp] first second
+    foreach time {6.5e-9 11.5e-9} kick [list $first $second] {
+        dict lappend signals v(xmacro.vbp) [expr {$time - 0.1e-9}] 0.7 $time [expr {0.7 + $kick}] \
+            [expr {$time + 0.1e-9}] 0.7
+    }
+
+    for {set k 0} {$k < 4} {incr k} {
+        set edge [expr {1e-9 + $k * 5e-9}]
+        step v(clk) $edge $vdd
+        step v(clk) [expr {$edge + 2.5e-9}] 0
+        if {$k > 0} {
+            step v(xmacro.predict) [expr {$edge + 0.2e-9}] 0
+            step v(xmacro.sae) [expr {$edge + 0.1e-9}] 0
+        }
+        step v(xmacro.predict) [expr {$edge + 1.4e-9}] $vdd
+        if {$k != [dict get $options no_sae]} {
+            step v(xmacro.sae) [expr {$edge + 2.6e-9}] $vdd
+        }
+        dict lappend signals v(xmacro.ml_rep) $edge $vdd [expr {$edge + 0.4e-9}] 0 \
+            [expr {$edge + 2.4e-9}] $vdd
+
+        for {set r 0} {$r < 16} {incr r} {
+            set name v(xmacro.ml$r)
+            set start [lindex [dict get $signals $name] end]
+            if {"$k $r" in [dict get $options no_reset]} {
+                set reset $start
+            } else {
+                set reset 0
+            }
+            if {[matches $r $k]} {
+                set shape [list 1.4e-9 [option $options predict $k $r 0.8] \
+                               2.6e-9 [option $options sense $k $r 1.7]]
+            } else {
+                set shape [list 0.8e-9 [option $options peak $k $r 0.4] 1.2e-9 0.25 \
+                               1.4e-9 [option $options predict $k $r 0.25] 2.6e-9 0.1]
+            }
+            dict lappend signals $name $edge $start [expr {$edge + 0.4e-9}] $reset
+            foreach {offset level} $shape {
+                dict lappend signals $name [expr {$edge + $offset}] [expr {max($level, $reset)}]
+            }
+
+            set decision [expr {[matches $r $k] != ("$k $r" in [dict get $options flip])}]
+            set delay [expr {$k == 1 && $r == $line_w ? [dict get $options delay] : 0.6e-9}]
+            step v(match$r) [expr {$edge + 2.5e-9 + $delay}] [expr {$decision * $vdd}]
+        }
+    }
+
+    set stop 23e-9
+    set times {}
+    for {set i 0} {$i * 0.25e-9 <= $stop} {incr i} {
+        lappend times [expr {$i * 0.25e-9}]
+    }
+    dict for {name points} $signals {
+        foreach {time value} $points {
+            lappend times $time
+        }
+    }
+    set times [lsort -real -unique [lmap time $times {expr {$time <= $stop ? $time : [continue]}}]]
+
+    set kept [lmap name $names {expr {$name in [dict get $options drop] ? [continue] : $name}}]
+    set channel [open [file join $directory slice.dat] w]
+    puts $channel " time [join $kept { }]"
+    foreach time $times {
+        set row [format %.9e $time]
+        foreach name $kept {
+            append row "  " [format %.9e [pwl_value [dict get $signals $name] $time]]
+        }
+        puts $channel $row
+    }
+    close $channel
+}
+
+# Trip inverter output falling from vdd at 0.45 V to 0 at 0.65 V, so it
+# crosses vdd/2 at 0.55 V
+proc trip_data {directory {points {0 1.8 0.45 1.8 0.65 0 1.8 0}}} {
+    set channel [open [file join $directory trip_dc.dat] w]
+    puts $channel " v(v-sweep)      v(trip_dc)"
+    for {set i 0} {$i <= 36} {incr i} {
+        set x [expr {$i * 0.05}]
+        puts $channel [format " %.9e  %.9e" $x [pwl_value $points $x]]
+    }
+    close $channel
+}
+
+proc run_post {script directory {vdd 1.8}} {
+    global root
+    set saved [array get ::env SIGNOFF_*]
+    array unset ::env SIGNOFF_*
+    if {$directory ne ""} {
+        set ::env(SIGNOFF_DIR) $directory
+    }
+    if {$vdd ne ""} {
+        set ::env(SIGNOFF_VDD) $vdd
+    }
+    set errors [file join [temporaryDirectory] post_stderr.txt]
+    set status [catch {exec [info nameofexecutable] [file join $root tcl $script] 2> $errors} output]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    set channel [open $errors]
+    set message [lindex [split [read $channel] "\n"] 0]
+    close $channel
+    file delete $errors
+    if {$status} {
+        regsub {\n?child process exited abnormally$} $output "" output
+    }
+    list $status $output $message
+}
+
+proc figure {result name} {
+    lassign $result status output message
+    if {$status || ![regexp -line "^$name = (\\S+)$" $output -> value]} {
+        return $result
+    }
+    return $value
+}
+
+proc fresh {} {
+    removeDirectory run
+    makeDirectory run
+}
+
+proc slice_run {args} {
+    set directory [fresh]
+    slice_data $directory {*}$args
+    trip_data $directory
+    run_post slice_post.tcl $directory
+}
+
+# SLICE POST
+
+test slice-post-1 {known answers} -body {
+    slice_run
+} -result {0 {eval_delay_ns = 0.8000
+margin_mv = 1600.00
+miss_peak_v = 0.4000
+trip_v = 0.5500
+predict_miss_margin_mv = 300.00
+predict_match_margin_mv = 250.00
+match_minus_vref_mv = 800.00
+vbp_excursion_mv = 30.00
+decisions_correct = 64} {}}
+
+test slice-post-2 {delay runs from the falling clock edge} -body {
+    figure [slice_run delay 1.7e-9] eval_delay_ns
+} -result 1.7000
+
+test slice-post-2a {a slow decision inside the next cycle is still measured} -body {
+    figure [slice_run delay 3.2e-9] eval_delay_ns
+} -result 3.2000
+
+test slice-post-3 {margin is M minus W at SAE of search 1} -body {
+    figure [slice_run sense [list "1 $line_m" 0.95] peak [list "1 $line_w" 0.5]] margin_mv
+} -result 850.00
+
+test slice-post-4 {margin keeps its sign} -body {
+    figure [slice_run sense [list "1 $line_m" 0.05]] margin_mv
+} -result -50.00
+
+test slice-post-5 {miss peak, larger in search 3} -body {
+    figure [slice_run peak {{0 1} 0.55 {3 9} 0.62}] miss_peak_v
+} -result 0.6200
+
+test slice-post-6 {miss peak, larger in search 0} -body {
+    figure [slice_run peak {{0 1} 0.62 {3 9} 0.55}] miss_peak_v
+} -result 0.6200
+
+test slice-post-7 {a line that never resets is judged from the clock edge} -body {
+    figure [slice_run no_reset [list "1 $line_w"]] miss_peak_v
+} -result 1.7000
+
+test slice-post-8 {peaks of matching lines do not count} -body {
+    figure [slice_run sense {{2 14} 1.95}] miss_peak_v
+} -result 0.4000
+
+test slice-post-9 {predict miss margin is trip minus W at PREDICT} -body {
+    figure [slice_run predict [list "1 $line_w" 0.6]] predict_miss_margin_mv
+} -result -50.00
+
+test slice-post-10 {predict match margin, smaller in search 3} -body {
+    figure [slice_run predict [list "3 $line_f" 0.62 {0 14} 0.66]] predict_match_margin_mv
+} -result 70.00
+
+test slice-post-11 {predict match margin, smaller in search 0} -body {
+    figure [slice_run predict [list "3 $line_f" 0.66 {0 14} 0.62]] predict_match_margin_mv
+} -result 70.00
+
+test slice-post-12 {match minus vref, smaller in search 2} -body {
+    figure [slice_run sense {{2 13} 1.3 {1 0} 1.5}] match_minus_vref_mv
+} -result 400.00
+
+test slice-post-13 {match minus vref, smaller in search 1} -body {
+    figure [slice_run sense {{2 13} 1.5 {1 0} 1.3}] match_minus_vref_mv
+} -result 400.00
+
+test slice-post-14 {bias excursion, larger rise second} -body {
+    figure [slice_run vbp {-20e-3 45e-3}] vbp_excursion_mv
+} -result 45.00
+
+test slice-post-15 {bias excursion, larger drop first} -body {
+    figure [slice_run vbp {-45e-3 20e-3}] vbp_excursion_mv
+} -result 45.00
+
+test slice-post-16 {one wrong decision} -body {
+    figure [slice_run flip {{3 4}}] decisions_correct
+} -result 63
+
+test slice-post-17 {decisions are read after the falling edge of their own search} -body {
+    figure [slice_run flip {{0 0} {0 1} {2 7}}] decisions_correct
+} -result 61
+
+test slice-post-18 {trip point of a steeper inverter} -setup {
+    set directory [fresh]
+    slice_data $directory
+    trip_data $directory {0 1.8 0.4 1.8 0.5 0 1.8 0}
+} -body {
+    figure [run_post slice_post.tcl $directory] trip_v
+} -result 0.4500
+
+# BROKEN INPUTS
+
+test slice-post-19 {missing slice.dat} -setup {
+    set directory [fresh]
+    trip_data $directory
+} -body {
+    run_post slice_post.tcl $directory
+} -match glob -result {1 {} {slice_post: cannot read */slice.dat}}
+
+test slice-post-20 {missing trip_dc.dat} -setup {
+    set directory [fresh]
+    slice_data $directory
+} -body {
+    run_post slice_post.tcl $directory
+} -match glob -result {1 {} {slice_post: cannot read */trip_dc.dat}}
+
+test slice-post-21 {missing SAE vector} -body {
+    slice_run drop v(xmacro.sae)
+} -match glob -result {1 {} {slice_post: search 0: *missing vector v(xmacro.sae)}}
+
+test slice-post-22 {SAE never fires in search 2} -body {
+    slice_run no_sae 2
+} -match glob -result {1 {} {slice_post: search 2: *v(xmacro.sae) does not rise*}}
+
+test slice-post-23 {W never falls} -body {
+    slice_run flip [list "1 $line_w"]
+} -match glob -result {1 {} {slice_post: search 1: *v(match8) does not fall*}}
+
+test slice-post-24 {trip inverter output rising instead of falling} -setup {
+    set directory [fresh]
+    slice_data $directory
+    trip_data $directory {0 0 0.45 0 0.65 1.8 1.8 1.8}
+} -body {
+    run_post slice_post.tcl $directory
+} -match glob -result {1 {} {slice_post: trip inverter: *does not fall*}}
+
+test slice-post-25 {garbled slice.dat} -setup {
+    set directory [fresh]
+    slice_data $directory
+    trip_data $directory
+    set channel [open [file join $directory slice.dat] a]
+    puts $channel " 2.400000000e-08  1.8"
+    close $channel
+} -body {
+    run_post slice_post.tcl $directory
+} -match glob -result {1 {} {slice_post: *2 values, expected 40}}
+
+test slice-post-26 {supply not set} -setup {
+    set directory [fresh]
+} -body {
+    run_post slice_post.tcl $directory ""
+} -result {1 {} {slice_post: SIGNOFF_VDD is not set}}
+
+cleanupTests
+file delete -force $scratch
