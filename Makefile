@@ -25,9 +25,12 @@ stim: $(STIM)
 $(STIM) &: tcl/stim.tcl tcl/tcam_ref.tcl benches/search_table.tcl benches/slice_table.tcl
 	tclsh tcl/stim.tcl build/stim
 
+# Each macro run holds about 4.5 GB, so four at a time fit in 24 GB.
+SIGNOFF_JOBS ?= 4
+
 test: all
 	tclsh tests/all.tcl
-	signoff run signoff/daematchsense.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/daematchsense.toml
 
 clean:
 	rm -rf build

@@ -40,9 +40,9 @@ cmatch14 match14 0 11.7f
 cmatch15 match15 0 11.7f
 
 * TRIP POINT
-* A spare slice whose line is ramped slowly (30 mV/ns) gives the trip
+* A spare slice whose line is ramped slowly (20 mV/ns) gives the trip
 * inverter's threshold without a DC analysis of the whole macro.
-vtripml tripml 0 pwl(0 0 42n 1.2)
+vtripml tripml 0 pwl(0 0 62n 1.2)
 xtripdc tripml vref vdd 0 0 0 0 tripmatch trip_dc vdd 0 ml_slice
 
 .control

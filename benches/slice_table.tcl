@@ -34,7 +34,7 @@ set slice(line_w) 8   ;# one-bit miss of search 1 beside line M
 set slice(line_f) 15  ;# 16-bit miss in search 0, match in search 3
 
 # TIMING (seconds)
-set slice(first_edge)     20e-9
+set slice(first_edge)     40e-9
 set slice(clock_period)   5e-9
 set slice(key_delay)      0.3e-9
 set slice(edge_ramp)      100e-12

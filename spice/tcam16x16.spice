@@ -116,7 +116,7 @@ xslice15 ml15 VREF vbp rst pre predict sae MATCH15 trip15 VDD VSS ml_slice
 
 * BIAS AND TIMING
 xbias vbp VDD VSS ml_bias
-xtiming CLK trip_rep ml_rep rst pre predict sae VDDT VSS timing_gen
+xtiming CLK trip_rep rst pre predict sae VDDT VSS timing_gen
 
 * VREF DECOUPLING
 xcvref VREF VSS sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=1 m=1

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {line reset} 0 -160 0 0 0.4 0.4 {}
-T {current-limited source: two 1 um2 units against three in ml_bias} 400 -160 0 0 0.4 0.4 {}
-T {skewed trip inverter, about 0.55 V: 1 um2 NMOS for matching, long weak PMOS} 1200 -160 0 0 0.4 0.4 {}
+T {current-limited source: two 1 um2 units, two thirds of the replica stack in ml_bias, W/L 16 to keep them saturated up to about 1.3 V} 400 -160 0 0 0.4 0.4 {}
+T {skewed trip inverter, about 0.6 V: 1 um2 NMOS for matching, short enough to pull TRIP down fast, long weak PMOS} 1200 -160 0 0 0.4 0.4 {}
 T {predict latch, cleared while RST is high} 0 340 0 0 0.4 0.4 {}
 C {iopin.sym} -300 -100 0 0 {name=p1 lab=ML}
 C {ipin.sym} -300 -60 0 0 {name=p2 lab=VBP}
@@ -16,52 +16,64 @@ C {ipin.sym} -300 60 0 0 {name=p5 lab=PREDICT}
 C {opin.sym} -300 100 0 0 {name=p6 lab=TRIP}
 C {iopin.sym} -300 140 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -300 180 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MRST L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {empties 60 fF from VDD within RST at ss} 140 40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MRST L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {empties a 100 fF line from VDD within RST at ss} 140 40 0 0 0.25 0.25 {}
 C {lab_pin.sym} 80 0 0 0 {name=l1 lab=RST}
 C {lab_pin.sym} 120 -30 0 0 {name=l2 lab=ML}
 C {lab_pin.sym} 120 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 120 0 0 0 {name=l4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MSRC1 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MSRC1 L=0.25 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 0 0 0 {name=l5 lab=VBP}
 C {lab_pin.sym} 520 -30 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 520 30 0 0 {name=l7 lab=src}
 C {lab_pin.sym} 520 0 0 0 {name=l8 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=MSRC2 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=MSRC2 L=0.25 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 0 0 0 {name=l9 lab=VBP}
 C {lab_pin.sym} 720 -30 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 720 30 0 0 {name=l11 lab=src}
 C {lab_pin.sym} 720 0 0 0 {name=l12 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 500 160 0 0 {name=MPRE L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 160 0 0 {name=l13 lab=preb}
+C {sky130_fd_pr/pfet_01v8.sym} 500 160 0 0 {name=MPRE L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 160 0 0 {name=l13 lab=swb}
 C {lab_pin.sym} 520 130 0 0 {name=l14 lab=src}
-C {lab_pin.sym} 520 190 0 0 {name=l15 lab=sw}
+C {lab_pin.sym} 520 190 0 0 {name=l15 lab=ML}
 C {lab_pin.sym} 520 160 0 0 {name=l16 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 700 160 0 0 {name=MCUT L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 680 160 0 0 {name=l17 lab=cut}
-C {lab_pin.sym} 720 130 0 0 {name=l18 lab=sw}
-C {lab_pin.sym} 720 190 0 0 {name=l19 lab=ML}
-C {lab_pin.sym} 720 160 0 0 {name=l20 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MTP L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MTP L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 0 0 0 {name=l21 lab=ML}
 C {lab_pin.sym} 1320 -30 0 0 {name=l22 lab=VDD}
 C {lab_pin.sym} 1320 30 0 0 {name=l23 lab=TRIP}
 C {lab_pin.sym} 1320 0 0 0 {name=l24 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 120 0 0 {name=MTN L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 120 0 0 {name=MTN L=0.25 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 120 0 0 {name=l25 lab=ML}
 C {lab_pin.sym} 1320 90 0 0 {name=l26 lab=TRIP}
 C {lab_pin.sym} 1320 150 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 1320 120 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=MPIP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MTR L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 0 0 0 {name=l101 lab=clrb}
+C {lab_pin.sym} 1520 -30 0 0 {name=l102 lab=VDD}
+C {lab_pin.sym} 1520 30 0 0 {name=l103 lab=TRIP}
+C {lab_pin.sym} 1520 0 0 0 {name=l104 lab=VDD}
+T {TRIP is set high during RST: the weak PMOS alone is too slow at ss and 0 C} 1500 60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=MWP1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 0 0 0 {name=l29 lab=PRE}
 C {lab_pin.sym} 1720 -30 0 0 {name=l30 lab=VDD}
-C {lab_pin.sym} 1720 30 0 0 {name=l31 lab=preb}
+C {lab_pin.sym} 1720 30 0 0 {name=l31 lab=swb}
 C {lab_pin.sym} 1720 0 0 0 {name=l32 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 120 0 0 {name=MPIN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=MWP2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1880 0 0 0 {name=l93 lab=cutb}
+C {lab_pin.sym} 1920 -30 0 0 {name=l94 lab=VDD}
+C {lab_pin.sym} 1920 30 0 0 {name=l95 lab=swb}
+C {lab_pin.sym} 1920 0 0 0 {name=l96 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 120 0 0 {name=MWN1 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 120 0 0 {name=l33 lab=PRE}
-C {lab_pin.sym} 1720 90 0 0 {name=l34 lab=preb}
-C {lab_pin.sym} 1720 150 0 0 {name=l35 lab=VSS}
+C {lab_pin.sym} 1720 90 0 0 {name=l34 lab=swb}
+C {lab_pin.sym} 1720 150 0 0 {name=l35 lab=nw}
 C {lab_pin.sym} 1720 120 0 0 {name=l36 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 240 0 0 {name=MWN2 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1680 240 0 0 {name=l97 lab=cutb}
+C {lab_pin.sym} 1720 210 0 0 {name=l98 lab=nw}
+C {lab_pin.sym} 1720 270 0 0 {name=l99 lab=VSS}
+C {lab_pin.sym} 1720 240 0 0 {name=l100 lab=VSS}
+T {one switch, on while PRE is high and the line is not cut: two series PMOS lose too much Vsg} 1700 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 500 0 0 {name=MRIP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 500 0 0 {name=l37 lab=RST}
 C {lab_pin.sym} 120 470 0 0 {name=l38 lab=VDD}

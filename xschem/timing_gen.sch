@@ -6,13 +6,12 @@ S {}
 E {}
 C {ipin.sym} -400 -100 0 0 {name=p1 lab=CLK}
 C {ipin.sym} -400 -60 0 0 {name=p2 lab=TRIP}
-C {ipin.sym} -400 -20 0 0 {name=p3 lab=MLREP}
-C {opin.sym} -400 20 0 0 {name=p4 lab=RST}
-C {opin.sym} -400 60 0 0 {name=p5 lab=PRE}
-C {opin.sym} -400 100 0 0 {name=p6 lab=PREDICT}
-C {opin.sym} -400 140 0 0 {name=p7 lab=SAE}
-C {iopin.sym} -400 180 0 0 {name=p8 lab=VDD}
-C {iopin.sym} -400 220 0 0 {name=p9 lab=VSS}
+C {opin.sym} -400 -20 0 0 {name=p3 lab=RST}
+C {opin.sym} -400 20 0 0 {name=p4 lab=PRE}
+C {opin.sym} -400 60 0 0 {name=p5 lab=PREDICT}
+C {opin.sym} -400 100 0 0 {name=p6 lab=SAE}
+C {iopin.sym} -400 140 0 0 {name=p7 lab=VDD}
+C {iopin.sym} -400 180 0 0 {name=p8 lab=VSS}
 T {clock buffer} 0 -200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=MP1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 0 0 0 {name=lp1g lab=CLK}
@@ -34,88 +33,88 @@ C {lab_pin.sym} 280 120 0 0 {name=ln2g lab=ckb}
 C {lab_pin.sym} 320 90 0 0 {name=ln2d lab=ck}
 C {lab_pin.sym} 320 150 0 0 {name=ln2s lab=VSS}
 C {lab_pin.sym} 320 120 0 0 {name=ln2b lab=VSS}
-T {reset pulse, about 0.4 ns from the rising edge: long-channel chain} 600 -200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MP3 L=0.6 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {reset pulse from the rising edge, about 0.4 ns at tt} 600 -200 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MP3 L=0.25 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=lp3g lab=ck}
 C {lab_pin.sym} 620 -30 0 0 {name=lp3s lab=VDD}
 C {lab_pin.sym} 620 30 0 0 {name=lp3d lab=d1}
 C {lab_pin.sym} 620 0 0 0 {name=lp3b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 120 0 0 {name=MN3 L=0.6 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 120 0 0 {name=MN3 L=0.25 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 120 0 0 {name=ln3g lab=ck}
 C {lab_pin.sym} 620 90 0 0 {name=ln3d lab=d1}
 C {lab_pin.sym} 620 150 0 0 {name=ln3s lab=VSS}
 C {lab_pin.sym} 620 120 0 0 {name=ln3b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MP4 L=0.6 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MP4 L=0.25 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 0 0 0 {name=lp4g lab=d1}
 C {lab_pin.sym} 820 -30 0 0 {name=lp4s lab=VDD}
 C {lab_pin.sym} 820 30 0 0 {name=lp4d lab=d2}
 C {lab_pin.sym} 820 0 0 0 {name=lp4b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 120 0 0 {name=MN4 L=0.6 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 120 0 0 {name=MN4 L=0.25 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 120 0 0 {name=ln4g lab=d1}
 C {lab_pin.sym} 820 90 0 0 {name=ln4d lab=d2}
 C {lab_pin.sym} 820 150 0 0 {name=ln4s lab=VSS}
 C {lab_pin.sym} 820 120 0 0 {name=ln4b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MP5 L=0.6 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MP5 L=0.25 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 0 0 0 {name=lp5g lab=d2}
 C {lab_pin.sym} 1020 -30 0 0 {name=lp5s lab=VDD}
 C {lab_pin.sym} 1020 30 0 0 {name=lp5d lab=d3}
 C {lab_pin.sym} 1020 0 0 0 {name=lp5b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 120 0 0 {name=MN5 L=0.6 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 120 0 0 {name=MN5 L=0.25 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 120 0 0 {name=ln5g lab=d2}
 C {lab_pin.sym} 1020 90 0 0 {name=ln5d lab=d3}
 C {lab_pin.sym} 1020 150 0 0 {name=ln5s lab=VSS}
 C {lab_pin.sym} 1020 120 0 0 {name=ln5b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MP6 L=0.6 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MP6 L=0.25 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=lp6g lab=d3}
 C {lab_pin.sym} 1220 -30 0 0 {name=lp6s lab=VDD}
 C {lab_pin.sym} 1220 30 0 0 {name=lp6d lab=d4}
 C {lab_pin.sym} 1220 0 0 0 {name=lp6b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 120 0 0 {name=MN6 L=0.6 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 120 0 0 {name=MN6 L=0.25 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 120 0 0 {name=ln6g lab=d3}
 C {lab_pin.sym} 1220 90 0 0 {name=ln6d lab=d4}
 C {lab_pin.sym} 1220 150 0 0 {name=ln6s lab=VSS}
 C {lab_pin.sym} 1220 120 0 0 {name=ln6b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MP7 L=0.6 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MP7 L=0.25 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 0 0 0 {name=lp7g lab=d4}
 C {lab_pin.sym} 1420 -30 0 0 {name=lp7s lab=VDD}
 C {lab_pin.sym} 1420 30 0 0 {name=lp7d lab=ckdn}
 C {lab_pin.sym} 1420 0 0 0 {name=lp7b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 120 0 0 {name=MN7 L=0.6 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 120 0 0 {name=MN7 L=0.25 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 120 0 0 {name=ln7g lab=d4}
 C {lab_pin.sym} 1420 90 0 0 {name=ln7d lab=ckdn}
 C {lab_pin.sym} 1420 150 0 0 {name=ln7s lab=VSS}
 C {lab_pin.sym} 1420 120 0 0 {name=ln7b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=MPPA L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=MPPA L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 0 0 0 {name=lPPAg lab=ck}
 C {lab_pin.sym} 1720 -30 0 0 {name=lPPAt lab=VDD}
 C {lab_pin.sym} 1720 30 0 0 {name=lPPAu lab=pn}
 C {lab_pin.sym} 1720 0 0 0 {name=lPPAb lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=MPPB L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=MPPB L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1880 0 0 0 {name=lPPBg lab=ckdn}
 C {lab_pin.sym} 1920 -30 0 0 {name=lPPBt lab=VDD}
 C {lab_pin.sym} 1920 30 0 0 {name=lPPBu lab=pn}
 C {lab_pin.sym} 1920 0 0 0 {name=lPPBb lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 120 0 0 {name=MPNA L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 120 0 0 {name=MPNA L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 120 0 0 {name=lPNAg lab=ck}
 C {lab_pin.sym} 1720 90 0 0 {name=lPNAt lab=pn}
 C {lab_pin.sym} 1720 150 0 0 {name=lPNAu lab=P_x}
 C {lab_pin.sym} 1720 120 0 0 {name=lPNAb lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 240 0 0 {name=MPNB L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 240 0 0 {name=MPNB L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 240 0 0 {name=lPNBg lab=ckdn}
 C {lab_pin.sym} 1720 210 0 0 {name=lPNBt lab=P_x}
 C {lab_pin.sym} 1720 270 0 0 {name=lPNBu lab=VSS}
 C {lab_pin.sym} 1720 240 0 0 {name=lPNBb lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=MP8 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=MP8 L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 0 0 0 {name=lp8g lab=pn}
 C {lab_pin.sym} 2220 -30 0 0 {name=lp8s lab=VDD}
 C {lab_pin.sym} 2220 30 0 0 {name=lp8d lab=RST}
 C {lab_pin.sym} 2220 0 0 0 {name=lp8b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 120 0 0 {name=MN8 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 120 0 0 {name=MN8 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 120 0 0 {name=ln8g lab=pn}
 C {lab_pin.sym} 2220 90 0 0 {name=ln8d lab=RST}
 C {lab_pin.sym} 2220 150 0 0 {name=ln8s lab=VSS}
 C {lab_pin.sym} 2220 120 0 0 {name=ln8b lab=VSS}
-T {PRE falls with RST and rises two stages after it, so source and reset never overlap} 0 500 0 0 0.4 0.4 {}
+T {PRE is RST inverted three stages late, so the source turns on after the reset device lets go} 0 500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 600 0 0 {name=MP9 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 600 0 0 {name=lp9g lab=RST}
 C {lab_pin.sym} 120 570 0 0 {name=lp9s lab=VDD}
@@ -126,186 +125,197 @@ C {lab_pin.sym} 80 720 0 0 {name=ln9g lab=RST}
 C {lab_pin.sym} 120 690 0 0 {name=ln9d lab=r1}
 C {lab_pin.sym} 120 750 0 0 {name=ln9s lab=VSS}
 C {lab_pin.sym} 120 720 0 0 {name=ln9b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MP10 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MP10 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 600 0 0 {name=lp10g lab=r1}
 C {lab_pin.sym} 320 570 0 0 {name=lp10s lab=VDD}
-C {lab_pin.sym} 320 630 0 0 {name=lp10d lab=rstd}
+C {lab_pin.sym} 320 630 0 0 {name=lp10d lab=prenb}
 C {lab_pin.sym} 320 600 0 0 {name=lp10b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 300 720 0 0 {name=MN10 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 720 0 0 {name=MN10 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 720 0 0 {name=ln10g lab=r1}
-C {lab_pin.sym} 320 690 0 0 {name=ln10d lab=rstd}
+C {lab_pin.sym} 320 690 0 0 {name=ln10d lab=prenb}
 C {lab_pin.sym} 320 750 0 0 {name=ln10s lab=VSS}
 C {lab_pin.sym} 320 720 0 0 {name=ln10b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MRPA L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 600 0 0 {name=lRPAg lab=RST}
-C {lab_pin.sym} 620 570 0 0 {name=lRPAt lab=VDD}
-C {lab_pin.sym} 620 630 0 0 {name=lRPAu lab=R_x}
-C {lab_pin.sym} 620 600 0 0 {name=lRPAb lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 720 0 0 {name=MRPB L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 720 0 0 {name=lRPBg lab=rstd}
-C {lab_pin.sym} 620 690 0 0 {name=lRPBt lab=R_x}
-C {lab_pin.sym} 620 750 0 0 {name=lRPBu lab=PRE}
-C {lab_pin.sym} 620 720 0 0 {name=lRPBb lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 840 0 0 {name=MRNA L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 840 0 0 {name=lRNAg lab=RST}
-C {lab_pin.sym} 620 810 0 0 {name=lRNAt lab=PRE}
-C {lab_pin.sym} 620 870 0 0 {name=lRNAu lab=VSS}
-C {lab_pin.sym} 620 840 0 0 {name=lRNAb lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 840 0 0 {name=MRNB L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 840 0 0 {name=lRNBg lab=rstd}
-C {lab_pin.sym} 820 810 0 0 {name=lRNBt lab=PRE}
-C {lab_pin.sym} 820 870 0 0 {name=lRNBu lab=VSS}
-C {lab_pin.sym} 820 840 0 0 {name=lRNBb lab=VSS}
-T {predict strobe: replica trip plus a delay that covers a late key at fast corners} 1100 500 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 600 0 0 {name=MP11 L=0.5 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 600 0 0 {name=lp11g lab=TRIP}
-C {lab_pin.sym} 1120 570 0 0 {name=lp11s lab=VDD}
-C {lab_pin.sym} 1120 630 0 0 {name=lp11d lab=t1}
-C {lab_pin.sym} 1120 600 0 0 {name=lp11b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 720 0 0 {name=MN11 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 720 0 0 {name=ln11g lab=TRIP}
-C {lab_pin.sym} 1120 690 0 0 {name=ln11d lab=t1}
-C {lab_pin.sym} 1120 750 0 0 {name=ln11s lab=VSS}
-C {lab_pin.sym} 1120 720 0 0 {name=ln11b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 600 0 0 {name=MP12 L=0.5 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 600 0 0 {name=lp12g lab=t1}
-C {lab_pin.sym} 1320 570 0 0 {name=lp12s lab=VDD}
-C {lab_pin.sym} 1320 630 0 0 {name=lp12d lab=t2}
-C {lab_pin.sym} 1320 600 0 0 {name=lp12b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 720 0 0 {name=MN12 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 720 0 0 {name=ln12g lab=t1}
-C {lab_pin.sym} 1320 690 0 0 {name=ln12d lab=t2}
-C {lab_pin.sym} 1320 750 0 0 {name=ln12s lab=VSS}
-C {lab_pin.sym} 1320 720 0 0 {name=ln12b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=MP13 L=0.5 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 600 0 0 {name=lp13g lab=t2}
-C {lab_pin.sym} 1520 570 0 0 {name=lp13s lab=VDD}
-C {lab_pin.sym} 1520 630 0 0 {name=lp13d lab=t3}
-C {lab_pin.sym} 1520 600 0 0 {name=lp13b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 720 0 0 {name=MN13 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 720 0 0 {name=ln13g lab=t2}
-C {lab_pin.sym} 1520 690 0 0 {name=ln13d lab=t3}
-C {lab_pin.sym} 1520 750 0 0 {name=ln13s lab=VSS}
-C {lab_pin.sym} 1520 720 0 0 {name=ln13b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 600 0 0 {name=MP14 L=0.5 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 600 0 0 {name=lp14g lab=t3}
-C {lab_pin.sym} 1720 570 0 0 {name=lp14s lab=VDD}
-C {lab_pin.sym} 1720 630 0 0 {name=lp14d lab=tripd}
-C {lab_pin.sym} 1720 600 0 0 {name=lp14b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 720 0 0 {name=MN14 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 720 0 0 {name=ln14g lab=t3}
-C {lab_pin.sym} 1720 690 0 0 {name=ln14d lab=tripd}
-C {lab_pin.sym} 1720 750 0 0 {name=ln14s lab=VSS}
-C {lab_pin.sym} 1720 720 0 0 {name=ln14b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 600 0 0 {name=MQPA L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1980 600 0 0 {name=lQPAg lab=tripd}
-C {lab_pin.sym} 2020 570 0 0 {name=lQPAt lab=VDD}
-C {lab_pin.sym} 2020 630 0 0 {name=lQPAu lab=Q_x}
-C {lab_pin.sym} 2020 600 0 0 {name=lQPAb lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 720 0 0 {name=MQPB L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1980 720 0 0 {name=lQPBg lab=RST}
-C {lab_pin.sym} 2020 690 0 0 {name=lQPBt lab=Q_x}
-C {lab_pin.sym} 2020 750 0 0 {name=lQPBu lab=pr}
-C {lab_pin.sym} 2020 720 0 0 {name=lQPBb lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 840 0 0 {name=MQNA L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1980 840 0 0 {name=lQNAg lab=tripd}
-C {lab_pin.sym} 2020 810 0 0 {name=lQNAt lab=pr}
-C {lab_pin.sym} 2020 870 0 0 {name=lQNAu lab=VSS}
-C {lab_pin.sym} 2020 840 0 0 {name=lQNAb lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 840 0 0 {name=MQNB L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2180 840 0 0 {name=lQNBg lab=RST}
-C {lab_pin.sym} 2220 810 0 0 {name=lQNBt lab=pr}
-C {lab_pin.sym} 2220 870 0 0 {name=lQNBu lab=VSS}
-C {lab_pin.sym} 2220 840 0 0 {name=lQNBb lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=MP15 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2380 600 0 0 {name=lp15g lab=pr}
-C {lab_pin.sym} 2420 570 0 0 {name=lp15s lab=VDD}
-C {lab_pin.sym} 2420 630 0 0 {name=lp15d lab=prb}
-C {lab_pin.sym} 2420 600 0 0 {name=lp15b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 720 0 0 {name=MN15 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2380 720 0 0 {name=ln15g lab=pr}
-C {lab_pin.sym} 2420 690 0 0 {name=ln15d lab=prb}
-C {lab_pin.sym} 2420 750 0 0 {name=ln15s lab=VSS}
-C {lab_pin.sym} 2420 720 0 0 {name=ln15b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 600 0 0 {name=MP16 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2580 600 0 0 {name=lp16g lab=prb}
-C {lab_pin.sym} 2620 570 0 0 {name=lp16s lab=VDD}
-C {lab_pin.sym} 2620 630 0 0 {name=lp16d lab=PREDICT}
-C {lab_pin.sym} 2620 600 0 0 {name=lp16b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 720 0 0 {name=MN16 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2580 720 0 0 {name=ln16g lab=prb}
-C {lab_pin.sym} 2620 690 0 0 {name=ln16d lab=PREDICT}
-C {lab_pin.sym} 2620 750 0 0 {name=ln16s lab=VSS}
-C {lab_pin.sym} 2620 720 0 0 {name=ln16b lab=VSS}
-T {DONE at about 0.65 VDD of the replica line: wide PMOS, long weak NMOS} 0 1100 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1200 0 0 {name=MP17 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 1200 0 0 {name=lp17g lab=MLREP}
-C {lab_pin.sym} 120 1170 0 0 {name=lp17s lab=VDD}
-C {lab_pin.sym} 120 1230 0 0 {name=lp17d lab=doneb}
-C {lab_pin.sym} 120 1200 0 0 {name=lp17b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1320 0 0 {name=MN17 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 1320 0 0 {name=ln17g lab=MLREP}
-C {lab_pin.sym} 120 1290 0 0 {name=ln17d lab=doneb}
-C {lab_pin.sym} 120 1350 0 0 {name=ln17s lab=VSS}
-C {lab_pin.sym} 120 1320 0 0 {name=ln17b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1200 0 0 {name=MP18 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 1200 0 0 {name=lp18g lab=doneb}
-C {lab_pin.sym} 320 1170 0 0 {name=lp18s lab=VDD}
-C {lab_pin.sym} 320 1230 0 0 {name=lp18d lab=done}
-C {lab_pin.sym} 320 1200 0 0 {name=lp18b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1320 0 0 {name=MN18 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 1320 0 0 {name=ln18g lab=doneb}
-C {lab_pin.sym} 320 1290 0 0 {name=ln18d lab=done}
-C {lab_pin.sym} 320 1350 0 0 {name=ln18s lab=VSS}
-C {lab_pin.sym} 320 1320 0 0 {name=ln18b lab=VSS}
-T {SAE is CLK low and DONE, tapered for 17 sense amplifiers and 160 fF} 600 1100 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MSPA L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 1200 0 0 {name=lSPAg lab=ckb}
-C {lab_pin.sym} 620 1170 0 0 {name=lSPAt lab=VDD}
-C {lab_pin.sym} 620 1230 0 0 {name=lSPAu lab=sn}
-C {lab_pin.sym} 620 1200 0 0 {name=lSPAb lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MSPB L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 1200 0 0 {name=lSPBg lab=done}
-C {lab_pin.sym} 820 1170 0 0 {name=lSPBt lab=VDD}
-C {lab_pin.sym} 820 1230 0 0 {name=lSPBu lab=sn}
-C {lab_pin.sym} 820 1200 0 0 {name=lSPBb lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1320 0 0 {name=MSNA L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 1320 0 0 {name=lSNAg lab=ckb}
-C {lab_pin.sym} 620 1290 0 0 {name=lSNAt lab=sn}
-C {lab_pin.sym} 620 1350 0 0 {name=lSNAu lab=S_x}
-C {lab_pin.sym} 620 1320 0 0 {name=lSNAb lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1440 0 0 {name=MSNB L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 1440 0 0 {name=lSNBg lab=done}
-C {lab_pin.sym} 620 1410 0 0 {name=lSNBt lab=S_x}
-C {lab_pin.sym} 620 1470 0 0 {name=lSNBu lab=VSS}
-C {lab_pin.sym} 620 1440 0 0 {name=lSNBb lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 1200 0 0 {name=MP19 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 1200 0 0 {name=lp19g lab=sn}
-C {lab_pin.sym} 1120 1170 0 0 {name=lp19s lab=VDD}
-C {lab_pin.sym} 1120 1230 0 0 {name=lp19d lab=s1}
-C {lab_pin.sym} 1120 1200 0 0 {name=lp19b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1320 0 0 {name=MN19 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 1320 0 0 {name=ln19g lab=sn}
-C {lab_pin.sym} 1120 1290 0 0 {name=ln19d lab=s1}
-C {lab_pin.sym} 1120 1350 0 0 {name=ln19s lab=VSS}
-C {lab_pin.sym} 1120 1320 0 0 {name=ln19b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 1200 0 0 {name=MP20 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 1200 0 0 {name=lp20g lab=s1}
-C {lab_pin.sym} 1320 1170 0 0 {name=lp20s lab=VDD}
-C {lab_pin.sym} 1320 1230 0 0 {name=lp20d lab=s2}
-C {lab_pin.sym} 1320 1200 0 0 {name=lp20b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1320 0 0 {name=MN20 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 1320 0 0 {name=ln20g lab=s1}
-C {lab_pin.sym} 1320 1290 0 0 {name=ln20d lab=s2}
-C {lab_pin.sym} 1320 1350 0 0 {name=ln20s lab=VSS}
-C {lab_pin.sym} 1320 1320 0 0 {name=ln20b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1200 0 0 {name=MP21 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 1200 0 0 {name=lp21g lab=s2}
-C {lab_pin.sym} 1520 1170 0 0 {name=lp21s lab=VDD}
-C {lab_pin.sym} 1520 1230 0 0 {name=lp21d lab=SAE}
-C {lab_pin.sym} 1520 1200 0 0 {name=lp21b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1320 0 0 {name=MN21 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 1320 0 0 {name=ln21g lab=s2}
-C {lab_pin.sym} 1520 1290 0 0 {name=ln21d lab=SAE}
-C {lab_pin.sym} 1520 1350 0 0 {name=ln21s lab=VSS}
-C {lab_pin.sym} 1520 1320 0 0 {name=ln21b lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 500 600 0 0 {name=MP25 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 600 0 0 {name=lp25g lab=prenb}
+C {lab_pin.sym} 520 570 0 0 {name=lp25s lab=VDD}
+C {lab_pin.sym} 520 630 0 0 {name=lp25d lab=PRE}
+C {lab_pin.sym} 520 600 0 0 {name=lp25b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 500 720 0 0 {name=MN25 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 720 0 0 {name=ln25g lab=prenb}
+C {lab_pin.sym} 520 690 0 0 {name=ln25d lab=PRE}
+C {lab_pin.sym} 520 750 0 0 {name=ln25s lab=VSS}
+C {lab_pin.sym} 520 720 0 0 {name=ln25b lab=VSS}
+T {minimum input load, so the replica trip inverter sees what a line trip inverter sees} 1000 400 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=MP22 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 600 0 0 {name=lp22g lab=TRIP}
+C {lab_pin.sym} 1020 570 0 0 {name=lp22s lab=VDD}
+C {lab_pin.sym} 1020 630 0 0 {name=lp22d lab=tripb}
+C {lab_pin.sym} 1020 600 0 0 {name=lp22b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 720 0 0 {name=MN22 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 720 0 0 {name=ln22g lab=TRIP}
+C {lab_pin.sym} 1020 690 0 0 {name=ln22d lab=tripb}
+C {lab_pin.sym} 1020 750 0 0 {name=ln22s lab=VSS}
+C {lab_pin.sym} 1020 720 0 0 {name=ln22b lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MP23 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 600 0 0 {name=lp23g lab=tripb}
+C {lab_pin.sym} 1220 570 0 0 {name=lp23s lab=VDD}
+C {lab_pin.sym} 1220 630 0 0 {name=lp23d lab=tripbuf}
+C {lab_pin.sym} 1220 600 0 0 {name=lp23b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 720 0 0 {name=MN23 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 720 0 0 {name=ln23g lab=tripb}
+C {lab_pin.sym} 1220 690 0 0 {name=ln23d lab=tripbuf}
+C {lab_pin.sym} 1220 750 0 0 {name=ln23s lab=VSS}
+C {lab_pin.sym} 1220 720 0 0 {name=ln23b lab=VSS}
+T {predict arming: the replica trip must be seen high after RST before it can fire} 1500 500 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=MAPA L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 600 0 0 {name=lAPAg lab=RST}
+C {lab_pin.sym} 1520 570 0 0 {name=lAPAt lab=VDD}
+C {lab_pin.sym} 1520 630 0 0 {name=lAPAu lab=A_x}
+C {lab_pin.sym} 1520 600 0 0 {name=lAPAb lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 720 0 0 {name=MAPB L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 720 0 0 {name=lAPBg lab=armb}
+C {lab_pin.sym} 1520 690 0 0 {name=lAPBt lab=A_x}
+C {lab_pin.sym} 1520 750 0 0 {name=lAPBu lab=arm}
+C {lab_pin.sym} 1520 720 0 0 {name=lAPBb lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 840 0 0 {name=MANA L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 840 0 0 {name=lANAg lab=RST}
+C {lab_pin.sym} 1520 810 0 0 {name=lANAt lab=arm}
+C {lab_pin.sym} 1520 870 0 0 {name=lANAu lab=VSS}
+C {lab_pin.sym} 1520 840 0 0 {name=lANAb lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 840 0 0 {name=MANB L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1680 840 0 0 {name=lANBg lab=armb}
+C {lab_pin.sym} 1720 810 0 0 {name=lANBt lab=arm}
+C {lab_pin.sym} 1720 870 0 0 {name=lANBu lab=VSS}
+C {lab_pin.sym} 1720 840 0 0 {name=lANBb lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 600 0 0 {name=MBPA L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1880 600 0 0 {name=lBPAg lab=tripbuf}
+C {lab_pin.sym} 1920 570 0 0 {name=lBPAt lab=VDD}
+C {lab_pin.sym} 1920 630 0 0 {name=lBPAu lab=B_x}
+C {lab_pin.sym} 1920 600 0 0 {name=lBPAb lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 720 0 0 {name=MBPB L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1880 720 0 0 {name=lBPBg lab=arm}
+C {lab_pin.sym} 1920 690 0 0 {name=lBPBt lab=B_x}
+C {lab_pin.sym} 1920 750 0 0 {name=lBPBu lab=armb}
+C {lab_pin.sym} 1920 720 0 0 {name=lBPBb lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 840 0 0 {name=MBNA L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1880 840 0 0 {name=lBNAg lab=tripbuf}
+C {lab_pin.sym} 1920 810 0 0 {name=lBNAt lab=armb}
+C {lab_pin.sym} 1920 870 0 0 {name=lBNAu lab=VSS}
+C {lab_pin.sym} 1920 840 0 0 {name=lBNAb lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 840 0 0 {name=MBNB L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2080 840 0 0 {name=lBNBg lab=arm}
+C {lab_pin.sym} 2120 810 0 0 {name=lBNBt lab=armb}
+C {lab_pin.sym} 2120 870 0 0 {name=lBNBu lab=VSS}
+C {lab_pin.sym} 2120 840 0 0 {name=lBNBb lab=VSS}
+T {predict delay, emptied by RST through the arming latch and the last NOR} 1000 1000 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1100 0 0 {name=MCPA L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 1100 0 0 {name=lCPAg lab=armb}
+C {lab_pin.sym} 1020 1070 0 0 {name=lCPAt lab=VDD}
+C {lab_pin.sym} 1020 1130 0 0 {name=lCPAu lab=C_x}
+C {lab_pin.sym} 1020 1100 0 0 {name=lCPAb lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1220 0 0 {name=MCPB L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 1220 0 0 {name=lCPBg lab=tripbuf}
+C {lab_pin.sym} 1020 1190 0 0 {name=lCPBt lab=C_x}
+C {lab_pin.sym} 1020 1250 0 0 {name=lCPBu lab=s1}
+C {lab_pin.sym} 1020 1220 0 0 {name=lCPBb lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1340 0 0 {name=MCNA L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 1340 0 0 {name=lCNAg lab=armb}
+C {lab_pin.sym} 1020 1310 0 0 {name=lCNAt lab=s1}
+C {lab_pin.sym} 1020 1370 0 0 {name=lCNAu lab=VSS}
+C {lab_pin.sym} 1020 1340 0 0 {name=lCNAb lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1340 0 0 {name=MCNB L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 1340 0 0 {name=lCNBg lab=tripbuf}
+C {lab_pin.sym} 1220 1310 0 0 {name=lCNBt lab=s1}
+C {lab_pin.sym} 1220 1370 0 0 {name=lCNBu lab=VSS}
+C {lab_pin.sym} 1220 1340 0 0 {name=lCNBb lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1100 0 0 {name=MP11 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1100 0 0 {name=lp11g lab=s1}
+C {lab_pin.sym} 1520 1070 0 0 {name=lp11s lab=VDD}
+C {lab_pin.sym} 1520 1130 0 0 {name=lp11d lab=s2}
+C {lab_pin.sym} 1520 1100 0 0 {name=lp11b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1220 0 0 {name=MN11 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1220 0 0 {name=ln11g lab=s1}
+C {lab_pin.sym} 1520 1190 0 0 {name=ln11d lab=s2}
+C {lab_pin.sym} 1520 1250 0 0 {name=ln11s lab=VSS}
+C {lab_pin.sym} 1520 1220 0 0 {name=ln11b lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 1100 0 0 {name=MQPA L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2180 1100 0 0 {name=lQPAg lab=s2}
+C {lab_pin.sym} 2220 1070 0 0 {name=lQPAt lab=VDD}
+C {lab_pin.sym} 2220 1130 0 0 {name=lQPAu lab=Q_x}
+C {lab_pin.sym} 2220 1100 0 0 {name=lQPAb lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 1220 0 0 {name=MQPB L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2180 1220 0 0 {name=lQPBg lab=RST}
+C {lab_pin.sym} 2220 1190 0 0 {name=lQPBt lab=Q_x}
+C {lab_pin.sym} 2220 1250 0 0 {name=lQPBu lab=pr}
+C {lab_pin.sym} 2220 1220 0 0 {name=lQPBb lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1340 0 0 {name=MQNA L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2180 1340 0 0 {name=lQNAg lab=s2}
+C {lab_pin.sym} 2220 1310 0 0 {name=lQNAt lab=pr}
+C {lab_pin.sym} 2220 1370 0 0 {name=lQNAu lab=VSS}
+C {lab_pin.sym} 2220 1340 0 0 {name=lQNAb lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1340 0 0 {name=MQNB L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 1340 0 0 {name=lQNBg lab=RST}
+C {lab_pin.sym} 2420 1310 0 0 {name=lQNBt lab=pr}
+C {lab_pin.sym} 2420 1370 0 0 {name=lQNBu lab=VSS}
+C {lab_pin.sym} 2420 1340 0 0 {name=lQNBb lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 1100 0 0 {name=MP15 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2580 1100 0 0 {name=lp15g lab=pr}
+C {lab_pin.sym} 2620 1070 0 0 {name=lp15s lab=VDD}
+C {lab_pin.sym} 2620 1130 0 0 {name=lp15d lab=prb}
+C {lab_pin.sym} 2620 1100 0 0 {name=lp15b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 1220 0 0 {name=MN15 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2580 1220 0 0 {name=ln15g lab=pr}
+C {lab_pin.sym} 2620 1190 0 0 {name=ln15d lab=prb}
+C {lab_pin.sym} 2620 1250 0 0 {name=ln15s lab=VSS}
+C {lab_pin.sym} 2620 1220 0 0 {name=ln15b lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1100 0 0 {name=MP16 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 1100 0 0 {name=lp16g lab=prb}
+C {lab_pin.sym} 2820 1070 0 0 {name=lp16s lab=VDD}
+C {lab_pin.sym} 2820 1130 0 0 {name=lp16d lab=PREDICT}
+C {lab_pin.sym} 2820 1100 0 0 {name=lp16b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1220 0 0 {name=MN16 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 1220 0 0 {name=ln16g lab=prb}
+C {lab_pin.sym} 2820 1190 0 0 {name=ln16d lab=PREDICT}
+C {lab_pin.sym} 2820 1250 0 0 {name=ln16s lab=VSS}
+C {lab_pin.sym} 2820 1220 0 0 {name=ln16b lab=VSS}
+T {SAE is CLK low and PREDICT: the replica has passed its trip point plus the predict delay, so matched lines sit above VREF} 0 1600 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1700 0 0 {name=MSPA L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 1700 0 0 {name=lSPAg lab=ck}
+C {lab_pin.sym} 120 1670 0 0 {name=lSPAt lab=VDD}
+C {lab_pin.sym} 120 1730 0 0 {name=lSPAu lab=S_x}
+C {lab_pin.sym} 120 1700 0 0 {name=lSPAb lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1820 0 0 {name=MSPB L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 1820 0 0 {name=lSPBg lab=prb}
+C {lab_pin.sym} 120 1790 0 0 {name=lSPBt lab=S_x}
+C {lab_pin.sym} 120 1850 0 0 {name=lSPBu lab=sn}
+C {lab_pin.sym} 120 1820 0 0 {name=lSPBb lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1940 0 0 {name=MSNA L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 1940 0 0 {name=lSNAg lab=ck}
+C {lab_pin.sym} 120 1910 0 0 {name=lSNAt lab=sn}
+C {lab_pin.sym} 120 1970 0 0 {name=lSNAu lab=VSS}
+C {lab_pin.sym} 120 1940 0 0 {name=lSNAb lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1940 0 0 {name=MSNB L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 1940 0 0 {name=lSNBg lab=prb}
+C {lab_pin.sym} 320 1910 0 0 {name=lSNBt lab=sn}
+C {lab_pin.sym} 320 1970 0 0 {name=lSNBu lab=VSS}
+C {lab_pin.sym} 320 1940 0 0 {name=lSNBb lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1700 0 0 {name=MP20 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 1700 0 0 {name=lp20g lab=sn}
+C {lab_pin.sym} 620 1670 0 0 {name=lp20s lab=VDD}
+C {lab_pin.sym} 620 1730 0 0 {name=lp20d lab=s6}
+C {lab_pin.sym} 620 1700 0 0 {name=lp20b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1820 0 0 {name=MN20 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 1820 0 0 {name=ln20g lab=sn}
+C {lab_pin.sym} 620 1790 0 0 {name=ln20d lab=s6}
+C {lab_pin.sym} 620 1850 0 0 {name=ln20s lab=VSS}
+C {lab_pin.sym} 620 1820 0 0 {name=ln20b lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1700 0 0 {name=MP21 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 1700 0 0 {name=lp21g lab=s6}
+C {lab_pin.sym} 820 1670 0 0 {name=lp21s lab=VDD}
+C {lab_pin.sym} 820 1730 0 0 {name=lp21d lab=SAE}
+C {lab_pin.sym} 820 1700 0 0 {name=lp21b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1820 0 0 {name=MN21 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 1820 0 0 {name=ln21g lab=s6}
+C {lab_pin.sym} 820 1790 0 0 {name=ln21d lab=SAE}
+C {lab_pin.sym} 820 1850 0 0 {name=ln21s lab=VSS}
+C {lab_pin.sym} 820 1820 0 0 {name=ln21b lab=VSS}
