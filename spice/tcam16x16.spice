@@ -81,7 +81,7 @@ xwldrv14 WL_SEL14 wl14 VDD VSS wl_drv
 xwldrv15 WL_SEL15 wl15 VDD VSS wl_drv
 
 * ARRAY
-xarray
+xarray VDD VSS
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 
 + ml0 ml1 ml2 ml3 ml4 ml5 ml6 ml7 ml8 ml9 ml10 ml11 ml12 ml13 ml14 ml15 
 + blx0 blx1 blx2 blx3 blx4 blx5 blx6 blx7 blx8 blx9 blx10 blx11 blx12 blx13 blx14 blx15 
@@ -90,7 +90,7 @@ xarray
 + blyb0 blyb1 blyb2 blyb3 blyb4 blyb5 blyb6 blyb7 blyb8 blyb9 blyb10 blyb11 blyb12 blyb13 blyb14 blyb15 
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 
-+ VDD VSS tcam_array
++ tcam_array
 
 * REPLICA
 xreplica ml_rep VDD VSS replica_row

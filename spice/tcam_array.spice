@@ -2,8 +2,11 @@
 * and 0.9 ohm/um, plus 5 um to their drivers. Each is lumped as half its
 * capacitance at each end with its resistance between, and rows 8 to 15
 * hang on the far end.
+*
+* The supplies come first in the port list: with 130 ports and VDD as the
+* 129th, ngspice left the array's VDD unconnected and without a warning.
 
-.subckt tcam_array
+.subckt tcam_array VDD VSS
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 
 + ML0 ML1 ML2 ML3 ML4 ML5 ML6 ML7 ML8 ML9 ML10 ML11 ML12 ML13 ML14 ML15 
 + BLX0 BLX1 BLX2 BLX3 BLX4 BLX5 BLX6 BLX7 BLX8 BLX9 BLX10 BLX11 BLX12 BLX13 BLX14 BLX15 
@@ -12,7 +15,6 @@
 + BLYB0 BLYB1 BLYB2 BLYB3 BLYB4 BLYB5 BLYB6 BLYB7 BLYB8 BLYB9 BLYB10 BLYB11 BLYB12 BLYB13 BLYB14 BLYB15 
 + SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15 
 + SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15 
-+ VDD VSS
 
 * COLUMN WIRES
 cblxnear0 BLX0 VSS 6.3f

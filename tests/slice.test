@@ -96,7 +96,8 @@ proc option {options name k r default} {
 }
 
 proc slice_data {directory args} {
-    global vdd line_w
+    global vdd line_w table
+    set base [dict get $table first_edge]
     set options [dict merge {peak {} predict {} sense {} flip {} no_reset {} drop {} no_sae -1
         delay 0.8e-9 vbp {-30e-3 20e-3}} $args]
     set names {v(clk) v(xmacro.sae) v(xmacro.predict)}
@@ -120,13 +121,13 @@ proc slice_data {directory args} {
     # in search 1 and one in search 2
     dict set signals v(xmacro.vbp) {0 0.7 0.4e-9 0.7 0.5e-9 0.8 0.6e-9 0.7}
     lassign [dict get $options vbp] first second
-    foreach time {6.5e-9 11.5e-9} kick [list $first $second] {
+    foreach time [list [expr {$base + 5.5e-9}] [expr {$base + 10.5e-9}]] kick [list $first $second] {
         dict lappend signals v(xmacro.vbp) [expr {$time - 0.1e-9}] 0.7 $time [expr {0.7 + $kick}] \
             [expr {$time + 0.1e-9}] 0.7
     }
 
     for {set k 0} {$k < 4} {incr k} {
-        set edge [expr {1e-9 + $k * 5e-9}]
+        set edge [expr {$base + $k * 5e-9}]
         step v(clk) $edge $vdd
         step v(clk) [expr {$edge + 2.5e-9}] 0
         if {$k > 0} {
@@ -166,7 +167,7 @@ proc slice_data {directory args} {
         }
     }
 
-    set stop 23e-9
+    set stop [expr {$base + 22e-9}]
     set times {}
     for {set i 0} {$i * 0.25e-9 <= $stop} {incr i} {
         lappend times [expr {$i * 0.25e-9}]
