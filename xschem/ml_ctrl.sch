@@ -16,8 +16,8 @@ C {ipin.sym} -300 60 0 0 {name=p5 lab=PREDICT}
 C {opin.sym} -300 100 0 0 {name=p6 lab=TRIP}
 C {iopin.sym} -300 140 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -300 180 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MRST L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {empties a 100 fF line from VDD within RST at ss} 140 40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MRST L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {empties a 100 fF line from VDD within a 0.3 ns RST} 140 40 0 0 0.25 0.25 {}
 C {lab_pin.sym} 80 0 0 0 {name=l1 lab=RST}
 C {lab_pin.sym} 120 -30 0 0 {name=l2 lab=ML}
 C {lab_pin.sym} 120 30 0 0 {name=l3 lab=VSS}

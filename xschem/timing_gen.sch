@@ -104,12 +104,12 @@ C {lab_pin.sym} 1680 240 0 0 {name=lPNBg lab=ckdn}
 C {lab_pin.sym} 1720 210 0 0 {name=lPNBt lab=P_x}
 C {lab_pin.sym} 1720 270 0 0 {name=lPNBu lab=VSS}
 C {lab_pin.sym} 1720 240 0 0 {name=lPNBb lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=MP8 L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=MP8 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 0 0 0 {name=lp8g lab=pn}
 C {lab_pin.sym} 2220 -30 0 0 {name=lp8s lab=VDD}
 C {lab_pin.sym} 2220 30 0 0 {name=lp8d lab=RST}
 C {lab_pin.sym} 2220 0 0 0 {name=lp8b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 120 0 0 {name=MN8 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 120 0 0 {name=MN8 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 120 0 0 {name=ln8g lab=pn}
 C {lab_pin.sym} 2220 90 0 0 {name=ln8d lab=RST}
 C {lab_pin.sym} 2220 150 0 0 {name=ln8s lab=VSS}
