@@ -57,7 +57,9 @@ covers it, or says plainly that the covering part is not built yet.
      - Writes in 2.5 ns slots with CLK held, a 100 ps print step and no
        small TMAX, faults aimed at the slice bench. Each deck prints its
        point count and ngspice's analysis time.
-     - search and slice logs (``sim_points`` and ``rusage``).
+     - search and slice logs (``sim_points`` and ``rusage``). One search
+       run still takes over 15 minutes with four runs sharing the machine,
+       so the case stays open in signoff/pending.
    * - R6
      - Nothing cleared the predict latches, and a replica latch could hold
        PREDICT high from power-up.

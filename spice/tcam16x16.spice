@@ -93,8 +93,10 @@ xarray VDD VSS
 + tcam_array
 
 * REPLICA
+* The replica's sense amplifier stays in reset, so it loads the line as every
+* other amplifier does during precharge and burns nothing at evaluation.
 xreplica ml_rep VDD VSS replica_row
-xslicerep ml_rep VREF vbp rst pre VSS sae match_rep trip_rep VDD VSS ml_slice
+xslicerep ml_rep VREF vbp rst pre VSS VSS match_rep trip_rep VDD VSS ml_slice
 
 * SLICES
 xslice0 ml0 VREF vbp rst pre predict sae MATCH0 trip0 VDD VSS ml_slice

@@ -47,7 +47,7 @@ C {lab_pin.sym} 1280 120 0 0 {name=l25 lab=ML}
 C {lab_pin.sym} 1320 90 0 0 {name=l26 lab=TRIP}
 C {lab_pin.sym} 1320 150 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 1320 120 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MTR L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MTR L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 0 0 0 {name=l101 lab=clrb}
 C {lab_pin.sym} 1520 -30 0 0 {name=l102 lab=VDD}
 C {lab_pin.sym} 1520 30 0 0 {name=l103 lab=TRIP}

@@ -33,7 +33,7 @@ C {lab_pin.sym} 280 120 0 0 {name=ln2g lab=ckb}
 C {lab_pin.sym} 320 90 0 0 {name=ln2d lab=ck}
 C {lab_pin.sym} 320 150 0 0 {name=ln2s lab=VSS}
 C {lab_pin.sym} 320 120 0 0 {name=ln2b lab=VSS}
-T {reset pulse from the rising edge, about 0.4 ns at tt} 600 -200 0 0 0.4 0.4 {}
+T {reset pulse from the rising edge, about 0.3 ns at tt} 600 -200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MP3 L=0.25 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=lp3g lab=ck}
 C {lab_pin.sym} 620 -30 0 0 {name=lp3s lab=VDD}
@@ -145,76 +145,55 @@ C {lab_pin.sym} 480 720 0 0 {name=ln25g lab=prenb}
 C {lab_pin.sym} 520 690 0 0 {name=ln25d lab=PRE}
 C {lab_pin.sym} 520 750 0 0 {name=ln25s lab=VSS}
 C {lab_pin.sym} 520 720 0 0 {name=ln25b lab=VSS}
-T {minimum input load, so the replica trip inverter sees what a line trip inverter sees} 1000 400 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=MP22 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 600 0 0 {name=lp22g lab=TRIP}
-C {lab_pin.sym} 1020 570 0 0 {name=lp22s lab=VDD}
-C {lab_pin.sym} 1020 630 0 0 {name=lp22d lab=tripb}
-C {lab_pin.sym} 1020 600 0 0 {name=lp22b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 720 0 0 {name=MN22 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 720 0 0 {name=ln22g lab=TRIP}
-C {lab_pin.sym} 1020 690 0 0 {name=ln22d lab=tripb}
-C {lab_pin.sym} 1020 750 0 0 {name=ln22s lab=VSS}
-C {lab_pin.sym} 1020 720 0 0 {name=ln22b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MP23 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 600 0 0 {name=lp23g lab=tripb}
-C {lab_pin.sym} 1220 570 0 0 {name=lp23s lab=VDD}
-C {lab_pin.sym} 1220 630 0 0 {name=lp23d lab=tripbuf}
-C {lab_pin.sym} 1220 600 0 0 {name=lp23b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 720 0 0 {name=MN23 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 720 0 0 {name=ln23g lab=tripb}
-C {lab_pin.sym} 1220 690 0 0 {name=ln23d lab=tripbuf}
-C {lab_pin.sym} 1220 750 0 0 {name=ln23s lab=VSS}
-C {lab_pin.sym} 1220 720 0 0 {name=ln23b lab=VSS}
-T {predict arming: the replica trip must be seen high after RST before it can fire} 1500 500 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=MAPA L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 600 0 0 {name=lAPAg lab=RST}
-C {lab_pin.sym} 1520 570 0 0 {name=lAPAt lab=VDD}
-C {lab_pin.sym} 1520 630 0 0 {name=lAPAu lab=A_x}
-C {lab_pin.sym} 1520 600 0 0 {name=lAPAb lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 720 0 0 {name=MAPB L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 720 0 0 {name=lAPBg lab=armb}
-C {lab_pin.sym} 1520 690 0 0 {name=lAPBt lab=A_x}
-C {lab_pin.sym} 1520 750 0 0 {name=lAPBu lab=arm}
-C {lab_pin.sym} 1520 720 0 0 {name=lAPBb lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 840 0 0 {name=MANA L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 840 0 0 {name=lANAg lab=RST}
-C {lab_pin.sym} 1520 810 0 0 {name=lANAt lab=arm}
-C {lab_pin.sym} 1520 870 0 0 {name=lANAu lab=VSS}
-C {lab_pin.sym} 1520 840 0 0 {name=lANAb lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 840 0 0 {name=MANB L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 840 0 0 {name=lANBg lab=armb}
-C {lab_pin.sym} 1720 810 0 0 {name=lANBt lab=arm}
-C {lab_pin.sym} 1720 870 0 0 {name=lANBu lab=VSS}
-C {lab_pin.sym} 1720 840 0 0 {name=lANBb lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 600 0 0 {name=MBPA L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1880 600 0 0 {name=lBPAg lab=tripbuf}
-C {lab_pin.sym} 1920 570 0 0 {name=lBPAt lab=VDD}
-C {lab_pin.sym} 1920 630 0 0 {name=lBPAu lab=B_x}
-C {lab_pin.sym} 1920 600 0 0 {name=lBPAb lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 720 0 0 {name=MBPB L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1880 720 0 0 {name=lBPBg lab=arm}
-C {lab_pin.sym} 1920 690 0 0 {name=lBPBt lab=B_x}
-C {lab_pin.sym} 1920 750 0 0 {name=lBPBu lab=armb}
-C {lab_pin.sym} 1920 720 0 0 {name=lBPBb lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 840 0 0 {name=MBNA L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1880 840 0 0 {name=lBNAg lab=tripbuf}
-C {lab_pin.sym} 1920 810 0 0 {name=lBNAt lab=armb}
-C {lab_pin.sym} 1920 870 0 0 {name=lBNAu lab=VSS}
-C {lab_pin.sym} 1920 840 0 0 {name=lBNAb lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 840 0 0 {name=MBNB L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2080 840 0 0 {name=lBNBg lab=arm}
-C {lab_pin.sym} 2120 810 0 0 {name=lBNBt lab=armb}
-C {lab_pin.sym} 2120 870 0 0 {name=lBNBu lab=VSS}
-C {lab_pin.sym} 2120 840 0 0 {name=lBNBb lab=VSS}
-T {predict delay, emptied by RST through the arming latch and the last NOR} 1000 1000 0 0 0.4 0.4 {}
+T {predict arming: the replica trip must be seen high after RST before it can fire} 1000 500 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=MAPA L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 600 0 0 {name=lAPAg lab=RST}
+C {lab_pin.sym} 1020 570 0 0 {name=lAPAt lab=VDD}
+C {lab_pin.sym} 1020 630 0 0 {name=lAPAu lab=A_x}
+C {lab_pin.sym} 1020 600 0 0 {name=lAPAb lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 720 0 0 {name=MAPB L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 720 0 0 {name=lAPBg lab=armb}
+C {lab_pin.sym} 1020 690 0 0 {name=lAPBt lab=A_x}
+C {lab_pin.sym} 1020 750 0 0 {name=lAPBu lab=arm}
+C {lab_pin.sym} 1020 720 0 0 {name=lAPBb lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 840 0 0 {name=MANA L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 840 0 0 {name=lANAg lab=RST}
+C {lab_pin.sym} 1020 810 0 0 {name=lANAt lab=arm}
+C {lab_pin.sym} 1020 870 0 0 {name=lANAu lab=VSS}
+C {lab_pin.sym} 1020 840 0 0 {name=lANAb lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 840 0 0 {name=MANB L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 840 0 0 {name=lANBg lab=armb}
+C {lab_pin.sym} 1220 810 0 0 {name=lANBt lab=arm}
+C {lab_pin.sym} 1220 870 0 0 {name=lANBu lab=VSS}
+C {lab_pin.sym} 1220 840 0 0 {name=lANBb lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 600 0 0 {name=MBPA L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 600 0 0 {name=lBPAg lab=TRIP}
+C {lab_pin.sym} 1420 570 0 0 {name=lBPAt lab=VDD}
+C {lab_pin.sym} 1420 630 0 0 {name=lBPAu lab=B_x}
+C {lab_pin.sym} 1420 600 0 0 {name=lBPAb lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 720 0 0 {name=MBPB L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 720 0 0 {name=lBPBg lab=arm}
+C {lab_pin.sym} 1420 690 0 0 {name=lBPBt lab=B_x}
+C {lab_pin.sym} 1420 750 0 0 {name=lBPBu lab=armb}
+C {lab_pin.sym} 1420 720 0 0 {name=lBPBb lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 840 0 0 {name=MBNA L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 840 0 0 {name=lBNAg lab=TRIP}
+C {lab_pin.sym} 1420 810 0 0 {name=lBNAt lab=armb}
+C {lab_pin.sym} 1420 870 0 0 {name=lBNAu lab=VSS}
+C {lab_pin.sym} 1420 840 0 0 {name=lBNAb lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 840 0 0 {name=MBNB L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 840 0 0 {name=lBNBg lab=arm}
+C {lab_pin.sym} 1620 810 0 0 {name=lBNBt lab=armb}
+C {lab_pin.sym} 1620 870 0 0 {name=lBNBu lab=VSS}
+C {lab_pin.sym} 1620 840 0 0 {name=lBNBb lab=VSS}
+T {predict strobe: armed, replica past its trip point and RST low} 1000 1000 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1100 0 0 {name=MCPA L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 1100 0 0 {name=lCPAg lab=armb}
 C {lab_pin.sym} 1020 1070 0 0 {name=lCPAt lab=VDD}
 C {lab_pin.sym} 1020 1130 0 0 {name=lCPAu lab=C_x}
 C {lab_pin.sym} 1020 1100 0 0 {name=lCPAb lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1220 0 0 {name=MCPB L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 1220 0 0 {name=lCPBg lab=tripbuf}
+C {lab_pin.sym} 980 1220 0 0 {name=lCPBg lab=TRIP}
 C {lab_pin.sym} 1020 1190 0 0 {name=lCPBt lab=C_x}
 C {lab_pin.sym} 1020 1250 0 0 {name=lCPBu lab=s1}
 C {lab_pin.sym} 1020 1220 0 0 {name=lCPBb lab=VDD}
@@ -224,61 +203,41 @@ C {lab_pin.sym} 1020 1310 0 0 {name=lCNAt lab=s1}
 C {lab_pin.sym} 1020 1370 0 0 {name=lCNAu lab=VSS}
 C {lab_pin.sym} 1020 1340 0 0 {name=lCNAb lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1340 0 0 {name=MCNB L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 1340 0 0 {name=lCNBg lab=tripbuf}
+C {lab_pin.sym} 1180 1340 0 0 {name=lCNBg lab=TRIP}
 C {lab_pin.sym} 1220 1310 0 0 {name=lCNBt lab=s1}
 C {lab_pin.sym} 1220 1370 0 0 {name=lCNBu lab=VSS}
 C {lab_pin.sym} 1220 1340 0 0 {name=lCNBb lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1100 0 0 {name=MP11 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 1100 0 0 {name=lp11g lab=s1}
-C {lab_pin.sym} 1520 1070 0 0 {name=lp11s lab=VDD}
-C {lab_pin.sym} 1520 1130 0 0 {name=lp11d lab=s2}
-C {lab_pin.sym} 1520 1100 0 0 {name=lp11b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1220 0 0 {name=MN11 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 1220 0 0 {name=ln11g lab=s1}
-C {lab_pin.sym} 1520 1190 0 0 {name=ln11d lab=s2}
-C {lab_pin.sym} 1520 1250 0 0 {name=ln11s lab=VSS}
-C {lab_pin.sym} 1520 1220 0 0 {name=ln11b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 1100 0 0 {name=MQPA L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2180 1100 0 0 {name=lQPAg lab=s2}
-C {lab_pin.sym} 2220 1070 0 0 {name=lQPAt lab=VDD}
-C {lab_pin.sym} 2220 1130 0 0 {name=lQPAu lab=Q_x}
-C {lab_pin.sym} 2220 1100 0 0 {name=lQPAb lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 1220 0 0 {name=MQPB L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2180 1220 0 0 {name=lQPBg lab=RST}
-C {lab_pin.sym} 2220 1190 0 0 {name=lQPBt lab=Q_x}
-C {lab_pin.sym} 2220 1250 0 0 {name=lQPBu lab=pr}
-C {lab_pin.sym} 2220 1220 0 0 {name=lQPBb lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 1340 0 0 {name=MQNA L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2180 1340 0 0 {name=lQNAg lab=s2}
-C {lab_pin.sym} 2220 1310 0 0 {name=lQNAt lab=pr}
-C {lab_pin.sym} 2220 1370 0 0 {name=lQNAu lab=VSS}
-C {lab_pin.sym} 2220 1340 0 0 {name=lQNAb lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1340 0 0 {name=MQNB L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2380 1340 0 0 {name=lQNBg lab=RST}
-C {lab_pin.sym} 2420 1310 0 0 {name=lQNBt lab=pr}
-C {lab_pin.sym} 2420 1370 0 0 {name=lQNBu lab=VSS}
-C {lab_pin.sym} 2420 1340 0 0 {name=lQNBb lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 1100 0 0 {name=MP15 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2580 1100 0 0 {name=lp15g lab=pr}
-C {lab_pin.sym} 2620 1070 0 0 {name=lp15s lab=VDD}
-C {lab_pin.sym} 2620 1130 0 0 {name=lp15d lab=prb}
-C {lab_pin.sym} 2620 1100 0 0 {name=lp15b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 1220 0 0 {name=MN15 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2580 1220 0 0 {name=ln15g lab=pr}
-C {lab_pin.sym} 2620 1190 0 0 {name=ln15d lab=prb}
-C {lab_pin.sym} 2620 1250 0 0 {name=ln15s lab=VSS}
-C {lab_pin.sym} 2620 1220 0 0 {name=ln15b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 1100 0 0 {name=MP16 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2780 1100 0 0 {name=lp16g lab=prb}
-C {lab_pin.sym} 2820 1070 0 0 {name=lp16s lab=VDD}
-C {lab_pin.sym} 2820 1130 0 0 {name=lp16d lab=PREDICT}
-C {lab_pin.sym} 2820 1100 0 0 {name=lp16b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1220 0 0 {name=MN16 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2780 1220 0 0 {name=ln16g lab=prb}
-C {lab_pin.sym} 2820 1190 0 0 {name=ln16d lab=PREDICT}
-C {lab_pin.sym} 2820 1250 0 0 {name=ln16s lab=VSS}
-C {lab_pin.sym} 2820 1220 0 0 {name=ln16b lab=VSS}
-T {SAE is CLK low and PREDICT: the replica has passed its trip point plus the predict delay, so matched lines sit above VREF} 0 1600 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1100 0 0 {name=MQPA L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1100 0 0 {name=lQPAg lab=s1}
+C {lab_pin.sym} 1520 1070 0 0 {name=lQPAt lab=VDD}
+C {lab_pin.sym} 1520 1130 0 0 {name=lQPAu lab=prb}
+C {lab_pin.sym} 1520 1100 0 0 {name=lQPAb lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 1100 0 0 {name=MQPB L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1680 1100 0 0 {name=lQPBg lab=r1}
+C {lab_pin.sym} 1720 1070 0 0 {name=lQPBt lab=VDD}
+C {lab_pin.sym} 1720 1130 0 0 {name=lQPBu lab=prb}
+C {lab_pin.sym} 1720 1100 0 0 {name=lQPBb lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1220 0 0 {name=MQNA L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1220 0 0 {name=lQNAg lab=s1}
+C {lab_pin.sym} 1520 1190 0 0 {name=lQNAt lab=prb}
+C {lab_pin.sym} 1520 1250 0 0 {name=lQNAu lab=Q_x}
+C {lab_pin.sym} 1520 1220 0 0 {name=lQNAb lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1340 0 0 {name=MQNB L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1340 0 0 {name=lQNBg lab=r1}
+C {lab_pin.sym} 1520 1310 0 0 {name=lQNBt lab=Q_x}
+C {lab_pin.sym} 1520 1370 0 0 {name=lQNBu lab=VSS}
+C {lab_pin.sym} 1520 1340 0 0 {name=lQNBb lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1100 0 0 {name=MP16 L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 1100 0 0 {name=lp16g lab=prb}
+C {lab_pin.sym} 2020 1070 0 0 {name=lp16s lab=VDD}
+C {lab_pin.sym} 2020 1130 0 0 {name=lp16d lab=PREDICT}
+C {lab_pin.sym} 2020 1100 0 0 {name=lp16b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1220 0 0 {name=MN16 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 1220 0 0 {name=ln16g lab=prb}
+C {lab_pin.sym} 2020 1190 0 0 {name=ln16d lab=PREDICT}
+C {lab_pin.sym} 2020 1250 0 0 {name=ln16s lab=VSS}
+C {lab_pin.sym} 2020 1220 0 0 {name=ln16b lab=VSS}
+T {SAE is CLK low and PREDICT: the replica is past its trip point, so matched lines sit above VREF} 0 1600 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1700 0 0 {name=MSPA L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 1700 0 0 {name=lSPAg lab=ck}
 C {lab_pin.sym} 120 1670 0 0 {name=lSPAt lab=VDD}

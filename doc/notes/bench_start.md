@@ -8,4 +8,4 @@ Each macro run holds about 4.5 GB in ngspice, because every kit device carries i
 
 ## Array supplies lost in the netlist
 
-The first search run wrote every entry with the right pattern, but each stored one sat at 1.0 V and failed the storage check. The array's VDD had been the 129th of its 130 ports, and ngspice left it unconnected without a warning, so every cell's PMOS hung on a floating net. A row alone, and the same array with VDD and VSS moved to the front of its port list, both work, so the supplies now come first. We did not find the rule behind it; the storage check of the search bench is what catches it.
+The first search run wrote every entry with the right pattern, but each stored one sat at 1.0 V and failed the storage check. The array's VDD had been the 129th of its 130 ports, and ngspice left it unconnected without a warning, so every cell's PMOS hung on a floating net. A row alone, and the same array with VDD and VSS moved to the front of its port list, both work, so the supplies now come first. We did not find the rule behind it. The storage check of the search bench is what catches it.
