@@ -1,21 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl wave.tcl]
 source [file join $root tcl stim.tcl]
-
-proc setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        return -code error "$name is not set"
-    }
-    return $::env($name)
-}
-
-proc supply {} {
-    set vdd [setting SIGNOFF_VDD]
-    if {![string is double -strict $vdd] || $vdd <= 0} {
-        return -code error "bad SIGNOFF_VDD \"$vdd\""
-    }
-    return $vdd
-}
+source [file join $root tcl run_env.tcl]
 
 # Each rising clock edge must lie within a quarter period of its drawn time
 proc clock_edges {wave table vdd} {
