@@ -55,21 +55,21 @@ The rising edge of CLK starts a search and the falling edge evaluates. RST (abou
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaves and the hand-written levels, with estimated wire loads), simulated by `signoff sim` at the corner named, on 2026-12-22 at this revision. No figure comes from the real-number model or from an extracted layout yet, because neither exists. The whole `signoff run` prints the same rows at every corner, and its table is left in `build/signoff/daematchsense/spec/table.md`.
+Every figure below comes from the schematic (xschem leaves and the hand-written levels, with estimated wire loads), from one `signoff run` on a clean clone (`.ci/run`, 2026-12-22, the revision whose results are in `signoff/pending`). No figure comes from the real-number model or from an extracted layout yet, because neither exists. A run leaves its whole table in `build/signoff/daematchsense/spec/table.md`.
 
-| Row | Limit | Result | Corner of the worst value | Run |
+| Row | Limit | Worst result | Where | Bench |
 | --- | --- | --- | --- | --- |
-| search_typical, search_corners: keys answered right | 16 keys | 16 | tt (ss_cold, ff_hot and sf_hot also 16 in the previous revision's full run) | search bench |
-| write_all_bits (project row): storage nodes holding the table after an overwrite | 512 | 512 | tt | search bench |
-| power at 200 MHz searches | at most 3 mW | 2.97 mW, of which timing_gen 0.31 mW | tt | search bench |
-| eval_delay: CLK falling to MATCH for a one-bit miss | at most 2.0 ns | 1.73 ns | ss_cold at 0 C | slice bench |
-| eval_delay_stretch | at most 1.5 ns (stretch) | 1.73 ns, missed | ss_cold at 0 C | slice bench |
-| sense_margin: full match minus one-bit miss at SAE | at least 200 mV | 1077 mV | ss_cold | slice bench |
-| miss_peak: highest mismatched line in precharge | at most 0.9 V | 0.45 V | ff_hot at 100 C | slice bench |
-| predict_match_margin (project row): matched line above trip at PREDICT | at least 100 mV | 445 mV | ss_cold at 100 C | slice bench |
-| slice_decisions (project row) | 64 | 64 | every run | slice bench |
-| offset_sigma: sense amplifier, 30 fixed-seed samples | at most 8 mV | 3.98 mV | tt | offset bench, previous revision's full run (the sense amplifier has not changed since) |
-| offset_sigma_stretch | at most 5 mV (stretch) | 3.98 mV | tt | offset bench |
+| search_typical, search_corners: keys answered right | 16 keys | 16 at every corner | all five corners | search |
+| write_all_bits (project row): storage nodes holding the table after an overwrite | 512 | 512 at every corner | all five corners | search |
+| power at 200 MHz searches | at most 3 mW | 2.97 mW, of which timing_gen 0.31 mW | tt | search |
+| eval_delay: CLK falling to MATCH for a one-bit miss | at most 2.0 ns | 1.73 ns | ss_cold at 0 C | slice |
+| eval_delay_stretch | at most 1.5 ns (stretch) | 1.73 ns, missed | ss_cold at 0 C | slice |
+| sense_margin: full match minus one-bit miss at SAE | at least 200 mV | 1077 mV | ss_cold | slice |
+| miss_peak: highest mismatched line in precharge | at most 0.9 V | 0.45 V | ff_hot | slice |
+| predict_match_margin (project row): matched line above trip at PREDICT | at least 100 mV | 443 mV | fs_hot at 100 C | slice |
+| slice_decisions (project row) | 64 | 64 | every run | slice |
+| offset_sigma: sense amplifier, 30 fixed-seed samples | at most 8 mV | 3.98 mV | tt | offset |
+| offset_sigma_stretch | at most 5 mV (stretch) | 3.98 mV | tt | offset |
 | model_delay, model_addresses, logic and flow rows | | not built | | listed in signoff/pending |
 
 The slice bench also prints the one-bit miss below the trip point at PREDICT (at least 243 mV, ff_hot at 100 C), the heaviest matched line above VREF at SAE (at least 380 mV, ss_cold at 100 C) and the largest VBP excursion (22 mV, ff_hot). Area is not reported yet, because the slice is not drawn.
