@@ -20,7 +20,7 @@ covers it, or says plainly that the covering part is not built yet.
      - RST ended on a fixed delay meant to trail the search lines. At ss_cold
        PREDICT came after SAE and a 16-bit match was read as a miss.
      - serious
-     - RST only empties the lines (about 0.5 ns at tt) and precharge starts
+     - RST only empties the lines (about 0.3 ns at tt) and precharge starts
        right after it. SAE is the later of CLK falling and the replica's
        predict strobe, so a slow corner costs delay and not a wrong answer.
      - slice bench at every corner with KEY 0.3 ns after CLK, eval_delay at

@@ -31,7 +31,7 @@ daematchsense is a 16-entry by 16-bit NOR ternary CAM search macro on SKY130 at 
 
 ## Search cycle
 
-The rising edge of CLK starts a search and the falling edge evaluates. RST (about 0.4 ns at tt) clears the predict latches and empties the lines, then PRE turns the sources on. When the replica line passes its trip inverter, PREDICT follows after a short delay and every line still below its own trip point is cut. SAE rises when CLK is low and PREDICT is high, each StrongARM latch compares its line with VREF, and MATCH holds the result until the next evaluation. The encoder registers MATCH on the next rising edge. Writes use 2.5 ns slots with CLK held low.
+The rising edge of CLK starts a search and the falling edge evaluates. RST (about 0.3 ns at tt) clears the predict latches and empties the lines, then PRE turns the sources on. When the replica line passes its trip inverter, PREDICT follows after a short delay and every line still below its own trip point is cut. SAE rises when CLK is low and PREDICT is high, each StrongARM latch compares its line with VREF, and MATCH holds the result until the next evaluation. The encoder registers MATCH on the next rising edge. Writes use 2.5 ns slots with CLK held low.
 
 | Stored value | X | Y | Matches key bit |
 | --- | --- | --- | --- |
