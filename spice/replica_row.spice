@@ -1,5 +1,5 @@
 * The wire estimate is the one of tcam_row. The extra load is a pfet gate,
-* about 10 fF, which stays inverted while the line is below VDD - |Vtp|,
+* about 7 fF, which stays inverted while the line is below VDD - |Vtp|,
 * that is over the whole range that the trip and DONE detectors watch.
 
 .subckt replica_row ML VDD VSS
@@ -28,5 +28,5 @@ xdummy14 mlfar VDD VSS tcam_dummy
 xdummy15 mlfar VDD VSS tcam_dummy
 
 * EXTRA LOAD
-xload VDD ML VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 mult=1 m=1
+xload VDD ML VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 mult=1 m=1
 .ends replica_row

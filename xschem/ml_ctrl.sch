@@ -7,7 +7,7 @@ E {}
 T {line reset} 0 -160 0 0 0.4 0.4 {}
 T {current-limited source: two 1 um2 units, two thirds of the replica stack in ml_bias, W/L 16 to keep them saturated up to about 1.3 V} 400 -160 0 0 0.4 0.4 {}
 T {skewed trip inverter, about 0.6 V: 1 um2 NMOS for matching, short enough to pull TRIP down fast, long weak PMOS} 1200 -160 0 0 0.4 0.4 {}
-T {predict latch, cleared while RST is high} 0 340 0 0 0.4 0.4 {}
+T {predict latch, cleared while PREDICT is low} 0 340 0 0 0.4 0.4 {}
 C {iopin.sym} -300 -100 0 0 {name=p1 lab=ML}
 C {ipin.sym} -300 -60 0 0 {name=p2 lab=VBP}
 C {ipin.sym} -300 -20 0 0 {name=p3 lab=RST}
@@ -16,8 +16,8 @@ C {ipin.sym} -300 60 0 0 {name=p5 lab=PREDICT}
 C {opin.sym} -300 100 0 0 {name=p6 lab=TRIP}
 C {iopin.sym} -300 140 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -300 180 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MRST L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {empties a 100 fF line from VDD within a 0.3 ns RST} 140 40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MRST L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {empties a line left at VDD within RST at ss_cold} 140 40 0 0 0.25 0.25 {}
 C {lab_pin.sym} 80 0 0 0 {name=l1 lab=RST}
 C {lab_pin.sym} 120 -30 0 0 {name=l2 lab=ML}
 C {lab_pin.sym} 120 30 0 0 {name=l3 lab=VSS}
@@ -125,7 +125,7 @@ C {lab_pin.sym} 820 710 0 0 {name=l74 lab=nc}
 C {lab_pin.sym} 820 770 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 820 740 0 0 {name=l76 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=MBP1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 500 0 0 {name=l77 lab=clrb}
+C {lab_pin.sym} 1180 500 0 0 {name=l77 lab=PREDICT}
 C {lab_pin.sym} 1220 470 0 0 {name=l78 lab=VDD}
 C {lab_pin.sym} 1220 530 0 0 {name=l79 lab=cutb}
 C {lab_pin.sym} 1220 500 0 0 {name=l80 lab=VDD}
@@ -135,7 +135,7 @@ C {lab_pin.sym} 1420 470 0 0 {name=l82 lab=VDD}
 C {lab_pin.sym} 1420 530 0 0 {name=l83 lab=cutb}
 C {lab_pin.sym} 1420 500 0 0 {name=l84 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 620 0 0 {name=MBN1 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 620 0 0 {name=l85 lab=clrb}
+C {lab_pin.sym} 1180 620 0 0 {name=l85 lab=PREDICT}
 C {lab_pin.sym} 1220 590 0 0 {name=l86 lab=cutb}
 C {lab_pin.sym} 1220 650 0 0 {name=l87 lab=nd}
 C {lab_pin.sym} 1220 620 0 0 {name=l88 lab=VSS}

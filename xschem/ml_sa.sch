@@ -13,7 +13,7 @@ C {iopin.sym} -600 -730 0 0 {name=p6 lab=VSS}
 T {SAE buffer: the pin load stays near 5 fF for 17 slices} -660 -620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -600 -500 0 0 {name=M21
 L=0.15
-W=3
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -31,7 +31,7 @@ C {lab_pin.sym} -580 -470 0 1 {name=l9 sig_type=std_logic lab=SAE_B}
 C {lab_pin.sym} -580 -500 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -600 -350 0 0 {name=M22
 L=0.15
-W=1.5
+W=0.75
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -49,7 +49,7 @@ C {lab_pin.sym} -580 -320 0 1 {name=l13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -580 -350 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -500 0 0 {name=M23
 L=0.15
-W=8
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -67,7 +67,7 @@ C {lab_pin.sym} -380 -470 0 1 {name=l17 sig_type=std_logic lab=SAE_LOCAL}
 C {lab_pin.sym} -380 -500 0 1 {name=l18 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -350 0 0 {name=M24
 L=0.15
-W=4
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -228,10 +228,10 @@ C {lab_pin.sym} 620 -480 0 1 {name=l51 sig_type=std_logic lab=RESETB}
 C {lab_pin.sym} 580 -450 0 0 {name=l52 sig_type=std_logic lab=SETB}
 C {lab_pin.sym} 620 -420 0 1 {name=l53 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 620 -450 0 1 {name=l54 sig_type=std_logic lab=VSS}
-T {ABBA row M1A M2A M2B M1B, 2.0 um2 per finger, 4.0 um2 per side for offset} 100 -290 0 0 0.3 0.3 {}
+T {ABBA row M1A M2A M2B M1B, 1.0 um2 per finger, 2.0 um2 per side for offset} 100 -290 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -200 0 0 {name=M1A
 L=0.45
-W=4.5
+W=2.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -249,7 +249,7 @@ C {lab_pin.sym} 220 -170 0 1 {name=l57 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 220 -200 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=M2A
 L=0.45
-W=4.5
+W=2.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -267,7 +267,7 @@ C {lab_pin.sym} 420 -170 0 1 {name=l61 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 420 -200 0 1 {name=l62 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -200 0 0 {name=M2B
 L=0.45
-W=4.5
+W=2.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -285,7 +285,7 @@ C {lab_pin.sym} 620 -170 0 1 {name=l65 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 620 -200 0 1 {name=l66 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -200 0 0 {name=M1B
 L=0.45
-W=4.5
+W=2.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -303,7 +303,7 @@ C {lab_pin.sym} 820 -170 0 1 {name=l69 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 820 -200 0 1 {name=l70 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M0
 L=0.15
-W=4
+W=3
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -323,7 +323,7 @@ T {Kickback compensation. The channel that forms when SAE rises takes from each 
 T {about the charge that the input pair draws, and it adds no gate load to ML in reset.} -100 170 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M25
 L=0.45
-W=4.2
+W=2.1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -341,7 +341,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l77 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 20 0 0 1 {name=l78 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=M26
 L=0.45
-W=4.2
+W=2.1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -23,12 +23,12 @@ C {lab_pin.sym} 80 120 0 0 {name=ln1g lab=CLK}
 C {lab_pin.sym} 120 90 0 0 {name=ln1d lab=ckb}
 C {lab_pin.sym} 120 150 0 0 {name=ln1s lab=VSS}
 C {lab_pin.sym} 120 120 0 0 {name=ln1b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MP2 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MP2 L=0.15 W=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 0 0 0 {name=lp2g lab=ckb}
 C {lab_pin.sym} 320 -30 0 0 {name=lp2s lab=VDD}
 C {lab_pin.sym} 320 30 0 0 {name=lp2d lab=ck}
 C {lab_pin.sym} 320 0 0 0 {name=lp2b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 300 120 0 0 {name=MN2 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 120 0 0 {name=MN2 L=0.15 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 120 0 0 {name=ln2g lab=ckb}
 C {lab_pin.sym} 320 90 0 0 {name=ln2d lab=ck}
 C {lab_pin.sym} 320 150 0 0 {name=ln2s lab=VSS}
@@ -84,22 +84,22 @@ C {lab_pin.sym} 1380 120 0 0 {name=ln7g lab=d4}
 C {lab_pin.sym} 1420 90 0 0 {name=ln7d lab=ckdn}
 C {lab_pin.sym} 1420 150 0 0 {name=ln7s lab=VSS}
 C {lab_pin.sym} 1420 120 0 0 {name=ln7b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=MPPA L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=MPPA L=0.15 W=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 0 0 0 {name=lPPAg lab=ck}
 C {lab_pin.sym} 1720 -30 0 0 {name=lPPAt lab=VDD}
 C {lab_pin.sym} 1720 30 0 0 {name=lPPAu lab=pn}
 C {lab_pin.sym} 1720 0 0 0 {name=lPPAb lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=MPPB L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=MPPB L=0.15 W=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1880 0 0 0 {name=lPPBg lab=ckdn}
 C {lab_pin.sym} 1920 -30 0 0 {name=lPPBt lab=VDD}
 C {lab_pin.sym} 1920 30 0 0 {name=lPPBu lab=pn}
 C {lab_pin.sym} 1920 0 0 0 {name=lPPBb lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 120 0 0 {name=MPNA L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 120 0 0 {name=MPNA L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 120 0 0 {name=lPNAg lab=ck}
 C {lab_pin.sym} 1720 90 0 0 {name=lPNAt lab=pn}
 C {lab_pin.sym} 1720 150 0 0 {name=lPNAu lab=P_x}
 C {lab_pin.sym} 1720 120 0 0 {name=lPNAb lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 240 0 0 {name=MPNB L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 240 0 0 {name=MPNB L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 240 0 0 {name=lPNBg lab=ckdn}
 C {lab_pin.sym} 1720 210 0 0 {name=lPNBt lab=P_x}
 C {lab_pin.sym} 1720 270 0 0 {name=lPNBu lab=VSS}
@@ -114,24 +114,14 @@ C {lab_pin.sym} 2180 120 0 0 {name=ln8g lab=pn}
 C {lab_pin.sym} 2220 90 0 0 {name=ln8d lab=RST}
 C {lab_pin.sym} 2220 150 0 0 {name=ln8s lab=VSS}
 C {lab_pin.sym} 2220 120 0 0 {name=ln8b lab=VSS}
-T {PRE is RST inverted three stages late, so the source turns on after the reset device lets go} 0 500 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 600 0 0 {name=MP9 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 600 0 0 {name=lp9g lab=RST}
-C {lab_pin.sym} 120 570 0 0 {name=lp9s lab=VDD}
-C {lab_pin.sym} 120 630 0 0 {name=lp9d lab=r1}
-C {lab_pin.sym} 120 600 0 0 {name=lp9b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 100 720 0 0 {name=MN9 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 720 0 0 {name=ln9g lab=RST}
-C {lab_pin.sym} 120 690 0 0 {name=ln9d lab=r1}
-C {lab_pin.sym} 120 750 0 0 {name=ln9s lab=VSS}
-C {lab_pin.sym} 120 720 0 0 {name=ln9b lab=VSS}
+T {PRE is the reset pulse through two stages, one stage behind RST} 0 500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MP10 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 600 0 0 {name=lp10g lab=r1}
+C {lab_pin.sym} 280 600 0 0 {name=lp10g lab=pn}
 C {lab_pin.sym} 320 570 0 0 {name=lp10s lab=VDD}
 C {lab_pin.sym} 320 630 0 0 {name=lp10d lab=prenb}
 C {lab_pin.sym} 320 600 0 0 {name=lp10b lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 300 720 0 0 {name=MN10 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 720 0 0 {name=ln10g lab=r1}
+C {lab_pin.sym} 280 720 0 0 {name=ln10g lab=pn}
 C {lab_pin.sym} 320 690 0 0 {name=ln10d lab=prenb}
 C {lab_pin.sym} 320 750 0 0 {name=ln10s lab=VSS}
 C {lab_pin.sym} 320 720 0 0 {name=ln10b lab=VSS}
@@ -186,64 +176,64 @@ C {lab_pin.sym} 1580 840 0 0 {name=lBNBg lab=arm}
 C {lab_pin.sym} 1620 810 0 0 {name=lBNBt lab=armb}
 C {lab_pin.sym} 1620 870 0 0 {name=lBNBu lab=VSS}
 C {lab_pin.sym} 1620 840 0 0 {name=lBNBb lab=VSS}
-T {predict strobe: armed, replica past its trip point and RST low} 1000 1000 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1100 0 0 {name=MCPA L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {predict strobe: armed, replica past its trip point, outside the reset pulse. The pulse clears PREDICT one stage ahead of RST, so every predict latch is clear before RST lets go of the lines} 1000 1000 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1100 0 0 {name=MCPA L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 1100 0 0 {name=lCPAg lab=armb}
 C {lab_pin.sym} 1020 1070 0 0 {name=lCPAt lab=VDD}
 C {lab_pin.sym} 1020 1130 0 0 {name=lCPAu lab=C_x}
 C {lab_pin.sym} 1020 1100 0 0 {name=lCPAb lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1220 0 0 {name=MCPB L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1220 0 0 {name=MCPB L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 1220 0 0 {name=lCPBg lab=TRIP}
 C {lab_pin.sym} 1020 1190 0 0 {name=lCPBt lab=C_x}
 C {lab_pin.sym} 1020 1250 0 0 {name=lCPBu lab=s1}
 C {lab_pin.sym} 1020 1220 0 0 {name=lCPBb lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1340 0 0 {name=MCNA L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1340 0 0 {name=MCNA L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 1340 0 0 {name=lCNAg lab=armb}
 C {lab_pin.sym} 1020 1310 0 0 {name=lCNAt lab=s1}
 C {lab_pin.sym} 1020 1370 0 0 {name=lCNAu lab=VSS}
 C {lab_pin.sym} 1020 1340 0 0 {name=lCNAb lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1340 0 0 {name=MCNB L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1340 0 0 {name=MCNB L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 1340 0 0 {name=lCNBg lab=TRIP}
 C {lab_pin.sym} 1220 1310 0 0 {name=lCNBt lab=s1}
 C {lab_pin.sym} 1220 1370 0 0 {name=lCNBu lab=VSS}
 C {lab_pin.sym} 1220 1340 0 0 {name=lCNBb lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1100 0 0 {name=MQPA L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1100 0 0 {name=MQPA L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1100 0 0 {name=lQPAg lab=s1}
 C {lab_pin.sym} 1520 1070 0 0 {name=lQPAt lab=VDD}
 C {lab_pin.sym} 1520 1130 0 0 {name=lQPAu lab=prb}
 C {lab_pin.sym} 1520 1100 0 0 {name=lQPAb lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 1100 0 0 {name=MQPB L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 1100 0 0 {name=lQPBg lab=r1}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 1100 0 0 {name=MQPB L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1680 1100 0 0 {name=lQPBg lab=pn}
 C {lab_pin.sym} 1720 1070 0 0 {name=lQPBt lab=VDD}
 C {lab_pin.sym} 1720 1130 0 0 {name=lQPBu lab=prb}
 C {lab_pin.sym} 1720 1100 0 0 {name=lQPBb lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1220 0 0 {name=MQNA L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1220 0 0 {name=MQNA L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1220 0 0 {name=lQNAg lab=s1}
 C {lab_pin.sym} 1520 1190 0 0 {name=lQNAt lab=prb}
 C {lab_pin.sym} 1520 1250 0 0 {name=lQNAu lab=Q_x}
 C {lab_pin.sym} 1520 1220 0 0 {name=lQNAb lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1340 0 0 {name=MQNB L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 1340 0 0 {name=lQNBg lab=r1}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1340 0 0 {name=MQNB L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1340 0 0 {name=lQNBg lab=pn}
 C {lab_pin.sym} 1520 1310 0 0 {name=lQNBt lab=Q_x}
 C {lab_pin.sym} 1520 1370 0 0 {name=lQNBu lab=VSS}
 C {lab_pin.sym} 1520 1340 0 0 {name=lQNBb lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1100 0 0 {name=MP16 L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1100 0 0 {name=MP16 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 1100 0 0 {name=lp16g lab=prb}
 C {lab_pin.sym} 2020 1070 0 0 {name=lp16s lab=VDD}
 C {lab_pin.sym} 2020 1130 0 0 {name=lp16d lab=PREDICT}
 C {lab_pin.sym} 2020 1100 0 0 {name=lp16b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1220 0 0 {name=MN16 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1220 0 0 {name=MN16 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 1220 0 0 {name=ln16g lab=prb}
 C {lab_pin.sym} 2020 1190 0 0 {name=ln16d lab=PREDICT}
 C {lab_pin.sym} 2020 1250 0 0 {name=ln16s lab=VSS}
 C {lab_pin.sym} 2020 1220 0 0 {name=ln16b lab=VSS}
 T {SAE is CLK low and PREDICT: the replica is past its trip point, so matched lines sit above VREF} 0 1600 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1700 0 0 {name=MSPA L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1700 0 0 {name=MSPA L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 1700 0 0 {name=lSPAg lab=ck}
 C {lab_pin.sym} 120 1670 0 0 {name=lSPAt lab=VDD}
 C {lab_pin.sym} 120 1730 0 0 {name=lSPAu lab=S_x}
 C {lab_pin.sym} 120 1700 0 0 {name=lSPAb lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1820 0 0 {name=MSPB L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1820 0 0 {name=MSPB L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 1820 0 0 {name=lSPBg lab=prb}
 C {lab_pin.sym} 120 1790 0 0 {name=lSPBt lab=S_x}
 C {lab_pin.sym} 120 1850 0 0 {name=lSPBu lab=sn}
