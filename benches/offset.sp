@@ -2,6 +2,9 @@
 .param vos_test=0
 .csparam half={vdd/2}
 
+* SOLVER
+.options klu
+
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 vref reference 0 {vdd/2}
@@ -33,6 +36,7 @@ let low = -0.05
 let high = 0.05
 let step = 0
 let steps = 11
+let points = 0
 shell rm -f offset_decisions.txt
 
 * BISECTION
@@ -72,10 +76,17 @@ while step lt steps
       let low = trial
     end
   end
+  let points = points + length(time)
   destroy all
   let step = step + 1
 end
-rusage
-rusage tranpoints
+echo "sim_points = $&points"
+
+* CPU TIME
+* ngspice reports wall time alone, so the post reads the tick rate and this
+* process's /proc stat line (PPID is ngspice under its shell). Backquotes
+* would be expanded by ngspice itself, so each goes on its own line.
+shell getconf CLK_TCK | tee cpu.txt
+shell cat /proc/${PPID}/stat | tee -a cpu.txt
 .endc
 .end

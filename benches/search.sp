@@ -6,6 +6,9 @@ daematchsense search bench: power-up, write the complement table, write the tabl
 .include $ROOT/spice/tcam_prienc_cosim.spice
 .include $ROOT/build/stim/search_stim.spice
 
+* SOLVER
+.options klu
+
 * VREF
 vvref vref_src 0 {vdd/2}
 rvref vref_src vref 2k
@@ -34,7 +37,6 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 run
-rusage totaltime
 let points = length(time)
 echo "sim_points = $&points"
 
@@ -52,5 +54,12 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     echo "$row $column $&qx $&qy" >> storage.dat
   end
 end
+
+* CPU TIME
+* ngspice reports wall time alone, so the post reads the tick rate and this
+* process's /proc stat line (PPID is ngspice under its shell). Backquotes
+* would be expanded by ngspice itself, so each goes on its own line.
+shell getconf CLK_TCK | tee cpu.txt
+shell cat /proc/${PPID}/stat | tee -a cpu.txt
 .endc
 .end

@@ -20,23 +20,26 @@ lappend search(entries) xxxx1xxxxxx1xxxx   ;# 15 wide rule, bit 4 high
 
 # Even keys fall under entry 15 and odd keys under entry 14, so each step
 # takes one of the two wide rules from a match to a one-bit miss on bit 4 and
-# the other back. The miss key comes last because nothing can match it.
+# the other back. The miss key comes last because nothing can match it. Keys
+# 1 and 2, and 13 and 14, differ on bit 4 alone. The rest are ordered so that
+# the search lines toggle 8.6 bits a search on average, counted from the
+# all-zero key held before edge 0.
 set search(keys) {}
-lappend search(keys) 0100101000011011   ;# 0  hit 13 over 15
-lappend search(keys) 1111111100101001   ;# 1  hit 8 over 14
-lappend search(keys) 1010110000011010   ;# 2  hit 15
-lappend search(keys) 0110111110101000   ;# 3  hit 0 over 14
-lappend search(keys) 0110111110111000   ;# 4  hit 10, entry 0 misses on bit 4
+lappend search(keys) 1101110101011110   ;# 0  hit 1 over 15
+lappend search(keys) 0110111110101000   ;# 1  hit 0 over 14
+lappend search(keys) 0110111110111000   ;# 2  hit 10, entry 0 misses on bit 4
+lappend search(keys) 1000100111001010   ;# 3  hit 9 over 14
+lappend search(keys) 0100101000011011   ;# 4  hit 13 over 15
 lappend search(keys) 1010100001101100   ;# 5  hit 6 over 14
-lappend search(keys) 1101101011110000   ;# 6  hit 4 over 15
-lappend search(keys) 0100110100000000   ;# 7  hit 14
-lappend search(keys) 0110101111010000   ;# 8  hit 12 over 15
-lappend search(keys) 1000100111001010   ;# 9  hit 9 over 14
-lappend search(keys) 1101110101011110   ;# 10 hit 1 over 15
-lappend search(keys) 0110101011001000   ;# 11 hit 7 over 12 and 14
-lappend search(keys) 0110101011011000   ;# 12 hit 3 over 12 and 15, entry 7 misses on bit 4
-lappend search(keys) 0101100111000101   ;# 13 hit 11 over 14
-lappend search(keys) 1000100010111010   ;# 14 hit 2 over 15
+lappend search(keys) 0110101111010000   ;# 6  hit 12 over 15
+lappend search(keys) 1111111100101001   ;# 7  hit 8 over 14
+lappend search(keys) 1101101011110000   ;# 8  hit 4 over 15
+lappend search(keys) 0100110100000000   ;# 9  hit 14
+lappend search(keys) 1000100010111010   ;# 10 hit 2 over 15
+lappend search(keys) 0101100111000101   ;# 11 hit 11 over 14
+lappend search(keys) 1010110000011010   ;# 12 hit 15
+lappend search(keys) 0110101011001000   ;# 13 hit 7 over 12 and 14
+lappend search(keys) 0110101011011000   ;# 14 hit 3 over 12 and 15, entry 7 misses on bit 4
 lappend search(keys) 1001010111010111   ;# 15 miss, entry 5 would hit if enabled
 
 # TIMING (seconds)

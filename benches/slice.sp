@@ -6,6 +6,9 @@ daematchsense slice bench: match, one-bit miss, match, then a 16-bit miss turnin
 .include $ROOT/build/stim/slice_stim.spice
 .include $ROOT/build/stim/slice_ic.spice
 
+* SOLVER
+.options klu
+
 * VREF
 vvref vref_src 0 {vdd/2}
 rvref vref_src vref 2k
@@ -47,19 +50,25 @@ xtripdc tripml vref vdd 0 0 0 0 tripmatch trip_dc vdd 0 ml_slice
 
 .control
 set num_threads=1
-save v(clk) v(xmacro.sae) v(xmacro.predict) v(xmacro.ml_rep) v(vref) v(xmacro.vbp) v(vdd) v(tripml) v(trip_dc)
+save v(clk) v(xmacro.rst) v(xmacro.sae) v(xmacro.predict) v(xmacro.ml_rep) v(vref) v(xmacro.vbp) v(vdd) v(tripml) v(trip_dc)
 save v(xmacro.ml0) v(xmacro.ml1) v(xmacro.ml2) v(xmacro.ml3) v(xmacro.ml4) v(xmacro.ml5) v(xmacro.ml6) v(xmacro.ml7) v(xmacro.ml8) v(xmacro.ml9) v(xmacro.ml10) v(xmacro.ml11) v(xmacro.ml12) v(xmacro.ml13) v(xmacro.ml14) v(xmacro.ml15)
 save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
 run
-rusage totaltime
 let points = length(time)
 echo "sim_points = $&points"
 
 set wr_singlescale
 set wr_vecnames
-wrdata slice.dat v(clk) v(xmacro.sae) v(xmacro.predict) v(xmacro.ml0) v(xmacro.ml1) v(xmacro.ml2) v(xmacro.ml3) v(xmacro.ml4) v(xmacro.ml5) v(xmacro.ml6) v(xmacro.ml7) v(xmacro.ml8) v(xmacro.ml9) v(xmacro.ml10) v(xmacro.ml11) v(xmacro.ml12) v(xmacro.ml13) v(xmacro.ml14) v(xmacro.ml15) v(xmacro.ml_rep) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(vref) v(xmacro.vbp) v(vdd)
+wrdata slice.dat v(clk) v(xmacro.rst) v(xmacro.sae) v(xmacro.predict) v(xmacro.ml0) v(xmacro.ml1) v(xmacro.ml2) v(xmacro.ml3) v(xmacro.ml4) v(xmacro.ml5) v(xmacro.ml6) v(xmacro.ml7) v(xmacro.ml8) v(xmacro.ml9) v(xmacro.ml10) v(xmacro.ml11) v(xmacro.ml12) v(xmacro.ml13) v(xmacro.ml14) v(xmacro.ml15) v(xmacro.ml_rep) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(vref) v(xmacro.vbp) v(vdd)
 let sweep = v(tripml)
 setscale sweep
 wrdata trip_dc.dat v(trip_dc)
+
+* CPU TIME
+* ngspice reports wall time alone, so the post reads the tick rate and this
+* process's /proc stat line (PPID is ngspice under its shell). Backquotes
+* would be expanded by ngspice itself, so each goes on its own line.
+shell getconf CLK_TCK | tee cpu.txt
+shell cat /proc/${PPID}/stat | tee -a cpu.txt
 .endc
 .end

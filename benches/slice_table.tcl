@@ -36,12 +36,22 @@ set slice(line_f) 15  ;# 16-bit miss in search 0, match in search 3
 # TIMING (seconds)
 set slice(first_edge)     40e-9
 set slice(clock_period)   5e-9
+set slice(clock_duty)     0.5     ;# high share of the period
 set slice(key_delay)      0.3e-9
 set slice(edge_ramp)      100e-12
 set slice(source_ohms)    200
 set slice(time_step)      100e-12
-set slice(decision_delay) 4e-9    ;# after each falling clock edge
 
-# The run goes on 7 ns past edge 3, not 5 ns, because search 3 is read 4 ns
-# after its falling edge (22.5 ns).
+# Setup of sky130_fd_sc_hd__dfxtp_1 from D to the rising CLK edge. We take
+# 0.36 ns, the ss_100C_1v60 fall_constraint interpolated at 0.01 ns of CLK and
+# 0.25 ns of D transition. That is the largest setup_rising there or in
+# tt_025C_1v80 for a D transition up to 0.25 ns, over three times what MATCH
+# shows at tt. The tables' own largest entry, 1.97 ns, is for a 5 ns D edge.
+set slice(capture_setup)  0.36e-9
+
+set slice(decision_delay) 4e-9    ;# predict margin bench, after each falling clock edge
+
+# The clock rises once more 5 ns after edge 3 to capture search 3. The run
+# goes on to 7 ns because the predict margin bench reads search 3 4 ns after
+# its falling edge.
 set slice(stop_after)     7e-9

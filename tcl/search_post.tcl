@@ -152,6 +152,8 @@ proc main {} {
 
     set levels [storage_levels [file join $directory storage.dat]]
     set bits [storage_correct $levels [dict get $table entries] $vdd]
+    set toggles [stim::key_toggles [dict get $table keys] [stim::search_initial_key]]
+    set cpu [cpu_seconds [file join $directory cpu.txt]]
 
     set channel [open [file join $directory search_keys.txt] w]
     puts $channel [key_report $rows]
@@ -161,6 +163,8 @@ proc main {} {
     puts [format "power_mw = %.4f" $power]
     puts [format "power_timing_mw = %.4f" $timing]
     puts "bits_correct = $bits"
+    puts [format "key_toggles_avg = %.3f" $toggles]
+    puts [format "cpu_s = %.2f" $cpu]
 }
 
 if {[catch main message]} {

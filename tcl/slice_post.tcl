@@ -8,7 +8,9 @@ proc line {r} {
 }
 
 # SEARCH EVENTS
-# Clock edges, PREDICT and SAE of every search, each found within its own cycle
+# Clock edges, PREDICT and SAE of every search, each found within its own
+# cycle, and the capture edge where the encoder registers the search: the
+# next rising clock edge
 
 proc search_events {wave table vdd} {
     set half [expr {$vdd / 2}]
@@ -24,10 +26,13 @@ proc search_events {wave table vdd} {
             set fall [wave::cross $wave v(clk) $half fall $rise $end]
             set predict [wave::cross $wave v(xmacro.predict) $half rise $rise $end]
             set sae [wave::cross $wave v(xmacro.sae) $half rise $rise $end]
+            set capture [wave::cross $wave v(clk) $half rise $fall \
+                             [expr {$nominal + 1.25 * $period}]]
         } on error message {
             return -code error "search $k: $message"
         }
-        lappend searches [dict create rise $rise fall $fall predict $predict sae $sae]
+        lappend searches [dict create rise $rise fall $fall predict $predict sae $sae \
+                              capture $capture]
         incr k
     }
     return $searches
@@ -136,19 +141,23 @@ proc match_minus_vref {wave table searches} {
     return $worst
 }
 
+# Over the four searches, up to the capture edge of the last one
 proc vbp_excursion {wave searches} {
     set start [dict get [lindex $searches 0] rise]
-    set end [wave::last $wave]
+    set end [dict get [lindex $searches end] capture]
     set base [wave::value $wave v(xmacro.vbp) $start]
     expr {max([wave::maximum $wave v(xmacro.vbp) $start $end] - $base,
               $base - [wave::minimum $wave v(xmacro.vbp) $start $end])}
 }
 
+# MATCH is judged where the encoder's flip-flop must hold it: at the capture
+# edge less its setup time
 proc decisions {wave table searches vdd} {
+    set setup [dict get $table capture_setup]
     set count 0
     set k 0
     foreach search $searches {
-        set time [expr {[dict get $search fall] + [dict get $table decision_delay]}]
+        set time [expr {[dict get $search capture] - $setup}]
         set hits [lindex [matching $table $k] 0]
         for {set r 0} {$r < 16} {incr r} {
             set high [expr {[wave::value $wave v(match$r) $time] > $vdd / 2}]
@@ -159,6 +168,35 @@ proc decisions {wave table searches vdd} {
         incr k
     }
     return $count
+}
+
+# RST must outlast the clearing of PREDICT, the one strobe net of the 16 line
+# slices. Each search gives the time from PREDICT below 0.1 vdd to RST
+# falling through vdd/2, and the smallest is kept. PREDICT is looked for from
+# half a period before the rising clock edge, well after the previous
+# search's own clearing.
+proc predict_clear {wave table searches vdd} {
+    set period [dict get $table clock_period]
+    set worst {}
+    set k 0
+    foreach search $searches {
+        set rise [dict get $search rise]
+        set open [expr {max($rise - $period / 2, [wave::first $wave])}]
+        try {
+            set low [wave::cross $wave v(xmacro.predict) [expr {0.1 * $vdd}] fall \
+                         $open [dict get $search fall]]
+            set reset [wave::cross $wave v(xmacro.rst) [expr {$vdd / 2}] fall \
+                           $rise [dict get $search fall]]
+        } on error message {
+            return -code error "search $k: $message"
+        }
+        set clear [expr {$reset - $low}]
+        if {$worst eq "" || $clear < $worst} {
+            set worst $clear
+        }
+        incr k
+    }
+    return $worst
 }
 
 # MAIN
@@ -186,7 +224,9 @@ proc main {} {
         predict_match_margin_mv [format %.2f [expr {1e3 * [predict_match_margin $wave $table $searches $trip]}]] \
         match_minus_vref_mv [format %.2f [expr {1e3 * [match_minus_vref $wave $table $searches]}]] \
         vbp_excursion_mv [format %.2f [expr {1e3 * [vbp_excursion $wave $searches]}]] \
-        decisions_correct [decisions $wave $table $searches $vdd]]
+        decisions_correct [decisions $wave $table $searches $vdd] \
+        predict_clear_ps [format %.1f [expr {1e12 * [predict_clear $wave $table $searches $vdd]}]] \
+        cpu_s [format %.2f [cpu_seconds [file join $directory cpu.txt]]]]
 
     foreach {name value} $figures {
         puts "$name = $value"

@@ -80,6 +80,32 @@ proc stim::slice_edges {table} {
     return $edges
 }
 
+# The key that the search bench holds before edge 0
+proc stim::search_initial_key {} {
+    string repeat 0 16
+}
+
+# Search-line bits that change per search on average, counted from the key
+# held before the first search
+proc stim::key_toggles {keys initial} {
+    if {[llength $keys] == 0} {
+        return -code error "no keys"
+    }
+    tcam::check_key $initial
+    set count 0
+    set previous $initial
+    foreach key $keys {
+        tcam::check_key $key
+        foreach a [split $previous ""] b [split $key ""] {
+            if {$a ne $b} {
+                incr count
+            }
+        }
+        set previous $key
+    }
+    expr {double($count) / [llength $keys]}
+}
+
 proc stim::search_stop {table} {
     expr {[lindex [search_edges $table] end] + [dict get $table stop_after]}
 }
@@ -186,8 +212,10 @@ proc stim::search_deck {table} {
         lappend times [expr {$edge + $key_delay}]
     }
     set events [Columns $keys $times]
+    set initial [search_initial_key]
     for {set column 0} {$column < 16} {incr column} {
-        lappend lines [pwl key$column 0 [dict get $events $column] $edge_ramp $source_ohms]
+        lappend lines [pwl key$column [tcam::bit $initial $column] \
+            [dict get $events $column] $edge_ramp $source_ohms]
     }
 
     # Slots 0 to 15 write each entry's complement and slots 16 to 31 the
@@ -240,11 +268,13 @@ proc stim::slice_deck {table} {
         lappend lines "$source $node 0 {vdd}"
     }
 
+    # The clock rises once more after the last search, the encoder's capture edge
     lappend lines "" "* CLOCK"
     set events {}
     foreach edge $edges {
-        lappend events [list $edge 1] [list [expr {$edge + $clock_period / 2}] 0]
+        lappend events [list $edge 1] [list [expr {$edge + $clock_period * $clock_duty}] 0]
     }
+    lappend events [list [expr {[lindex $edges end] + $clock_period}] 1]
     lappend lines [pwl clk 0 $events $edge_ramp $source_ohms]
 
     # The key starts at the last key, so search 0 sees every search line switch

@@ -94,13 +94,32 @@ test offset-10 {empty file} -setup {
 } -returnCodes error -match glob -result {*holds no decisions}
 
 # POST SCRIPT
-test offset-11 {post prints the figure} -setup {
+test offset-11 {post prints the figure and the CPU time} -setup {
     file mkdir [file join $scratch post_good]
     file copy -force [file join $cases offset_minus10.txt] \
         [file join $scratch post_good offset_decisions.txt]
+    file copy -force [file join $cases cpu_known.txt] [file join $scratch post_good cpu.txt]
 } -body {
     run_post [file join $scratch post_good]
-} -result {0 {offset_mv = -10.001}}
+} -result {0 {offset_mv = -10.001
+cpu_s = 130.00}}
+
+test offset-11a {post fails without the CPU time} -setup {
+    file mkdir [file join $scratch post_no_cpu]
+    file copy -force [file join $cases offset_minus10.txt] \
+        [file join $scratch post_no_cpu offset_decisions.txt]
+} -body {
+    run_post [file join $scratch post_no_cpu]
+} -match glob -result {1 {offset: cannot read */cpu.txt*}}
+
+test offset-11b {post fails on a garbled CPU time} -setup {
+    file mkdir [file join $scratch post_bad_cpu]
+    file copy -force [file join $cases offset_minus10.txt] \
+        [file join $scratch post_bad_cpu offset_decisions.txt]
+    file copy -force [file join $cases cpu_garbled.txt] [file join $scratch post_bad_cpu cpu.txt]
+} -body {
+    run_post [file join $scratch post_bad_cpu]
+} -match glob -result {1 {offset: *bad tick count "123e5"*}}
 
 test offset-12 {post fails without a file} -setup {
     file mkdir [file join $scratch post_empty]

@@ -60,8 +60,10 @@ test slice-table-6 {decisions of the whole table} -body {
 } -result {{0 3 6 8 10 13 14} {0 5 7 10 13 14} {0 3 6 8 10 13 14} {2 5 11 14 15}}
 
 # SYNTHETIC RUN
-# Searches start at 1, 6, 11 and 16 ns. Within a search, at offsets from its
-# rising edge: reset ends at 0.4 ns, a miss line peaks at 0.8 ns and settles at
+# Searches start at 40, 45, 50 and 55 ns, and the clock rises once more at
+# 60 ns. Within a search, at offsets from its rising edge: PREDICT falls from
+# the previous strobe at 0.2 ns (below 0.1 vdd at 0.24 ns), RST falls at
+# 0.35 ns, reset ends at 0.4 ns, a miss line peaks at 0.8 ns and settles at
 # 0.25 V, PREDICT rises at 1.4 ns, CLK falls at 2.5 ns, SAE rises at 2.6 ns and
 # MATCH switches 0.6 ns after CLK falls (0.8 ns for line W in search 1).
 
@@ -99,8 +101,9 @@ proc slice_data {directory args} {
     global vdd line_w table
     set base [dict get $table first_edge]
     set options [dict merge {peak {} predict {} sense {} flip {} no_reset {} drop {} no_sae -1
-        delay 0.8e-9 vbp {-30e-3 20e-3}} $args]
-    set names {v(clk) v(xmacro.sae) v(xmacro.predict)}
+        delay 0.8e-9 vbp {-30e-3 20e-3} duty 0.5 capture 1 predict_fall {} predict_dip {}
+        predict_stuck -1 rst_fall {}} $args]
+    set names {v(clk) v(xmacro.rst) v(xmacro.sae) v(xmacro.predict)}
     for {set r 0} {$r < 16} {incr r} {
         lappend names v(xmacro.ml$r)
     }
@@ -116,6 +119,7 @@ proc slice_data {directory args} {
     }
     dict set signals v(vref) [list 0 [expr {$vdd / 2}]]
     dict set signals v(vdd) [list 0 $vdd]
+    dict set signals v(xmacro.predict) [list 0 $vdd]
 
     # Bias kicks: one before edge 0 that the measurement must skip, then one
     # in search 1 and one in search 2
@@ -126,15 +130,23 @@ proc slice_data {directory args} {
             [expr {$time + 0.1e-9}] 0.7
     }
 
+    set fall [expr {5e-9 * [dict get $options duty]}]
     for {set k 0} {$k < 4} {incr k} {
         set edge [expr {$base + $k * 5e-9}]
         step v(clk) $edge $vdd
-        step v(clk) [expr {$edge + 2.5e-9}] 0
+        step v(clk) [expr {$edge + $fall}] 0
+        step v(xmacro.rst) [expr {$edge + 0.05e-9}] $vdd
+        set rst_fall [expr {[dict exists $options rst_fall $k] ? [dict get $options rst_fall $k] : 0.35e-9}]
+        step v(xmacro.rst) [expr {$edge + $rst_fall}] 0
         if {$k > 0} {
-            step v(xmacro.predict) [expr {$edge + 0.2e-9}] 0
             step v(xmacro.sae) [expr {$edge + 0.1e-9}] 0
         }
-        step v(xmacro.predict) [expr {$edge + 1.4e-9}] $vdd
+        if {$k != [dict get $options predict_stuck]} {
+            set low [expr {[dict exists $options predict_dip $k] ? [dict get $options predict_dip $k] : 0}]
+            set predict_fall [expr {[dict exists $options predict_fall $k] ? [dict get $options predict_fall $k] : 0.2e-9}]
+            step v(xmacro.predict) [expr {$edge + $predict_fall}] $low
+            step v(xmacro.predict) [expr {$edge + 1.4e-9}] $vdd
+        }
         if {$k != [dict get $options no_sae]} {
             step v(xmacro.sae) [expr {$edge + 2.6e-9}] $vdd
         }
@@ -163,8 +175,11 @@ proc slice_data {directory args} {
 
             set decision [expr {[matches $r $k] != ("$k $r" in [dict get $options flip])}]
             set delay [expr {$k == 1 && $r == $line_w ? [dict get $options delay] : 0.6e-9}]
-            step v(match$r) [expr {$edge + 2.5e-9 + $delay}] [expr {$decision * $vdd}]
+            step v(match$r) [expr {$edge + $fall + $delay}] [expr {$decision * $vdd}]
         }
+    }
+    if {[dict get $options capture]} {
+        step v(clk) [expr {$base + 20e-9}] $vdd
     }
 
     set stop [expr {$base + 22e-9}]
@@ -241,10 +256,16 @@ proc fresh {} {
     makeDirectory run
 }
 
+# The run's CPU time file, 130 s of user and system time
+proc cpu_data {directory} {
+    file copy -force [file join $::root tests cases cpu_known.txt] [file join $directory cpu.txt]
+}
+
 proc slice_run {args} {
     set directory [fresh]
     slice_data $directory {*}$args
     trip_data $directory
+    cpu_data $directory
     run_post slice_post.tcl $directory
 }
 
@@ -260,7 +281,9 @@ predict_miss_margin_mv = 300.00
 predict_match_margin_mv = 250.00
 match_minus_vref_mv = 800.00
 vbp_excursion_mv = 30.00
-decisions_correct = 64} {}}
+decisions_correct = 64
+predict_clear_ps = 110.0
+cpu_s = 130.00} {}}
 
 test slice-post-2 {delay runs from the falling clock edge} -body {
     figure [slice_run delay 1.7e-9] eval_delay_ns
@@ -330,10 +353,114 @@ test slice-post-17 {decisions are read after the falling edge of their own searc
     figure [slice_run flip {{0 0} {0 1} {2 7}}] decisions_correct
 } -result 61
 
+# With the setup time s, W's MATCH switching at 2.5 ns - 1.5 s after CLK falls
+# is in time and at 2.5 ns - 0.75 s is late. Judging at the falling edge, the
+# next falling edge, a fixed time after CLK falls or with s doubled or halved
+# gets one of these wrong.
+set setup [dict get $table capture_setup]
+
+test slice-post-17a {W in time for the capture edge} -body {
+    figure [slice_run delay [expr {2.5e-9 - 1.5 * $setup}]] decisions_correct
+} -result 64
+
+test slice-post-17b {W too late for the capture edge} -body {
+    figure [slice_run delay [expr {2.5e-9 - 0.75 * $setup}]] decisions_correct
+} -result 63
+
+test slice-post-17c {at 45% duty the capture edge is 2.75 ns after CLK falls} -body {
+    figure [slice_run duty 0.45 delay [expr {2.75e-9 - 1.5 * $setup}]] decisions_correct
+} -result 64
+
+test slice-post-17d {at 45% duty W too late for the capture edge} -body {
+    figure [slice_run duty 0.45 delay [expr {2.75e-9 - 0.75 * $setup}]] decisions_correct
+} -result 63
+
+test slice-post-17e {no capture edge after search 3} -body {
+    slice_run capture 0
+} -match glob -result {1 {} {slice_post: search 3: *v(clk) does not rise*}}
+
+# SETUP FROM THE KIT'S LIBERTY
+
+# Setup tables of sky130_fd_sc_hd__dfxtp_1, each {clk_transitions d_transitions rows}
+proc setup_tables {corner} {
+    set path [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib \
+                  sky130_fd_sc_hd__$corner.lib]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set start [string first {cell ("sky130_fd_sc_hd__dfxtp_1")} $text]
+    if {$start < 0} {
+        return -code error "$path has no sky130_fd_sc_hd__dfxtp_1"
+    }
+    set cell [string range $text $start [string first {cell (} $text [expr {$start + 10}]]]
+    set tables {}
+    foreach timing [regexp -all -inline {timing \(\) \{.*?timing_type : "[a-z_]+"} $cell] {
+        if {![string match {*"setup_rising"} $timing]} {
+            continue
+        }
+        foreach {-> clks ds values} [regexp -all -inline \
+                {_constraint \("[^"]*"\) \{\s*index_1\("([^"]*)"\);\s*index_2\("([^"]*)"\);\s*values\(([^;]*)\);} \
+                $timing] {
+            set rows [lmap row [regexp -all -inline {"[^"]*"} $values] {
+                split [string trim $row {"}] ,
+            }]
+            lappend tables [list [split $clks ,] [split $ds ,] $rows]
+        }
+    }
+    return $tables
+}
+
+# On the first row (the fastest CLK edge), linear in the D transition up to the second column
+proc setup_at {setup d} {
+    lassign $setup clks ds rows
+    lassign $ds d0 d1
+    lassign [lindex $rows 0] v0 v1
+    expr {$v0 + ($v1 - $v0) * ($d - $d0) / ($d1 - $d0)}
+}
+
+test slice-setup-1 {capture setup is the largest dfxtp_1 setup_rising up to a 0.25 ns D edge} -body {
+    set values {}
+    foreach corner {ss_100C_1v60 tt_025C_1v80} {
+        foreach setup [setup_tables $corner] {
+            lappend values [setup_at $setup 0.01] [setup_at $setup 0.25]
+        }
+    }
+    set largest [tcl::mathfunc::max {*}$values]
+    list [llength $values] [format %.4f $largest] \
+        [expr {abs($largest * 1e-9 - [dict get $table capture_setup]) < 0.5e-12}]
+} -result {8 0.3600 1}
+
+# RST AGAINST PREDICT
+
+test slice-post-17f {RST latest after PREDICT in search 1} -body {
+    figure [slice_run rst_fall {1 0.30e-9 3 0.32e-9}] predict_clear_ps
+} -result 60.0
+
+test slice-post-17g {RST latest after PREDICT in search 3} -body {
+    figure [slice_run rst_fall {1 0.32e-9 3 0.30e-9}] predict_clear_ps
+} -result 60.0
+
+test slice-post-17h {RST falls before PREDICT is low} -body {
+    figure [slice_run predict_fall {2 0.4e-9}] predict_clear_ps
+} -result -90.0
+
+test slice-post-17i {PREDICT dips to 0.5 V only in search 2} -body {
+    slice_run predict_dip {2 0.5}
+} -match glob -result {1 {} {slice_post: search 2: *v(xmacro.predict) does not fall through 0.18*}}
+
+test slice-post-17j {PREDICT stays high through search 2} -body {
+    slice_run predict_stuck 2
+} -match glob -result {1 {} {slice_post: search 2: *v(xmacro.predict)*}}
+
+test slice-post-17k {RST not saved} -body {
+    slice_run drop v(xmacro.rst)
+} -match glob -result {1 {} {slice_post: search 0: *missing vector v(xmacro.rst)}}
+
 test slice-post-18 {trip point of a steeper inverter} -setup {
     set directory [fresh]
     slice_data $directory
     trip_data $directory {0 1.8 0.4 1.8 0.5 0 1.8 0}
+    cpu_data $directory
 } -body {
     figure [run_post slice_post.tcl $directory] trip_v
 } -result 0.4500
@@ -383,7 +510,15 @@ test slice-post-25 {garbled slice.dat} -setup {
     close $channel
 } -body {
     run_post slice_post.tcl $directory
-} -match glob -result {1 {} {slice_post: *2 values, expected 40}}
+} -match glob -result {1 {} {slice_post: *2 values, expected 41}}
+
+test slice-post-25a {missing cpu.txt} -setup {
+    set directory [fresh]
+    slice_data $directory
+    trip_data $directory
+} -body {
+    run_post slice_post.tcl $directory
+} -match glob -result {1 {} {slice_post: cannot read */cpu.txt}}
 
 test slice-post-26 {supply not set} -setup {
     set directory [fresh]
