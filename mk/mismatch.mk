@@ -1,0 +1,65 @@
+# MISMATCH, ENERGY AND CROSSINGS
+MISMATCH_OUT := build/signoff-mismatch
+MISMATCH_SAMPLES ?= 30
+MISMATCH_JOBS ?= 2
+PREDICT_CORNERS := ss_cold sf_hot ff_hot
+CROSSING_CORNERS := ss_cold_low ss_hot ff_low_hot ff_cold ff_hot_high
+DUTY_CORNERS := tt ss_cold
+
+.PHONY: predict-margin energy crossings latch-referral
+
+build/stim/predict_stim.spice build/stim/predict_ic.spice &: tcl/predict_stim.tcl tcl/stim.tcl benches/slice_table.tcl
+	tclsh tcl/predict_stim.tcl build/stim
+
+build/stim/slice_stim_duty45.spice build/mismatch/slice_duty45.sp &: tcl/duty_stim.tcl tcl/stim.tcl benches/slice_table.tcl benches/slice.sp
+	tclsh tcl/duty_stim.tcl 0.45
+
+predict-margin: netlists build/stim/predict_stim.spice build/stim/predict_ic.spice
+	@mkdir -p build/mismatch
+	set -o pipefail; signoff sim -j $(MISMATCH_JOBS) --samples $(MISMATCH_SAMPLES) --out $(MISMATCH_OUT)/predict_margin \
+		benches/predict_margin.toml predict | tee build/mismatch/predict_margin.log
+	tclsh tcl/predict_margin_table.tcl $(MISMATCH_OUT)/predict_margin \
+		build/mismatch/predict_margin.md $(MISMATCH_SAMPLES) $(PREDICT_CORNERS)
+	cat build/mismatch/predict_margin.md
+
+energy: netlists build/stim/predict_stim.spice build/stim/predict_ic.spice
+	@mkdir -p build/mismatch
+	set -o pipefail; signoff sim --corner tt --samples 0 --out $(MISMATCH_OUT)/energy \
+		benches/predict_margin.toml energy | tee build/mismatch/energy.log
+	cp $(MISMATCH_OUT)/energy/spec/energy/tt/post.log build/mismatch/energy.txt
+
+# One macro run at a time, because each holds about 4.4 GB. Every corner runs
+# even when one fails, and the target fails at the end.
+crossings: netlists stim build/stim/slice_stim_duty45.spice build/mismatch/slice_duty45.sp
+	@mkdir -p build/mismatch/crossings
+	@status=0; \
+	for corner in $(CROSSING_CORNERS); do \
+		signoff sim --corner $$corner --out $(MISMATCH_OUT)/crossings/$$corner \
+			benches/crossings.toml slice > build/mismatch/crossings/$$corner.log 2>&1 || status=1; \
+		cat build/mismatch/crossings/$$corner.log; \
+	done; \
+	for corner in $(DUTY_CORNERS); do \
+		signoff sim --corner $$corner --out $(MISMATCH_OUT)/crossings/duty45_$$corner \
+			benches/crossings.toml slice_duty45 > build/mismatch/crossings/duty45_$$corner.log 2>&1 || status=1; \
+		cat build/mismatch/crossings/duty45_$$corner.log; \
+	done; \
+	exit $$status
+
+# 10 mV in series with the gate of latch NMOS M3, on a copy of the netlists
+LATCH_COPY := build/mismatch/latch_m3
+
+latch-referral: netlists
+	@mkdir -p $(LATCH_COPY)
+	cp build/xschem/*.spice $(LATCH_COPY)/
+	sed -i 's/^XM3 SETB RESETB DP VSS /vm3shift m3gate RESETB 10m\nXM3 SETB m3gate DP VSS /' $(LATCH_COPY)/ml_slice.spice
+	grep -q '^vm3shift m3gate RESETB 10m$$' $(LATCH_COPY)/ml_slice.spice
+	set -o pipefail; signoff sim --corner tt --samples 0 --out $(MISMATCH_OUT)/latch_base \
+		benches/predict_margin.toml offset | tee build/mismatch/latch_base.log
+	set -o pipefail; signoff sim --corner tt --samples 0 --out $(MISMATCH_OUT)/latch_m3 -D netlists=$(LATCH_COPY) \
+		benches/predict_margin.toml offset | tee build/mismatch/latch_m3.log
+	@set -e; \
+	base=$$(sed -n 's/^offset_mv = //p' $(MISMATCH_OUT)/latch_base/spec/offset/tt/post.log); \
+	shifted=$$(sed -n 's/^offset_mv = //p' $(MISMATCH_OUT)/latch_m3/spec/offset/tt/post.log); \
+	test -n "$$base"; test -n "$$shifted"; \
+	awk -v base=$$base -v shifted=$$shifted 'BEGIN { printf "offset %.3f mV, with 10 mV on M3 %.3f mV, shift %.3f mV\n", base, shifted, shifted - base }' \
+		| tee build/mismatch/latch_referral.txt

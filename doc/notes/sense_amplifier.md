@@ -34,7 +34,7 @@ A 10 mV source in series with one gate moves the measured offset by the followin
 | --- | --- |
 | one INP finger | 5.9 |
 | one INN finger | 6.5 |
-| latch NMOS M3 | 1.8 |
+| latch NMOS M3 | 1.76, offset lower (`make latch-referral`, schematic of commit a422ea7, nominal devices, bisection steps of 0.2 mV) |
 | compensation M25 | 1.5 |
 | latch PMOS M5 | 0.1 |
 

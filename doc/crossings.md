@@ -1,0 +1,46 @@
+# Corner crossings
+
+The locked corners pair slow devices with low supply and cold, and fast devices with high supply and heat. The specification's ranges also allow the crossings in between, where a circuit that is tuned on the locked corners can fall over: slow devices when hot, fast devices at low supply or cold, passives that move against the transistors, and a clock whose high phase is shorter than half the period. We ran the slice bench, the shortest bench that holds the whole match-line path, once at each crossing below. None of these runs is part of CI.
+
+## Runs
+
+`make crossings` runs `signoff sim benches/crossings.toml slice --corner CORNER` for each of the first five corners, one whole-macro run at a time, and then the 45% duty variant at tt and ss_cold. The duty variant is `build/mismatch/slice_duty45.sp`, written by `tcl/duty_stim.tcl` from `benches/slice.sp` with its stimulus include pointed at `build/stim/slice_stim_duty45.spice`. That stimulus is the slice bench's with `clock_duty` set to 0.45, so CLK falls 2.25 ns after each rising edge instead of 2.5 ns. Every run is on the schematic with nominal devices.
+
+| Corner | Process | VDD (V) | Temperature (C) | Passives | CLK duty |
+| --- | --- | --- | --- | --- | --- |
+| ss_cold_low | ss | 1.62 | 0 | low | 50% |
+| ss_hot | ss | 1.62 | 100 | high | 50% |
+| ff_low_hot | ff | 1.62 | 100 | low | 50% |
+| ff_cold | ff | 1.98 | 0 | low | 50% |
+| ff_hot_high | ff | 1.98 | 100 | high | 50% |
+| tt | tt | 1.80 | 27 | typical | 45% |
+| ss_cold | ss | 1.62 | 0 | high | 45% |
+
+## Results
+
+All runs were made on 2026-12-23 by `make crossings` on the schematic of commit a422ea7, one macro run at a time. The slice bench and its post are those of commit 75f61cb, and rerunning that post on the saved waveforms gives the same figures. For comparison with the duty variant, the plain slice bench was also run at tt and ss_cold from the same configuration (`signoff sim benches/crossings.toml slice --corner tt` and `--corner ss_cold`). Every run finished, and every row of `benches/crossings.toml` was met. The table holds every figure that the slice bench printed.
+
+| Figure | ss_cold_low | ss_hot | ff_low_hot | ff_cold | ff_hot_high | tt, 45% | ss_cold, 45% | tt, 50% | ss_cold, 50% |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| eval_delay_ns (at most 2.0) | 1.4458 | 1.2320 | 0.7994 | 0.5400 | 0.5704 | 0.7422 | 1.7432 | 0.7432 | 1.4594 |
+| margin_mv (at least 200) | 1054.80 | 914.87 | 1543.77 | 1977.87 | 1971.78 | 1651.52 | 1074.39 | 1741.78 | 1048.59 |
+| miss_peak_v (at most 0.9) | 0.2012 | 0.2845 | 0.3090 | 0.3573 | 0.4482 | 0.3058 | 0.1989 | 0.3058 | 0.1990 |
+| trip_v | 0.6722 | 0.6298 | 0.6124 | 0.6973 | 0.6652 | 0.6725 | 0.6722 | 0.6725 | 0.6722 |
+| predict_miss_margin_mv | 478.43 | 357.72 | 316.41 | 351.68 | 246.41 | 376.98 | 479.33 | 377.01 | 479.27 |
+| predict_match_margin_mv (at least 100) | 476.78 | 457.21 | 485.67 | 519.52 | 526.59 | 529.29 | 476.24 | 529.16 | 477.76 |
+| match_minus_vref_mv | 422.99 | 360.19 | 752.67 | 960.49 | 957.67 | 797.81 | 435.52 | 848.31 | 417.73 |
+| vbp_excursion_mv | 13.84 | 13.91 | 18.52 | 21.19 | 19.31 | 16.48 | 11.60 | 16.48 | 11.60 |
+| decisions_correct (at least 64) | 64 | 64 | 64 | 64 | 64 | 64 | 64 | 64 | 64 |
+| predict_clear_ps (at least 100) | 372.8 | 356.8 | 240.7 | 174.3 | 178.9 | 244.6 | 371.6 | 244.6 | 372.8 |
+| sim_points | 788 | 781 | 789 | 834 | 816 | 817 | 786 | 812 | 792 |
+| cpu_s | 95.12 | 87.07 | 98.86 | 98.27 | 96.05 | 106.20 | 97.19 | 112.65 | 110.42 |
+
+The bounds in the first column are those of the specification and of the project's rows, which `benches/crossings.toml` applies at these corners. An earlier trial at ss_cold_low, on an earlier revision of the circuit, ended with exit code -9 (killed) while four other macro runs held most of the machine's memory. It is not counted here.
+
+## Observations
+
+- No crossing stops the macro from working. All 64 decisions are right everywhere, and the smallest sense margin (915 mV at ss_hot) and the highest miss peak (0.45 V at ff_hot_high) stay far from their bounds.
+- Slow devices at 100 C give the lowest sense margin (915 mV) and the lowest matched line above VREF (360 mV), both below those of the locked ss_cold corner.
+- Fast devices with high passives at 1.98 V and 100 C give the smallest one-bit miss margin at PREDICT (246 mV), and fast devices at 1.98 V and 0 C the shortest clear of PREDICT before RST falls (174 ps). Both keep a wide margin.
+- A 45% CLK duty costs nothing at tt, where SAE follows CLK falling, except 90 mV of sense margin because the lines are read 0.25 ns earlier. At ss_cold, SAE waits for PREDICT at either duty, so MATCH comes at about the same time after the rising edge (34 ps later) and eval_delay grows by the 0.25 ns that CLK falls earlier, from 1.459 to 1.743 ns. That is still within the specification's 2.0 ns but no longer within the 1.5 ns stretch.
+- Low passives at ss_cold (ss_cold_low) change eval_delay by less than 15 ps against the locked ss_cold corner with high passives.

@@ -1,0 +1,113 @@
+# Predict margin under mismatch
+
+The predict decision is made once per search, when PREDICT rises. PREDICT follows the replica line through the replica slice's trip inverter and timing_gen, and each controller then compares its own line with its own trip inverter. A matched line must be above its trip point at that instant, or its source is cut and it stays at the miss level. A one-bit miss must be below its trip point, or its source keeps running and the line is not terminated. Under mismatch, the replica's source and trip inverter move the instant of PREDICT, while each line's source and trip inverter move the line level and the threshold that it is judged against. The slice bench shows the margins with nominal devices only. This note gives them with every device drawn.
+
+## Bench
+
+`benches/predict_margin.sp` is a reduced macro in which every device has its own mismatch draw. It contains:
+
+- the replica row and its slice, with PREDICT and SAE tied low, as `spice/tcam16x16.spice` builds them
+- rows 7, 8 and 15 of the slice table (lines M, W and F), each a `tcam_row` with its match-line wire, its slice and its word-line driver
+- 16 `sl_drv` and 32 `bl_drv` with the column wires of `spice/tcam_array.spice`, rows 0 to 7 on the near end and rows 8 to 15 on the far end
+- the compare gates of the 13 absent rows on every search line, as real nfet_01v8 devices of the cell's size with drain and source at VSS, so that the search-line edges match the macro's
+- timing_gen on VDDT, ml_bias with its 1.2 pF MIM capacitor, the control wires and the VREF source and decoupling of the macro
+- the other 13 slices as real ml_slice instances, each with a line of the tcam_row wire and one conducting compare stack at its far end (an idle one-bit miss)
+- the encoder's input load on every MATCH
+
+The 13 idle slices are real instances rather than lumped capacitors because their loads change during the search. The SAE buffer and the predict latch present a gate load that depends on their state, the 13 sources kick VBP through their drain overlap when PRE and the cut switch, and the 13 sense amplifiers draw their kickback charge from VREF at SAE. A lumped capacitance would leave out the last two. Their lines have no cell junctions, which makes them lighter than real lines, and they are not measured.
+
+| Line | Row | Entry | Role |
+| --- | --- | --- | --- |
+| M | 7 | 1110100111000101 | Heaviest matched line, no don't-care, matches key 1 |
+| W | 8 | 0110100111000101 | One-bit miss on column 15 in key 1, matches keys 0 and 2 |
+| F | 15 | 1001011000111010 | 16-bit miss in key 2, matches key 3 with KEY 0.3 ns after CLK |
+
+The stimulus is the slice bench's, written by `tcl/predict_stim.tcl` from `benches/slice_table.tcl` with the word-line selects of the absent rows left out. CLK and KEY come through 200 Ohm with 100 ps edges, and the four searches use keys 0, 1, 0 and 3 from 40 ns on. Line M is also a one-bit miss on column 15 in searches 0 and 2.
+
+## Trip points
+
+After the searches, the deck sets `trip_ohms` from 1 TOhm to 10 Ohm with `alterparam` and `reset` and runs a second transient of 38 ns. Each of the three lines is then driven from a ramp of 23 mV/ns (0.25 V to 1.05 V) through its own 10 Ohm resistor, and the trip point is the line voltage where that slice's TRIP falls through VDD/2. RST stays low because the ramp ends before the first clock edge. During the searches the 1 TOhm resistors carry about 1 pA.
+
+The match and miss margins are taken against this static trip point, as the slice bench's nominal margin is. TRIP lags a line that rises at about 1 V/ns, so at PREDICT a matched line must be above its static trip point by that lag before the predict latch sees TRIP low. The dynamic margin includes the lag. It takes the line voltage at which the slice's own TRIP fell through VDD/2 in the same search, from the first analysis, and is positive when TRIP had fallen before PREDICT.
+
+We checked that `reset` keeps the sample's mismatch in signoff's ngspice set-up. A deck that ran the ramp before and after two `reset` commands gave equal trip points for all three lines to 0.01 mV (sample 1 at ss_cold, run on the circuit before its present sizes).
+
+## Figures
+
+`tcl/predict_margin_post.tcl` reads `predict.dat` and `trip.dat`. PREDICT is taken where v(predict) crosses VDD/2 on its way up, in each search.
+
+| Figure | Meaning |
+| --- | --- |
+| trip_m_v, trip_w_v, trip_f_v | Trip point of each line's own inverter |
+| match_margin_m_mv, _w_mv, _f_mv | Each line minus its own trip point at PREDICT, lowest over the searches that it matches |
+| miss_margin_w_mv | Trip point minus line W at PREDICT in search 1 |
+| dynamic_margin_m_mv, _w_mv, _f_mv | Each line at PREDICT minus the line voltage where its own TRIP fell through VDD/2 in the same search, lowest over the searches that it matches |
+| match_margin_mv | Lowest of the matched margins |
+| miss_margin_mv | Lowest of the one-bit miss margins (W in search 1, M in searches 0 and 2) |
+| dynamic_margin_mv | Lowest of the dynamic margins |
+| wrong_decisions | MATCH of the 16 slices 4 ns after CLK falls that differs from the table, over the four searches (64 decisions) |
+
+## Running
+
+`make predict-margin` runs `signoff sim -j 2 --samples 30 benches/predict_margin.toml predict`, which draws samples with seeds 1 to 30 at ss_cold, sf_hot and ff_hot, the corners of the configuration's three rows. The rows ask that every sample has both static margins above zero and no wrong decision. The dynamic margin is printed and tabulated but has no row. `tcl/predict_margin_table.tcl` then writes the mean, the sample sigma and the worst sample of each figure to `build/mismatch/predict_margin.md`. The target is not part of `all` or CI. A sample takes about 50 s of one core and holds about 2 GB, and `MISMATCH_JOBS=1` runs one sample at a time.
+
+## Results
+
+The run below was made on 2026-12-23 by `make predict-margin`, on the schematic of commit a422ea7. Each corner has 30 samples with seeds 1 to 30, every device drawn, and the resistor and capacitor corner of each (high at ss_cold, low at ff_hot, typical at sf_hot). The 90 samples took 39 minutes on two cores. All three rows of the configuration were met: every sample has both margins above zero, and no sample made a wrong decision. Sigma is the sample standard deviation. The worst sample is the one with the lowest margin, or with the most wrong decisions.
+
+| Corner | Figure | Mean | Sigma | Worst (sample) | Mean - 5 sigma |
+| --- | --- | --- | --- | --- | --- |
+| ss_cold | match_margin_mv | 431.0 | 55.0 | 312.8 (5) | 155.9 |
+| ss_cold | miss_margin_mv | 476.5 | 17.2 | 434.4 (11) | 390.5 |
+| ss_cold | dynamic_margin_mv | 279.7 | 52.6 | 167.3 (5) | 16.9 |
+| ss_cold | match_margin_m_mv | 472.2 | 60.2 | 351.7 (5) | 171.3 |
+| ss_cold | match_margin_w_mv | 465.8 | 63.9 | 326.4 (3) | 146.1 |
+| ss_cold | match_margin_f_mv | 462.2 | 61.8 | 312.8 (5) | 153.0 |
+| ss_cold | miss_margin_w_mv | 481.6 | 16.5 | 455.3 (28) | 399.1 |
+| ss_cold | dynamic_margin_m_mv | 319.2 | 57.0 | 202.9 (5) | 34.1 |
+| ss_cold | dynamic_margin_w_mv | 312.3 | 61.2 | 176.6 (3) | 6.1 |
+| ss_cold | dynamic_margin_f_mv | 309.7 | 59.2 | 167.3 (5) | 13.8 |
+| ss_cold | trip_m_v | 0.6776 | 0.0043 | 0.6702 (1) |  |
+| ss_cold | trip_w_v | 0.6772 | 0.0052 | 0.6675 (5) |  |
+| ss_cold | trip_f_v | 0.6778 | 0.0039 | 0.6693 (13) |  |
+| ss_cold | wrong_decisions | 0.00 | 0.00 | 0 (1) |  |
+| sf_hot | match_margin_mv | 488.4 | 34.3 | 419.6 (5) | 317.0 |
+| sf_hot | miss_margin_mv | 288.2 | 17.3 | 248.6 (11) | 201.9 |
+| sf_hot | dynamic_margin_mv | 321.3 | 32.9 | 257.0 (3) | 156.9 |
+| sf_hot | match_margin_m_mv | 512.3 | 40.2 | 435.5 (21) | 311.1 |
+| sf_hot | match_margin_w_mv | 511.4 | 38.3 | 424.2 (3) | 319.8 |
+| sf_hot | match_margin_f_mv | 507.3 | 37.1 | 419.6 (5) | 321.7 |
+| sf_hot | miss_margin_w_mv | 293.4 | 17.1 | 265.0 (28) | 207.9 |
+| sf_hot | dynamic_margin_m_mv | 344.0 | 38.2 | 274.8 (21) | 152.7 |
+| sf_hot | dynamic_margin_w_mv | 342.9 | 36.9 | 257.0 (3) | 158.7 |
+| sf_hot | dynamic_margin_f_mv | 340.4 | 35.4 | 259.4 (5) | 163.2 |
+| sf_hot | trip_m_v | 0.5796 | 0.0042 | 0.5718 (10) |  |
+| sf_hot | trip_w_v | 0.5789 | 0.0056 | 0.5657 (5) |  |
+| sf_hot | trip_f_v | 0.5798 | 0.0043 | 0.5704 (13) |  |
+| sf_hot | wrong_decisions | 0.00 | 0.00 | 0 (1) |  |
+| ff_hot | match_margin_mv | 502.9 | 25.4 | 452.0 (5) | 375.8 |
+| ff_hot | miss_margin_mv | 235.9 | 19.9 | 192.3 (11) | 136.3 |
+| ff_hot | dynamic_margin_mv | 335.6 | 24.1 | 286.2 (3) | 215.0 |
+| ff_hot | match_margin_m_mv | 536.4 | 27.3 | 474.8 (5) | 399.9 |
+| ff_hot | match_margin_w_mv | 519.6 | 28.6 | 453.1 (3) | 376.7 |
+| ff_hot | match_margin_f_mv | 512.0 | 26.5 | 452.0 (5) | 379.7 |
+| ff_hot | miss_margin_w_mv | 240.6 | 20.1 | 209.1 (28) | 140.2 |
+| ff_hot | dynamic_margin_m_mv | 373.8 | 27.5 | 310.8 (5) | 236.1 |
+| ff_hot | dynamic_margin_w_mv | 352.2 | 29.0 | 286.2 (3) | 207.2 |
+| ff_hot | dynamic_margin_f_mv | 344.8 | 25.2 | 300.0 (5) | 218.7 |
+| ff_hot | trip_m_v | 0.6670 | 0.0042 | 0.6596 (10) |  |
+| ff_hot | trip_w_v | 0.6665 | 0.0054 | 0.6542 (5) |  |
+| ff_hot | trip_f_v | 0.6673 | 0.0041 | 0.6581 (13) |  |
+| ff_hot | wrong_decisions | 0.00 | 0.00 | 0 (1) |  |
+
+| Corner | Match margin, mean - 5 sigma (mV) | Miss margin, mean - 5 sigma (mV) | Both above zero | Dynamic margin, mean - 5 sigma (mV) |
+| --- | --- | --- | --- | --- |
+| ss_cold | 155.9 | 390.5 | yes | 16.9 |
+| sf_hot | 317.0 | 201.9 | yes | 156.9 |
+| ff_hot | 375.8 | 136.3 | yes | 215.0 |
+
+Mean minus five sigma stays above zero for both margins at all three corners. The match margin is thinnest at ss_cold and the miss margin at ff_hot, as with nominal devices. Once the trip inverter's lag is counted, the matched lines at ss_cold keep only 16.9 mV at five sigma (6.1 mV for line W alone), so ss_cold is where a later strobe or a faster trip inverter would buy margin.
+
+## Where the spread comes from
+
+The trip points vary little (sigma 4 to 6 mV). The rest of the spread of the match margin is mostly shared by the three lines of a sample. Lines M and F differ with a sigma of 53, 34 and 22 mV at ss_cold, sf_hot and ff_hot, against 60, 40 and 27 mV for line M alone, so about two thirds of the variance is common to the lines. The common part comes through PREDICT. Read from each sample's predict.dat, PREDICT rose in search 1 3.09 ns after the rising CLK edge at ss_cold with a sigma of 103 ps (2.19 ns and 42 ps at sf_hot, 1.38 ns and 26 ps at ff_hot), while line M rose at 0.7, 1.0 and 1.6 V/ns. PREDICT moves by more than the margin does, so part of its spread is shared with the lines' own ramps. The one-bit miss margin varies by 17 to 20 mV, because the miss level is set by the source against a conducting stack and not by the time of PREDICT.
