@@ -6,9 +6,11 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 STIM := build/stim/search_stim.spice build/stim/slice_stim.spice build/stim/slice_ic.spice
 
 .PHONY: all netlists stim test clean
-all: netlists stim rtl
+all: netlists stim rtl layout
 
 include mk/rtl.mk
+include mk/mismatch.mk
+include mk/layout.mk
 
 netlists: $(NETLISTS)
 
@@ -28,9 +30,13 @@ $(STIM) &: tcl/stim.tcl tcl/tcam_ref.tcl benches/search_table.tcl benches/slice_
 # Each macro run holds about 4.5 GB, so four at a time fit in 24 GB.
 SIGNOFF_JOBS ?= 4
 
+# Both configurations run even when the first fails, and the target fails at the end
 test: all
 	tclsh tests/all.tcl
-	signoff run -j $(SIGNOFF_JOBS) signoff/daematchsense.toml
+	@status=0; \
+	signoff run -j $(SIGNOFF_JOBS) signoff/ml_slice.toml || status=1; \
+	signoff run -j $(SIGNOFF_JOBS) signoff/daematchsense.toml || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -115,3 +115,84 @@ covers it, or says plainly that the covering part is not built yet.
        table, and compares all 512 storage nodes.
      - Row ``write_all_bits`` of the project's configuration
        (``search.bits_correct``) at every corner.
+
+The review of the first cut added the cases F1 to F6. Figures in this part
+come from the schematic slice bench (``signoff sim`` of the slice bench at
+the corner named) unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - While RST is high every TRIP is high, and PREDICT was still high from
+       the last search, so every predict latch was set and cleared only if
+       PREDICT fell before RST. At ss_cold and 0 C PREDICT reached 10% of VDD
+       42 ps after RST fell, and 60 fF more on PREDICT gave 46 of 64
+       decisions.
+     - serious
+     - The predict latch is cleared by PREDICT low, so set and clear never
+       meet. timing_gen clears PREDICT from the reset pulse, one stage ahead
+       of RST.
+     - Row ``predict_clear`` (``slice.predict_clear_ps``, at least 100 ps)
+       at every corner and at 0 and 100 C. Recorded run: ss_cold, 0 C, with
+       100 fF added on PREDICT, 64 of 64 decisions and PREDICT low 250 ps
+       before RST falls.
+   * - F2
+     - At ss_cold SAE waits for PREDICT, which came 0.9 to 1.0 ns after CLK
+       fell. 45% CLK duty gave 2.004 ns, and a replica source 3 sigma weak
+       added about 0.19 ns.
+     - moderate
+     - Precharge starts two stages sooner (PRE from the reset pulse), the
+       strobe path was resized and the replica's extra load reduced from
+       10 to 7 fF. The sense amplifier's input load on ML fell with its
+       smaller input pair.
+     - Row ``eval_delay`` at every corner. Recorded run: ss_cold, 0 C, 45%
+       duty, with the replica's source gates 11 mV weak and its trip
+       inverter 10 mV (NMOS) and 33 mV (PMOS) late, 1.89 ns and 64 of 64
+       decisions.
+   * - F3
+     - Power had 30 uW of margin and the search keys toggled 7.3 bits a
+       search.
+     - moderate
+     - The search keys toggle 8.6 bits a search. The input pair is 2.0 um2
+       a side, the compensation devices and the local SAE buffer were
+       scaled with it, the line reset device is 2.5 um, and ml_bias runs at
+       about two thirds of its former current.
+     - Row ``power`` at tt (``search.power_mw``, ``search.key_toggles_avg``).
+   * - F4
+     - Lines started charging 0.9 ns after CLK rose at tt and 100 C and a
+       cut line cost about 93% of a matched line.
+     - moderate
+     - Precharge starts at 0.74 ns (tt, 27 C) and PREDICT follows the
+       replica's trip by 0.25 ns instead of 0.5 ns. The cut line still
+       costs 99% of a matched line, because a matched line holds about two
+       thirds of its charge at PREDICT and the predict margin under
+       mismatch (five sigma, 275 mV at ss_cold) leaves no room to strobe
+       earlier. Not solved.
+     - ``make energy`` (doc/energy.md), on the schematic.
+   * - F5
+     - ``decisions_correct`` sampled MATCH 4 ns after CLK fell, after the
+       encoder had registered it. The predict-margin limit rested on an
+       assumed 20 mV, and the logs held no CPU time.
+     - moderate
+     - Each decision is judged at the next rising CLK edge less the
+       dfxtp_1 setup (0.36 ns). The limit is five sigma of the matched
+       margin's spread from ``make predict-margin`` (280 mV). Every bench
+       prints ``cpu_s`` from the run's own process times.
+     - Rows ``slice_decisions`` and ``predict_match_margin``,
+       doc/predict_margin.md.
+   * - F6
+     - A clean-clone CI run took 41 to 46 minutes on 8 cores.
+     - moderate
+     - KLU in every deck. The time steps stay, because coarser steps moved
+       the slice figures by up to 2.8 mV. The layout fault is caught by LVS
+       in the slice's own configuration. The circuit fault still reruns
+       the macro slice bench at ten points.
+     - The CI time and the summed ngspice CPU time in the README, from the
+       clean-clone run.
