@@ -22,7 +22,7 @@ daematchsense is a 16-entry by 16-bit NOR ternary CAM search macro on SKY130 at 
 | tcam_dummy | xschem | Compare stacks of a matching bit, for the replica line |
 | ml_ctrl | xschem | Reset NMOS, mirrored source and its switch, skewed trip inverter, predict latch |
 | ml_sa | xschem | StrongARM latch with an ABBA lvt input pair, NAND SR latch, output buffer |
-| ml_slice | xschem | ml_ctrl and ml_sa |
+| ml_slice | xschem, drawn (layout/) | ml_ctrl and ml_sa |
 | ml_bias | xschem | Replica compare stack into three diode units, 1.2 pF MIM to VDD |
 | timing_gen | xschem | Clock buffer, RST pulse, PRE, predict strobe, SAE |
 | wl_drv, bl_drv, sl_drv | xschem | Inverter chains |
@@ -31,7 +31,9 @@ daematchsense is a 16-entry by 16-bit NOR ternary CAM search macro on SKY130 at 
 
 ## Search cycle
 
-The rising edge of CLK starts a search and the falling edge evaluates. RST (about 0.3 ns at tt) clears the predict latches and empties the lines, then PRE turns the sources on. When the replica line passes its trip inverter, PREDICT follows after a short delay and every line still below its own trip point is cut. SAE rises when CLK is low and PREDICT is high, each StrongARM latch compares its line with VREF, and MATCH holds the result until the next evaluation. The encoder registers MATCH on the next rising edge. Writes use 2.5 ns slots with CLK held low.
+The rising edge of CLK starts a search and the falling edge evaluates. A reset pulse from the rising edge drives RST (about 0.36 ns at tt), which empties the lines, and clears PREDICT one stage ahead of RST. Each predict latch is cleared while PREDICT is low, so no latch can still be set when RST lets go. PRE follows the same pulse and turns the sources on 0.74 ns after CLK rises at tt. When the replica line passes its trip inverter, PREDICT follows about 0.25 ns later (tt) and every line still below its own trip point is cut. SAE rises when CLK is low and PREDICT is high, each StrongARM latch compares its line with VREF, and MATCH holds the result until the next evaluation. The encoder registers MATCH on the next rising edge. Writes use 2.5 ns slots with CLK held low.
+
+CLK may be high for 45% to 55% of its 5 ns period. At tt SAE follows CLK falling. At ss_cold it waits for PREDICT, so a shorter high phase adds to the delay from CLK falling (1.46 ns at 50%, 1.74 ns at 45%, 1.20 ns at 55%, ss_cold and 0 C, schematic slice bench).
 
 | Stored value | X | Y | Matches key bit |
 | --- | --- | --- | --- |
@@ -44,7 +46,7 @@ The rising edge of CLK starts a search and the falling edge evaluates. RST (abou
 
 | Port | Direction | Description |
 | --- | --- | --- |
-| CLK | input | Search clock, 200 MHz. Held low during writes. |
+| CLK | input | Search clock, 200 MHz, high for 45% to 55% of the period. Held low during writes. |
 | KEY[15:0] | input | Search key, valid within 0.3 ns after the rising edge |
 | VREF | input | Sense reference, 0.5 VDD, from up to 2 kOhm |
 | WL_SEL[15:0] | input | One-hot write row select, pulse of at least 1.5 ns |
@@ -78,14 +80,24 @@ One search run takes 5,100 to 5,700 time points and 15 to 26 minutes of one core
 
 ## Building and testing
 
-The project needs the tools of this machine image: xschem, ngspice 45 with its d_cosim and ivlng code models, Icarus Verilog, Tcl 8.6 with tcllib, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command that judges every row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the tools of this machine image: xschem, ngspice 45 with its d_cosim and ivlng code models, Icarus Verilog, Tcl 8.6 with tcllib, Magic with the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command that judges every row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ```
-make        # xschem netlists, the encoder for d_cosim, the bench stimuli
-make test   # tcltest tests, then signoff run on signoff/daematchsense.toml
+make        # xschem netlists, the encoder for d_cosim, the bench stimuli, the drawn slice
+make test   # tcltest tests, then signoff run on signoff/ml_slice.toml and signoff/daematchsense.toml
 ```
 
-`.ci/run` does the same from a clean clone and prints `signoff/pending`. A full run takes about 40 minutes on 8 cores, with four ngspice runs at a time because each macro run holds about 4.5 GB.
+`.ci/run` does the same from a clean clone and prints `signoff/pending`. It runs four ngspice runs at a time, because each macro run holds about 4.5 GB.
+
+Longer runs are make targets outside CI, and their results are recorded in doc/.
+
+| Target | Run | Record |
+| --- | --- | --- |
+| `make predict-margin` | Reduced macro with every device drawn, 30 fixed-seed samples at ss_cold, sf_hot and ff_hot | doc/predict_margin.md |
+| `make energy` | Reduced macro with its parts on separate supplies, tt | doc/energy.md |
+| `make crossings` | Slice bench at the corner crossings and at 45% CLK duty | doc/crossings.md |
+| `make latch-referral` | Offset bench with 10 mV in series with one latch gate | doc/notes/sense_amplifier.md |
+| `make layout-png` | Picture of the drawn slice | doc/ml_slice_layout.png |
 
 ## Layout of the repository
 
@@ -95,10 +107,11 @@ make test   # tcltest tests, then signoff run on signoff/daematchsense.toml
 | spice/ | Hand-written levels and the encoder's co-simulation wrapper |
 | rtl/ | tcam_prienc |
 | benches/ | ngspice decks and the tables that drive them |
+| layout/ | Magic script of the drawn slice, and its picture script |
 | tcl/ | Stimulus generator and measurements |
 | tests/ | tcltest tests, their cases and planted faults |
 | signoff/ | Configuration, locked limits, pending list |
-| doc/ | Design review and notes on design failures |
+| doc/ | Design review, records of the long runs, and notes on design failures |
 
 ## Waveforms
 
