@@ -24,8 +24,8 @@ covers it, or says plainly that the covering part is not built yet.
        right after it. SAE is the later of CLK falling and the replica's
        predict strobe, so a slow corner costs delay and not a wrong answer.
      - slice bench at every corner with KEY 0.3 ns after CLK, eval_delay at
-       0 and 100 C, ``match_minus_vref_mv``. The crossings outside CI have
-       not been run yet.
+       0 and 100 C, ``match_minus_vref_mv``. The crossings outside CI are in
+       doc/crossings.md (``make crossings``).
    * - R2
      - A one-bit miss settles near 0.25 V against a trip point that falls to
        about 0.36 V at fast and hot, and a boosted wrong call gave a false
@@ -41,8 +41,9 @@ covers it, or says plainly that the covering part is not built yet.
      - serious
      - Trip NMOS and each source unit are 1 um2. The replica carries about
        25% more load than the heaviest line, so the margin is in volts.
-     - not built yet: the 30-sample predict-margin target at ss_cold and
-       sf_hot, and the model's random run. Listed in signoff/pending.
+     - ``make predict-margin``, 30 samples at ss_cold, sf_hot and ff_hot
+       (doc/predict_margin.md). The model's random run is not built yet and
+       is listed in signoff/pending.
    * - R4
      - An offset search that redraws mismatch at each step reads about 0.6
        of the true sigma.
@@ -57,9 +58,8 @@ covers it, or says plainly that the covering part is not built yet.
      - Writes in 2.5 ns slots with CLK held, a 100 ps print step and no
        small TMAX, faults aimed at the slice bench. Each deck prints its
        point count and ngspice's analysis time.
-     - search and slice logs (``sim_points`` and ``rusage``). One search
-       run still takes over 15 minutes with four runs sharing the machine,
-       so the case stays open in signoff/pending.
+     - every bench prints ``sim_points`` and ``cpu_s``. The search bench
+       took 10.6 CPU minutes at tt with KLU.
    * - R6
      - Nothing cleared the predict latches, and a replica latch could hold
        PREDICT high from power-up.
@@ -80,13 +80,15 @@ covers it, or says plainly that the covering part is not built yet.
      - moderate
      - No change to the plan. The slice is not drawn yet, so both rows run
        on the schematic for now.
-     - not built yet: layout of ml_slice. Listed in signoff/pending.
+     - ml_slice is drawn and signs off alone (signoff/ml_slice.toml). The
+       macro configuration still runs the schematic slice, which is listed
+       in signoff/pending.
    * - R9
      - The offset budget rested on common centroid and left out the latch.
      - moderate
-     - Input pair 4.0 um2 per side in ABBA, latch NMOS 0.51 um2 each.
-     - offset bench, 30 samples on the schematic. The latch referral-gain
-       run is not done yet.
+     - Input pair in ABBA, now 2.0 um2 per side after the power trim (F3), latch NMOS 0.51 um2 each.
+     - offset bench, 30 samples on the schematic. ``make latch-referral``
+       moved the offset by 1.76 mV for 10 mV on one latch gate.
    * - R10
      - MATCH drove only the digital bridge.
      - minor

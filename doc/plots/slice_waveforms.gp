@@ -7,11 +7,11 @@ set xrange [38:62]
 set key outside right
 set ylabel "V"
 set title "Slice bench, schematic, tt 27 C: match, one-bit miss, match, 16-bit miss to match"
-plot data u ($1*1e9):2 w l t "CLK", '' u ($1*1e9):4 w l t "PREDICT", '' u ($1*1e9):3 w l t "SAE"
+plot data u ($1*1e9):2 w l t "CLK", '' u ($1*1e9):3 w l t "RST", '' u ($1*1e9):5 w l t "PREDICT", '' u ($1*1e9):4 w l t "SAE"
 unset title
-plot data u ($1*1e9):12 w l t "line M (7)", '' u ($1*1e9):13 w l t "line W (8)", \
-     '' u ($1*1e9):20 w l t "line F (15)", '' u ($1*1e9):21 w l t "replica", \
-     '' u ($1*1e9):38 w l dt 2 t "VREF"
+plot data u ($1*1e9):13 w l t "line M (7)", '' u ($1*1e9):14 w l t "line W (8)", \
+     '' u ($1*1e9):21 w l t "line F (15)", '' u ($1*1e9):22 w l t "replica", \
+     '' u ($1*1e9):39 w l dt 2 t "VREF"
 set xlabel "time (ns)"
-plot data u ($1*1e9):29 w l t "MATCH7", '' u ($1*1e9):30 w l t "MATCH8", '' u ($1*1e9):37 w l t "MATCH15"
+plot data u ($1*1e9):30 w l t "MATCH7", '' u ($1*1e9):31 w l t "MATCH8", '' u ($1*1e9):38 w l t "MATCH15"
 unset multiplot

@@ -57,26 +57,70 @@ CLK may be high for 45% to 55% of its 5 ns period. At tt SAE follows CLK falling
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaves and the hand-written levels, with estimated wire loads), from one `signoff run` on a clean clone (`.ci/run`, 2026-12-22, the revision whose results are in `signoff/pending`). No figure comes from the real-number model or from an extracted layout yet, because neither exists. A run leaves its whole table in `build/signoff/daematchsense/spec/table.md`.
+The figures below come from one clean-clone run of `.ci/run` on 2026-12-23 (commit 3df1a73), which ended SIGNOFF PASS for signoff/ml_slice.toml and SIGNOFF OPEN for signoff/daematchsense.toml with only the rows of signoff/pending open. Every figure of the macro comes from the schematic (xschem leaves and the hand-written levels, with estimated wire loads). The slice is drawn and signed off on its own, but the macro configuration still simulates the schematic slice, so the two rows that the specification asks of the extracted slice (eval_delay and offset_sigma) are schematic figures here. No figure comes from a real-number model, which does not exist yet. A run leaves its whole table in `build/signoff/daematchsense/spec/table.md`.
 
 | Row | Limit | Worst result | Where | Bench |
 | --- | --- | --- | --- | --- |
 | search_typical, search_corners: keys answered right | 16 keys | 16 at every corner | all five corners | search |
 | write_all_bits (project row): storage nodes holding the table after an overwrite | 512 | 512 at every corner | all five corners | search |
-| power at 200 MHz searches | at most 3 mW | 2.97 mW, of which timing_gen 0.31 mW | tt | search |
-| eval_delay: CLK falling to MATCH for a one-bit miss | at most 2.0 ns | 1.73 ns | ss_cold at 0 C | slice |
-| eval_delay_stretch | at most 1.5 ns (stretch) | 1.73 ns, missed | ss_cold at 0 C | slice |
-| sense_margin: full match minus one-bit miss at SAE | at least 200 mV | 1077 mV | ss_cold | slice |
-| miss_peak: highest mismatched line in precharge | at most 0.9 V | 0.45 V | ff_hot | slice |
-| predict_match_margin (project row): matched line above trip at PREDICT | at least 100 mV | 443 mV | fs_hot at 100 C | slice |
-| slice_decisions (project row) | 64 | 64 | every run | slice |
-| offset_sigma: sense amplifier, 30 fixed-seed samples | at most 8 mV | 3.98 mV | tt | offset |
-| offset_sigma_stretch | at most 5 mV (stretch) | 3.98 mV | tt | offset |
+| power at 200 MHz searches, keys toggling 8.6 bits a search | at most 3 mW | 2.37 mW, of which timing_gen 0.31 mW | tt | search |
+| eval_delay: CLK falling to MATCH for a one-bit miss | at most 2.0 ns | 1.459 ns (schematic slice) | ss_cold at 0 C | slice |
+| eval_delay_stretch | at most 1.5 ns (stretch) | 1.459 ns, met | ss_cold at 0 C | slice |
+| sense_margin: full match minus one-bit miss at SAE | at least 200 mV | 915 mV | ss_cold at 100 C | slice |
+| miss_peak: highest mismatched line in precharge | at most 0.9 V | 0.451 V | ff_hot | slice |
+| predict_match_margin (project row): matched line above trip at PREDICT | at least 280 mV | 441 mV | fs_hot at 100 C | slice |
+| predict_clear (project row): PREDICT below 10% of VDD before RST falls | at least 100 ps | 174 ps | ff_hot at 0 C | slice |
+| slice_decisions (project row), judged at the encoder's capture edge less 0.36 ns | 64 | 64 | every run | slice |
+| offset_sigma: sense amplifier, 30 fixed-seed samples | at most 8 mV | 5.15 mV (schematic slice) | tt | offset |
+| offset_sigma_stretch | at most 5 mV (stretch) | 5.15 mV, missed | tt | offset |
+| slice_alone_decisions (project row of signoff/ml_slice.toml), extracted slice alone | 8 | 8 | all five corners | slice_alone |
 | model_delay, model_addresses, logic and flow rows | | not built | | listed in signoff/pending |
 
-The slice bench also prints the one-bit miss below the trip point at PREDICT (at least 243 mV, ff_hot at 100 C), the heaviest matched line above VREF at SAE (at least 380 mV, ss_cold at 100 C) and the largest VBP excursion (22 mV, ff_hot). Area is not reported yet, because the slice is not drawn.
+The slice bench also prints the one-bit miss below the trip point at PREDICT (at least 244 mV, ff_hot at 100 C), the heaviest matched line above VREF at SAE (at least 360 mV, ss_cold at 100 C) and the largest VBP excursion (23 mV, ff_hot).
 
-One search run takes 5,100 to 5,700 time points and 15 to 26 minutes of one core, depending on how many runs share the machine. A slice run takes about 3.5 minutes and an offset sample about 10 seconds.
+The same run took 25 minutes of wall time on 8 cores, and its 60 ngspice runs (5 search, 15 slice, 30 offset samples and the planted fault's 10 slice runs) used 89 minutes of CPU in all, by the `cpu_s` that each bench prints. One search run takes about 5,800 time points and 9 to 10 CPU minutes, a slice run about 90 s and an offset sample about 5 s.
+
+### Drawn slice
+
+`layout/ml_slice.tcl` draws ml_slice in Magic with the kit's device generators, in two rows of devices between channels of metal3 tracks, with the input pair as four fingers in ABBA and a dummy at each end. The shared nets run the full height on metal4, so that slices stack by abutment.
+
+| Figure | Value | Run |
+| --- | --- | --- |
+| Size | 64.14 x 22.93 um, 1470.7 um2 (`ml_slice.area_um2`) | signoff/ml_slice.toml, extracted layout |
+| DRC (KLayout and Magic), LVS | clean, matched | signoff/ml_slice.toml |
+| Wiring capacitance | 229 fF in all, 19.8 fF on ML, 9 to 17 fF on each latch node | `signoff extract`, capacitance only |
+| SAE to MATCH | 0.80 ns at tt, 1.27 ns at ss_cold (schematic 0.47 and 0.73 ns) | benches/ml_slice_alone.sp, extracted and `--schematic` |
+| Offset sigma, 30 samples at tt | 6.55 mV | offset bench with the extracted slice, outside CI |
+
+The slice is 22.9 um tall against the array's 3.6 um row pitch. Sixteen slices on both sides of the array would stack to about 206 um against 57.6 um of array, so the match lines would need fan-out wires of up to about 75 um (about 15 fF at 0.2 fF/um), which the array's wire estimate does not yet hold. With 17 drawn slices the macro's slice bench does not run: RST peaks at 1.32 to 1.37 V at ss_cold and the replica line is never emptied. That is listed in signoff/pending, with what it needs.
+
+### Energy per search
+
+From `make energy` (doc/energy.md), a reduced macro with its parts on separate supplies, at tt and 27 C, schematic, nominal devices.
+
+| Part | pJ per search |
+| --- | --- |
+| Search lines (16 sl_drv), mean of four searches | 1.06 |
+| One matched line (its ml_ctrl) | 0.314 |
+| One cut line, a one-bit miss (its ml_ctrl) | 0.310 |
+| One 16-bit miss (its ml_ctrl) | 0.291 |
+| One sense amplifier | 0.195 to 0.285 |
+| timing_gen | 1.58 |
+| ml_bias | 0.86 |
+
+A cut line costs 0.99 of a matched line. A matched line holds about two thirds of its charge when PREDICT fires, and every source runs at its full current until then whatever its line does, so the cut saves little energy. It does keep the miss lines from swinging. Strobing earlier would eat the predict margin that mismatch needs (see below).
+
+### Mismatch and crossings
+
+From `make predict-margin` (doc/predict_margin.md), 30 fixed-seed samples of a reduced macro with every device drawn, schematic:
+
+| Corner | Matched line above its trip at PREDICT, mean and sigma (mV) | One-bit miss below its trip, mean and sigma (mV) | Wrong MATCH |
+| --- | --- | --- | --- |
+| ss_cold | 431, 55 | 477, 17 | 0 of 1920 |
+| sf_hot | 488, 34 | 288, 17 | 0 of 1920 |
+| ff_hot | 503, 25 | 236, 20 | 0 of 1920 |
+
+Mean minus five sigma stays above zero for both margins at each corner. The predict_match_margin row's limit of 280 mV is five times the largest of these sigmas. The slice bench also ran once at each corner crossing (ss at 0 and 100 C, ff at 1.62 V and 100 C, ff at 0 C, ff with high passives, 45% duty at tt and ss_cold). Every figure held its row, and the worst delay was 1.74 ns at ss_cold with 45% duty (doc/crossings.md).
 
 ## Building and testing
 
@@ -117,4 +161,8 @@ Longer runs are make targets outside CI, and their results are recorded in doc/.
 
 ![Slice bench at tt](doc/slice_tt.png)
 
-`doc/slice_tt.png` is drawn by `doc/plots/slice_waveforms.gp` from the slice bench's `slice.dat` at tt and 27 C (schematic). Line M (entry 7) matches only search 1, line W (entry 8) misses search 1 by one bit on column 15, and line F (entry 15) comes from a 16-bit miss and matches search 3.
+`doc/slice_tt.png` is drawn by `doc/plots/slice_waveforms.gp` (gnuplot) from the slice bench's `slice.dat` at tt and 27 C of the clean-clone run named above (schematic). Line M (entry 7) matches only search 1, line W (entry 8) misses search 1 by one bit on column 15, and line F (entry 15) comes from a 16-bit miss and matches search 3.
+
+![Drawn slice](doc/ml_slice_layout.png)
+
+`doc/ml_slice_layout.png` is drawn by `make layout-png` from the GDS that `make layout` writes.

@@ -16,31 +16,31 @@ ml_sa is a clocked StrongARM latch that compares the match line (INP) with VREF 
 
 | Devices | Type | W/L (um) | Reason |
 | --- | --- | --- | --- |
-| M1A, M1B (INP), M2A, M2B (INN) | nfet_01v8_lvt | 4.5/0.45 each | ABBA row, 4.0 um2 per side. Threshold mismatch is the largest share of the offset. |
-| M25, M26 | nfet_01v8_lvt | 4.2/0.45 | Kickback compensation, drain and source on the input, gate on SAE_LOCAL |
-| M0 | nfet_01v8 | 4/0.15, nf=2 | Tail switch |
+| M1A, M1B (INP), M2A, M2B (INN) | nfet_01v8_lvt | 2.25/0.45 each | ABBA row, 2.0 um2 per side. Threshold mismatch is the largest share of the offset. |
+| M25, M26 | nfet_01v8_lvt | 2.1/0.45 | Kickback compensation, drain and source on the input, gate on SAE_LOCAL |
+| M0 | nfet_01v8 | 3/0.15, nf=2 | Tail switch |
 | M3, M4 | nfet_01v8 | 3.4/0.15 | Latch NMOS, 0.51 um2 each |
 | M5, M6 | pfet_01v8 | 2/0.15 | Latch PMOS |
 | M7 to M10 | pfet_01v8 | 0.84/0.15 | Reset of DP, DN, SETB, RESETB |
-| M21, M22 and M23, M24 | pfet/nfet | 3/1.5 and 8/4 | SAE buffer |
+| M21, M22 and M23, M24 | pfet/nfet | 1.5/0.75 and 4/2 | SAE buffer |
 | M11 to M18 | pfet/nfet | 2 and 1.5 | NAND SR latch |
 | M19, M20 | pfet/nfet | 3/1.5 | Output inverter for 12 fF |
 
 ## Offset
 
+The input pair was halved for power (see the power note), so the figures below are of two revisions. The finger, compensation and PMOS rows were measured with 4.5 um fingers. The M3 row is from the present sizes.
+
 A 10 mV source in series with one gate moves the measured offset by the following amounts at tt (10 mV on a whole side would move it by twice the finger figure):
 
 | Gate | Shift (mV) |
 | --- | --- |
-| one INP finger | 5.9 |
-| one INN finger | 6.5 |
+| one INP finger, 4.5 um | 5.9 |
+| one INN finger, 4.5 um | 6.5 |
 | latch NMOS M3 | 1.76, offset lower (`make latch-referral`, schematic of commit a422ea7, nominal devices, bisection steps of 0.2 mV) |
-| compensation M25 | 1.5 |
+| compensation M25, 4.2 um | 1.5 |
 | latch PMOS M5 | 0.1 |
 
-With the kit's matching constants (5.456 mV um for nfet_01v8_lvt and 3.356 mV um for nfet_01v8) this predicts a sigma of 4.9 mV, of which the input pair gives 4.8 mV. Note that the kit constant puts a pair of 1.2 um2 devices at 7.0 mV alone, so the input area is 4.0 um2 per side and not the architecture's 1.2 um2.
-
-The offset bench (schematic slice, tt, 30 samples, `signoff sim signoff/daematchsense.toml offset --corner tt --samples 30`) gave a sigma of 4.20 mV against the specification's 8 mV limit and the 5 mV stretch. A 30-sample run of ml_sa alone with other seeds gave 5.21 mV, so the stretch row is not secure. With mismatch off the slice reads between -2.7 and +2.1 mV at the five corners.
+With the kit's matching constants (5.456 mV um for nfet_01v8_lvt and 3.356 mV um for nfet_01v8), the 4.5 um fingers gave a predicted sigma of 4.9 mV and a measured one of 4.20 mV. With 2.25 um fingers (1.0 um2 a device, below the architecture's 1.2 um2) the offset bench (schematic slice, tt, 30 samples, `signoff sim signoff/daematchsense.toml offset --corner tt --samples 30`) gives a sigma of 5.15 mV against the specification's 8 mV limit, and misses the 5 mV stretch. With mismatch off it reads +6.1 mV at tt, so the smaller compensation devices no longer cancel the kickback as closely as before. The drawn slice alone gives 6.55 mV over the same 30 samples.
 
 ## Speed and kickback
 
