@@ -78,8 +78,8 @@ covers it, or says plainly that the covering part is not built yet.
    * - R8
      - One of the two extracted-slice rows seemed judged on the schematic.
      - moderate
-     - No change to the plan. The slice is not drawn yet, so both rows run
-       on the schematic for now.
+     - No change to the plan. Both rows still run on the schematic slice,
+       because the drawn slice does not yet work in the macro.
      - ml_slice is drawn and signs off alone (signoff/ml_slice.toml). The
        macro configuration still runs the schematic slice, which is listed
        in signoff/pending.
