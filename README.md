@@ -78,7 +78,7 @@ The figures below come from one clean-clone run of `.ci/run` on 2026-12-23 (comm
 
 The slice bench also prints the one-bit miss below the trip point at PREDICT (at least 244 mV, ff_hot at 100 C), the heaviest matched line above VREF at SAE (at least 360 mV, ss_cold at 100 C) and the largest VBP excursion (23 mV, ff_hot).
 
-The same run took 25 minutes of wall time on 8 cores, and its 60 ngspice runs (5 search, 15 slice, 30 offset samples and the planted fault's 10 slice runs) used 89 minutes of CPU in all, by the `cpu_s` that each bench prints. One search run takes about 5,800 time points and 9 to 10 CPU minutes, a slice run about 90 s and an offset sample about 5 s.
+The same run took 25 minutes of wall time on 8 cores, and its 60 ngspice runs (5 search, 15 slice, 30 offset samples and the planted fault's 10 slice runs) used 89 minutes of CPU in all, by the `cpu_s` that each bench prints. A second clean-clone run, of commit 44f4f9f with the same circuits and benches, took 30 minutes and 107 CPU minutes, so the CPU time of a run moves by about a fifth with the machine's load. One search run takes about 5,800 time points and 9 to 10 CPU minutes, a slice run about 90 s and an offset sample about 5 s.
 
 ### Drawn slice
 
