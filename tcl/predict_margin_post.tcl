@@ -18,25 +18,7 @@ proc predict_margin::roles {table} {
 # Rising clock edge, falling edge and PREDICT of each search, each within its own cycle
 
 proc predict_margin::searches {wave table vdd} {
-    set half [expr {$vdd / 2}]
-    set period [dict get $table clock_period]
-    set searches {}
-    set k 0
-    foreach nominal [stim::slice_edges $table] {
-        set end [expr {min($nominal + $period, [wave::last $wave])}]
-        try {
-            set rise [wave::cross $wave v(clk) $half rise \
-                          [expr {max($nominal - $period / 4, [wave::first $wave])}] \
-                          [expr {$nominal + $period / 4}]]
-            set fall [wave::cross $wave v(clk) $half fall $rise $end]
-            set predict [wave::cross $wave v(predict) $half rise $rise $end]
-        } on error message {
-            return -code error "search $k: $message"
-        }
-        lappend searches [dict create rise $rise fall $fall predict $predict]
-        incr k
-    }
-    return $searches
+    slice_searches $wave $table $vdd {predict v(predict)}
 }
 
 # TRIP POINTS

@@ -52,3 +52,33 @@ proc cpu_seconds {path} {
     }
     expr {double($user + $system) / $rate}
 }
+
+# SLICE SEARCHES
+
+# Rising and falling clock edge of each search of the slice table, and the
+# first rising crossing of each named strobe node after that search's edge,
+# each found within its own cycle
+proc slice_searches {wave table vdd strobes} {
+    set half [expr {$vdd / 2}]
+    set period [dict get $table clock_period]
+    set searches {}
+    set k 0
+    foreach nominal [stim::slice_edges $table] {
+        set end [expr {min($nominal + $period, [wave::last $wave])}]
+        try {
+            set rise [wave::cross $wave v(clk) $half rise \
+                          [expr {max($nominal - $period / 4, [wave::first $wave])}] \
+                          [expr {$nominal + $period / 4}]]
+            set search [dict create rise $rise \
+                            fall [wave::cross $wave v(clk) $half fall $rise $end]]
+            dict for {name node} $strobes {
+                dict set search $name [wave::cross $wave $node $half rise $rise $end]
+            }
+        } on error message {
+            return -code error "search $k: $message"
+        }
+        lappend searches $search
+        incr k
+    }
+    return $searches
+}

@@ -13,26 +13,17 @@ proc line {r} {
 # next rising clock edge
 
 proc search_events {wave table vdd} {
-    set half [expr {$vdd / 2}]
     set period [dict get $table clock_period]
     set searches {}
     set k 0
-    foreach nominal [stim::slice_edges $table] {
-        set end [expr {min($nominal + $period, [wave::last $wave])}]
-        try {
-            set rise [wave::cross $wave v(clk) $half rise \
-                          [expr {max($nominal - $period / 4, [wave::first $wave])}] \
-                          [expr {$nominal + $period / 4}]]
-            set fall [wave::cross $wave v(clk) $half fall $rise $end]
-            set predict [wave::cross $wave v(xmacro.predict) $half rise $rise $end]
-            set sae [wave::cross $wave v(xmacro.sae) $half rise $rise $end]
-            set capture [wave::cross $wave v(clk) $half rise $fall \
-                             [expr {$nominal + 1.25 * $period}]]
-        } on error message {
-            return -code error "search $k: $message"
+    foreach search [slice_searches $wave $table $vdd \
+                        {predict v(xmacro.predict) sae v(xmacro.sae)}] {
+        set limit [expr {[lindex [stim::slice_edges $table] $k] + 1.25 * $period}]
+        if {[catch {wave::cross $wave v(clk) [expr {$vdd / 2}] rise \
+                        [dict get $search fall] $limit} capture]} {
+            return -code error "search $k: $capture"
         }
-        lappend searches [dict create rise $rise fall $fall predict $predict sae $sae \
-                              capture $capture]
+        lappend searches [dict set search capture $capture]
         incr k
     }
     return $searches
