@@ -11,6 +11,7 @@ all: netlists stim rtl layout
 include mk/rtl.mk
 include mk/mismatch.mk
 include mk/layout.mk
+include mk/flow.mk
 
 netlists: $(NETLISTS)
 

@@ -1,0 +1,4 @@
+# ENCODER THROUGH OPENROAD
+.PHONY: flow
+flow:
+	tclsh flow/run.tcl

@@ -1,0 +1,115 @@
+package require tcltest 2
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root flow run.tcl]
+
+proc case {name} {
+    file join $::cases $name
+}
+
+# ROUTER MARKERS
+
+test flow-1 {three markers on three layers} -body {
+    route_drc_markers [case flow_drc_three.rpt]
+} -result 3
+
+test flow-2 {an empty report is a clean route} -body {
+    route_drc_markers [case flow_drc_clean.rpt]
+} -result 0
+
+test flow-3 {missing report} -body {
+    route_drc_markers [case flow_drc_absent.rpt]
+} -returnCodes error -match glob -result {cannot read *flow_drc_absent.rpt}
+
+test flow-4 {report cut after a srcs line} -body {
+    route_drc_markers [case flow_drc_no_bbox.rpt]
+} -returnCodes error -match glob -result {*last marker has no bbox line}
+
+test flow-5 {router message in place of markers} -body {
+    route_drc_markers [case flow_drc_garbled.rpt]
+} -returnCodes error -match glob -result {*:1: unexpected line "\[ERROR DRT-0001\]*}
+
+# ANTENNAS
+
+test flow-6 {two nets, pin count ignored} -body {
+    antenna_nets [case flow_antennas_two.txt]
+} -result 2
+
+test flow-7 {returned count against ANT-0002} -body {
+    antenna_nets [case flow_antennas_disagree.txt]
+} -returnCodes error -match glob -result {*check_antennas returned 0, ANT-0002 says 2}
+
+test flow-8 {session that never counted} -body {
+    antenna_nets [case flow_antennas_no_count.txt]
+} -returnCodes error -match glob -result {*holds 0 lines of antenna_nets, expected 1}
+
+test flow-9 {markers and antenna nets add up} -body {
+    violation_count [case flow_drc_three.rpt] [case flow_antennas_two.txt]
+} -result 5
+
+test flow-10 {clean route and clean antennas} -body {
+    violation_count [case flow_drc_clean.rpt] [case flow_antennas_clean.txt]
+} -result 0
+
+test flow-11 {violations fail when the antenna log is missing} -body {
+    violation_count [case flow_drc_clean.rpt] [case flow_antennas_absent.txt]
+} -returnCodes error -match glob -result {cannot read *flow_antennas_absent.txt}
+
+# SLACK LINES
+
+test flow-12 {setup and hold of one corner} -body {
+    list [slack_line [case flow_timing_slow.txt] setup_slack_ns] \
+        [slack_line [case flow_timing_slow.txt] hold_slack_ns]
+} -result {1.0210 1.0286}
+
+test flow-13 {negative slack keeps its sign} -body {
+    slack_line [case flow_timing_negative.txt] setup_slack_ns
+} -result -0.1234
+
+test flow-14 {missing hold line} -body {
+    slack_line [case flow_timing_no_hold.txt] hold_slack_ns
+} -returnCodes error -match glob -result {*holds 0 lines of hold_slack_ns, expected 1}
+
+test flow-15 {unit glued to the value} -body {
+    slack_line [case flow_timing_garbled.txt] setup_slack_ns
+} -returnCodes error -match glob -result {*bad value of setup_slack_ns "1.02ns"}
+
+test flow-16 {not a number} -body {
+    slack_line [case flow_timing_nan.txt] hold_slack_ns
+} -returnCodes error -match glob -result {*bad value of hold_slack_ns "nan"}
+
+test flow-17 {no path timed} -body {
+    slack_line [case flow_timing_unconstrained.txt] setup_slack_ns
+} -returnCodes error -match glob -result {*so no path was timed}
+
+test flow-18 {one figure printed twice} -body {
+    slack_line [case flow_timing_twice.txt] setup_slack_ns
+} -returnCodes error -match glob -result {*holds 2 lines of setup_slack_ns, expected 1}
+
+test flow-19 {missing log} -body {
+    slack_line [case flow_timing_absent.txt] setup_slack_ns
+} -returnCodes error -match glob -result {cannot read *flow_timing_absent.txt}
+
+# WORST OF THE CORNERS
+
+test flow-20 {setup worst at slow, in either order} -body {
+    list [worst_slack setup [list [case flow_timing_slow.txt] [case flow_timing_fast.txt]]] \
+        [worst_slack setup [list [case flow_timing_fast.txt] [case flow_timing_slow.txt]]]
+} -result {1.0210 1.0210}
+
+test flow-21 {hold worst at fast, in either order} -body {
+    list [worst_slack hold [list [case flow_timing_slow.txt] [case flow_timing_fast.txt]]] \
+        [worst_slack hold [list [case flow_timing_fast.txt] [case flow_timing_slow.txt]]]
+} -result {0.9889 0.9889}
+
+test flow-22 {a negative corner wins} -body {
+    worst_slack setup [list [case flow_timing_fast.txt] [case flow_timing_negative.txt]]
+} -result -0.1234
+
+test flow-23 {one corner log missing its figure} -body {
+    worst_slack hold [list [case flow_timing_slow.txt] [case flow_timing_no_hold.txt]]
+} -returnCodes error -match glob -result {*holds 0 lines of hold_slack_ns, expected 1}
+
+cleanupTests
