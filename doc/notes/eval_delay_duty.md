@@ -15,6 +15,7 @@ Runs on the schematic slice bench at ss_cold and 0 C (`signoff sim` of the slice
 | --- | --- |
 | 50% duty | 1.459 |
 | 45% duty | 1.743 |
+| 55% duty | 1.195 |
 | 45% duty, replica's source gates 11 mV weak, its trip NMOS gate 10 mV and PMOS gate 33 mV late | 1.892 |
 
-The shifts of the last case are three sigma by the kit's matching constants for the two 1 um2 source units together, the 1 um2 trip NMOS and the 0.21 um2 trip PMOS, each applied by a DC source in series with the gate in a copy of the replica's controller. All three cases decided 64 of 64. The specification's 1.5 ns stretch is still missed at ss_cold.
+The shifts of the last case are three sigma by the kit's matching constants for the two 1 um2 source units together, the 1 um2 trip NMOS and the 0.21 um2 trip PMOS, each applied by a DC source in series with the gate in a copy of the replica's controller. Every case decided 64 of 64. The same 55% stimulus at tt gave 0.744 ns. The specification's 1.5 ns stretch is met at 50% and 55% duty and missed at 45%.
