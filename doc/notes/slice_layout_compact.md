@@ -1,5 +1,7 @@
 # Compact drawing of the slice
 
+This two-row drawing has been replaced by the clustered drawing (see the note on the clustered drawing of the slice), which the macro now uses.
+
 The slice is now drawn in two rows, nfets below and pfets above, in five columns from the array edge: the line controller, the input pair with the SAE buffer, the cross-coupled latch, the SR latch with the output inverter, and the predict latch with the source switch. Each row is centred in its column, so a cluster's pfets sit over its nfets. Each row has a channel of metal3 tracks above it for gates and rings and one below it for diffusions, and a net in more than one channel joins its tracks on a metal4 riser. The bus nets (VSS, VDD, VREF, VBP, RST, PRE, PREDICT, SAE) stay straight metal4 lines over the full height, so that stacked slices join by abutment.
 
 ## Why the first drawing was slow
