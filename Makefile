@@ -12,6 +12,7 @@ include mk/rtl.mk
 include mk/mismatch.mk
 include mk/layout.mk
 include mk/flow.mk
+include mk/model.mk
 
 netlists: $(NETLISTS)
 
