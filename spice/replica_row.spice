@@ -5,9 +5,9 @@
 .subckt replica_row ML VDD VSS
 
 * MATCH LINE WIRE
-cmlnear ML VSS 9f
-rml ML mlfar 81
-cmlfar mlfar VSS 9f
+cmlnear ML VSS 10.6f
+rml ML mlfar 72
+cmlfar mlfar VSS 8f
 
 * DUMMY CELLS
 xdummy0 ML VDD VSS tcam_dummy

@@ -124,9 +124,12 @@ xtiming CLK trip_rep rst pre predict sae VDDT VSS timing_gen
 xcvref VREF VSS sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=1 m=1
 
 * CONTROL WIRES
-crst rst VSS 12f
-cpre pre VSS 12f
-cpredict predict VSS 12f
-csae sae VSS 12f
-cvbp vbp VSS 12f
+* timing_gen and ml_bias stand beside the east stack of slices, so each net
+* crosses the array to reach the west stack, about 90 um at 0.2 fF/um. The
+* runs along each stack are part of the slices' extraction.
+crst rst VSS 18f
+cpre pre VSS 18f
+cpredict predict VSS 18f
+csae sae VSS 18f
+cvbp vbp VSS 18f
 .ends tcam16x16

@@ -1,9 +1,13 @@
 * Wire estimates. A 16T cell under logic rules is taken as 5.0 um wide and
 * 3.6 um tall. Metal is taken at 0.2 fF/um and 0.9 ohm/um (met1, minimum
-* width, with neighbours). ML runs 80 um over the cells plus 10 um into
-* the slice, WL runs 80 um. Each wire is lumped as half its capacitance at
-* each end with its resistance between, and columns 8 to 15 hang on the
-* far end. The slice sits beside column 0, so column 15 is the weakest.
+* width, with neighbours). ML runs 80 um over the cells and WL 80 um, each
+* lumped as half its capacitance at each end with its resistance between,
+* and columns 8 to 15 hang on the far end. The slice's own wiring comes
+* from its extraction. Slices stand in two stacks of 9.93 um pitch, one at
+* each end of the array, so each line also has up to 13 um of fan-out to
+* its slice, taken at the longest for every line. Every row is drawn with
+* its slice beside column 0, so column 15 is the weakest. The rows served
+* from the other end are its mirror image.
 
 .subckt tcam_row WL ML
 + BLX0 BLX1 BLX2 BLX3 BLX4 BLX5 BLX6 BLX7 BLX8 BLX9 BLX10 BLX11 BLX12 BLX13 BLX14 BLX15 
@@ -15,9 +19,9 @@
 + VDD VSS
 
 * MATCH LINE WIRE
-cmlnear ML VSS 9f
-rml ML mlfar 81
-cmlfar mlfar VSS 9f
+cmlnear ML VSS 10.6f
+rml ML mlfar 72
+cmlfar mlfar VSS 8f
 
 * WORD LINE WIRE
 cwlnear WL VSS 8f

@@ -1,6 +1,6 @@
 # Drawn slice in the macro
 
-The drawn slice passes its own sign-off (signoff/ml_slice.toml), but the macro configuration still simulates the schematic slice, because the macro does not yet work with 17 drawn slices. This note records the attempts to run the macro's slice bench on the extracted slice and what each one gave. Every run is `signoff sim` of the slice bench at ss_cold and 0 C, the corner that sets eval_delay, on a copy of signoff/daematchsense.toml with ml_slice's layout key added, so every slice (the replica's included) is the Magic extraction of the two-row drawing. Each copy of the bench also saved RST, PRE, the replica's TRIP and the arming node of timing_gen. The circuit changes of attempts 3 to 5 were made on copies and are not in the sources, because none brought the row within its limit.
+The macro first could not run on its drawn slices. This note records the attempts to run the macro's slice bench on the extracted slice and what each one gave, and the redraw that ended them. Every run is `signoff sim` of the slice bench at ss_cold and 0 C, the corner that sets eval_delay, on a copy of signoff/daematchsense.toml with ml_slice's layout key added, so every slice (the replica's included) is the Magic extraction of the two-row drawing. Each copy of the bench also saved RST, PRE, the replica's TRIP and the arming node of timing_gen. The circuit changes of attempts 3 to 5 were made on copies and are not in the sources, because none brought the row within its limit. Attempt 6 is the clustered drawing with the committed circuit.
 
 ## Records
 
@@ -11,8 +11,9 @@ The drawn slice passes its own sign-off (signoff/ml_slice.toml), but the macro c
 | 3 | RST driven from pn through three inverters (2/1, 6/3 and 18/9 um), TRIP reset pull-up MTR 0.42 to 1 um | 2.798 ns | 34 of 64 |
 | 4 | As 3, with MTR 2 um and MRIN 0.84 um, and the drivers of timing_gen widened for the drawn load (PRE 10/5, its predriver 4/2, PREDICT 14/7 with a 5 um NAND, SAE 14/7 with a 5/2.5 predriver, reset-pulse NAND 4 um) | 2.709 ns | 34 of 64 |
 | 5 | As 4, with the SAE buffer 3/1.5 and 8/4 um, the SR latch pull-ups M11 and M15 3 um, the output inverter 2/1 um and both source units 4.6 um | 2.395 ns | 49 of 64 |
+| 6 | Clustered drawing (86 fF of wiring against 229 fF), committed circuit | 1.802 ns | 64 of 64 |
 
-The schematic macro gives 1.459 ns and 64 of 64 at the same corner. The limit is 2.0 ns, so the best drawn figure is 0.395 ns over it.
+The schematic macro gives 1.459 ns and 64 of 64 at the same corner, and the limit is 2.0 ns. Attempts 3 to 5 stayed over it. Attempt 6 met every row of the slice bench at that corner, with RST at full swing and no change to timing_gen.
 
 ## What stopped attempts 1 and 2
 
@@ -42,6 +43,6 @@ Times of the second search, whose CLK rises at 40 ns and falls at 42.5 ns, with 
 
 The larger sources of attempt 5 took the one-bit miss line at ff_hot and 100 C on the schematic from 0.451 to 0.525 V at its peak and its margin below the trip point at PREDICT from 244 to 184 mV. The mismatch run gave that margin a sigma of 20 mV, so the sources cannot grow much further.
 
-## What it needs
+## The fix
 
-The remaining 0.4 ns is wiring of the drawn slice. The sense amplifier's nets and TRIP carry two to four times the capacitance that a compact drawing gives. The present script joins every pin through four channels of metal3 tracks and metal4 risers, and moving columns only moved the capacitance between nets (putting the predict latch next to the line controller and the TRIP pin on the array side cut swb from 17.8 to 10.8 fF but raised ML from 19.8 to 22.4 fF, and TRIP stayed at 21 fF). The latch, the SAE buffer and the output latch need to be drawn as clusters with shared diffusion and local li and metal1 wires, and the trip inverter next to the pin of TRIP. After that, timing_gen gets the driver sizes of attempt 4 and the slice the MTR of attempt 4, and the rows are run again on the extracted slice.
+The sense amplifier's nets, ML and TRIP carried two to four times the wire of a compact drawing. The slice is now drawn in clusters with li joins and one channel of metal2 tracks (see the note on the clustered drawing of the slice), which took SAE to MATCH at ss_cold on the slice-alone deck from 1.27 to 0.92 ns, ML from 19.8 to 9.2 fF and TRIP from 18.9 to 3.3 fF. The macro configuration now gives ml_slice its layout key, so every bench runs the extracted slice.
