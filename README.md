@@ -2,6 +2,8 @@
 
 daematchsense is a 16-entry by 16-bit NOR ternary CAM search macro on SKY130 at 1.8 V, for access-control and prefix lookup tables. A search compares a 16-bit key with all entries at once and returns the lowest matching entry's address and a hit flag, within a 5 ns search cycle (200 MHz). The match lines use early predict-and-terminate precharge. Each line charges through a current-limited PMOS source that is weaker than one compare stack. A replica line, heavier than any real line, times a predict strobe, and every line still below its trip inverter's threshold at that strobe has its source cut, so a missing line never swings.
 
+The datasheet ([doc/datasheet.md](doc/datasheet.md)) gives the ports, the cycles and every figure by corner, with the run that made it.
+
 ## Block diagram
 
 ```
@@ -57,7 +59,7 @@ CLK may be high for 45% to 55% of its 5 ns period. At tt SAE follows CLK falling
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on 2026-12-23 (commit 3df1a73), which ended SIGNOFF PASS for signoff/ml_slice.toml and SIGNOFF OPEN for signoff/daematchsense.toml with only the rows of signoff/pending open. Every figure of the macro comes from the schematic (xschem leaves and the hand-written levels, with estimated wire loads). The slice is drawn and signed off on its own, but the macro configuration still simulates the schematic slice, so the two rows that the specification asks of the extracted slice (eval_delay and offset_sigma) are schematic figures here. No figure comes from a real-number model, which does not exist yet. A run leaves its whole table in `build/signoff/daematchsense/spec/table.md`.
+Every bench of signoff/daematchsense.toml now runs the drawn slice, extracted with its wiring capacitance (its layout key), with the schematic array and its wire estimate as load. The table below still holds the figures of the clean-clone run of commit 3df1a73, made on the schematic slice. The datasheet gives the extracted-slice figures measured so far (eval_delay 1.802 ns at ss_cold and 0 C, offset sigma 5.53 mV), and each CI run leaves its whole table in `build/signoff/daematchsense/spec/table.md`.
 
 | Row | Limit | Worst result | Where | Bench |
 | --- | --- | --- | --- | --- |
@@ -74,7 +76,12 @@ The figures below come from one clean-clone run of `.ci/run` on 2026-12-23 (comm
 | offset_sigma: sense amplifier, 30 fixed-seed samples | at most 8 mV | 5.15 mV (schematic slice) | tt | offset |
 | offset_sigma_stretch | at most 5 mV (stretch) | 5.15 mV, missed | tt | offset |
 | slice_alone_decisions (project row of signoff/ml_slice.toml), extracted slice alone | 8 | 8 | all five corners | slice_alone |
-| model_delay, model_addresses, logic and flow rows | | not built | | listed in signoff/pending |
+| logic_bench, logic_vectors: encoder against its reference, all match vectors with reset in the middle | 0 mismatches, 65,536 vectors | 0, 65,536 | Icarus | logic |
+| logic_reset: encoder output bits unknown after reset | 0 | 0 | Icarus | reset |
+| flow_violations: router markers and antenna nets of the routed encoder | 0 | 0 | sky130hd | flow |
+| flow_setup_slack, flow_hold_slack, 5% derate | at least 0 ns | 1.009 ns setup, 0.741 ns hold, both at slow | ss_100C_1v60, ff_n40C_1v95 | flow |
+| model_delay, model_addresses (extracted slice, tt) | at most 15%, 16 keys | 1.92%, 16 | tt | model |
+| model_missed_hits, model_false_hits (project rows), 10,000 random searches | 0, 0 | 0, 0 | tt | model |
 
 The slice bench also prints the one-bit miss below the trip point at PREDICT (at least 244 mV, ff_hot at 100 C), the heaviest matched line above VREF at SAE (at least 360 mV, ss_cold at 100 C) and the largest VBP excursion (23 mV, ff_hot).
 
@@ -82,17 +89,7 @@ The same run took 25 minutes of wall time on 8 cores, and its 60 ngspice runs (5
 
 ### Drawn slice
 
-`layout/ml_slice.tcl` draws ml_slice in Magic with the kit's device generators, in two rows of devices between channels of metal3 tracks, with the input pair as four fingers in ABBA and a dummy at each end. The shared nets run the full height on metal4, so that slices stack by abutment.
-
-| Figure | Value | Run |
-| --- | --- | --- |
-| Size | 64.14 x 22.93 um, 1470.7 um2 (`ml_slice.area_um2`) | signoff/ml_slice.toml, extracted layout |
-| DRC (KLayout and Magic), LVS | clean, matched | signoff/ml_slice.toml |
-| Wiring capacitance | 229 fF in all, 19.8 fF on ML, 9 to 17 fF on each latch node | `signoff extract`, capacitance only |
-| SAE to MATCH | 0.80 ns at tt, 1.27 ns at ss_cold (schematic 0.47 and 0.73 ns) | benches/ml_slice_alone.sp, extracted and `--schematic` |
-| Offset sigma, 30 samples at tt | 6.55 mV | offset bench with the extracted slice, outside CI |
-
-The slice is 22.9 um tall against the array's 3.6 um row pitch. Sixteen slices on both sides of the array would stack to about 206 um against 57.6 um of array, so the match lines would need fan-out wires of up to about 75 um (about 15 fF at 0.2 fF/um), which the array's wire estimate does not yet hold. With 17 drawn slices the macro's slice bench does not run: RST peaks at 1.32 to 1.37 V at ss_cold and the replica line is never emptied. That is listed in signoff/pending, with what it needs.
+`layout/ml_slice.tcl` draws ml_slice in Magic with the kit's device generators, placed by hand in seven clusters in two rows with one channel of metal2 tracks, with the input pair as four fingers in ABBA and a dummy at each end. The shared nets run the full height on metal4, so that slices stack by abutment. The slice is 46.34 x 9.93 um (459.9 um2), and its wiring carries 86 fF in all, 9.2 fF on ML and 3.0 to 5.5 fF on each latch node (doc/notes/slice_layout_clusters.md). SAE to MATCH on the slice-alone deck is 0.92 and 0.95 ns at ss_cold (schematic 0.73 and 0.75 ns). Slices stand in two stacks, one at each end of the array, so each line has up to 13 um of fan-out, which the array's wire estimate holds. The earlier two-row drawing and the attempts to run the macro on it are recorded in doc/notes/slice_in_macro.md.
 
 ### Energy per search
 
@@ -124,7 +121,7 @@ Mean minus five sigma stays above zero for both margins at each corner. The pred
 
 ## Building and testing
 
-The project needs the tools of this machine image: xschem, ngspice 45 with its d_cosim and ivlng code models, Icarus Verilog, Tcl 8.6 with tcllib, Magic with the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command that judges every row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the tools of this machine image: xschem, ngspice 45 with its d_cosim and ivlng code models, Icarus Verilog, Tcl 8.6 with tcllib, Magic with the sky130A PDK under `PDK_ROOT`, OpenROAD and Yosys with OpenROAD-flow-scripts under `FLOW_HOME`, and `signoff`, the sign-off command that judges every row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ```
 make        # xschem netlists, the encoder for d_cosim, the bench stimuli, the drawn slice
@@ -142,6 +139,8 @@ Longer runs are make targets outside CI, and their results are recorded in doc/.
 | `make crossings` | Slice bench at the corner crossings and at 45% CLK duty | doc/crossings.md |
 | `make latch-referral` | Offset bench with 10 mV in series with one latch gate | doc/notes/sense_amplifier.md |
 | `make layout-png` | Picture of the drawn slice | doc/ml_slice_layout.png |
+| `make logic` | Encoder bench and reset test in Icarus | printed |
+| `make flow` | Encoder through the stock OpenROAD flow, sky130hd, 200 MHz | doc/flow.md |
 
 ## Layout of the repository
 
@@ -150,6 +149,7 @@ Longer runs are make targets outside CI, and their results are recorded in doc/.
 | xschem/ | Leaf schematics |
 | spice/ | Hand-written levels and the encoder's co-simulation wrapper |
 | rtl/ | tcam_prienc |
+| flow/ | OpenROAD flow settings of tcam_prienc and the script that runs and judges it |
 | benches/ | ngspice decks and the tables that drive them |
 | layout/ | Magic script of the drawn slice, and its picture script |
 | tcl/ | Stimulus generator and measurements |
