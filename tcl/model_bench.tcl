@@ -20,12 +20,7 @@ set trace_search 2
 proc render {name output substitutions} {
     global root
     set path [file join $root benches $name]
-    if {![file readable $path]} {
-        return -code error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
     set map [list {$SIGNOFF_HEADER} [setting SIGNOFF_HEADER] \
                  {$SIGNOFF_NETLIST} [setting SIGNOFF_NETLIST] {$ROOT} $root]
     lappend map {*}$substitutions
@@ -40,9 +35,7 @@ proc ngspice {deck log outputs} {
     if {[catch {exec ngspice -b $deck >& $log} message]} {
         return -code error "ngspice $deck failed, see $log: $message"
     }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $log]
     foreach line [split $text "\n"] {
         if {[regexp -nocase {error} $line]} {
             return -code error "ngspice $deck: $line"
@@ -74,9 +67,7 @@ proc encoder_wrapper {directory} {
         return -code error "$compiled is missing (make rtl)"
     }
     set relative [Relative $directory $root]
-    set channel [open [file join $root spice tcam_prienc_cosim.spice] r]
-    set text [read $channel]
-    close $channel
+    set text [read_text [file join $root spice tcam_prienc_cosim.spice]]
     if {[string first {$ROOT/build/rtl/tcam_prienc.vvp} $text] < 0} {
         return -code error "spice/tcam_prienc_cosim.spice does not name \$ROOT/build/rtl/tcam_prienc.vvp"
     }
@@ -172,9 +163,7 @@ proc main {} {
     set trip [dict get $dc trip_v]
 
     # Strobes and sense delay
-    set channel [open [setting SIGNOFF_NETLIST] r]
-    set netlist [read $channel]
-    close $channel
+    set netlist [read_text [setting SIGNOFF_NETLIST]]
     if {[regexp {\mx1_swb\M} $netlist]} {
         set model_blocks::switch_node x1_swb
     }

@@ -12,6 +12,7 @@ namespace eval model_blocks {
     variable switch_node x1.swb
 }
 source [file join $model_blocks::root tcl wave.tcl]
+source [file join $model_blocks::root tcl run_env.tcl]
 
 # LINE RUN
 
@@ -57,12 +58,7 @@ proc model_blocks::line_dc {path vdd} {
 # Capacitance of each fixture against line voltage, from line_ac.dat: bias,
 # then c_on c_off c_match c_miss c_rep on each line
 proc model_blocks::line_ac {path} {
-    if {![file readable $path]} {
-        return -code error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
     set names {v c_on c_off c_match c_miss c_rep}
     set curves [dict create]
     set previous {}

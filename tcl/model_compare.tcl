@@ -2,6 +2,7 @@ namespace eval model_compare {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 source [file join $model_compare::root tcl wave.tcl]
+source [file join $model_compare::root tcl run_env.tcl]
 source [file join $model_compare::root tcl model_stim.tcl]
 
 # TRANSISTOR SEARCH
@@ -90,12 +91,7 @@ proc model_compare::transistor_falls {wave edges falls vdd} {
 # "fall K LINE MISMATCHES DELAY", as model/tcam_model_run.sv writes them
 
 proc model_compare::read_model {path {count 16}} {
-    if {![file readable $path]} {
-        return -code error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
     set keys [dict create]
     set falls [dict create]
     set number 0

@@ -12,6 +12,7 @@ namespace eval model_random {
     variable seed 1
     variable counts {searches hits missed_hits false_hits missed_lines false_lines}
 }
+source [file join [file dirname [file normalize [info script]]] run_env.tcl]
 
 # Only $fatal makes vvp exit non-zero, and its message goes to stdout, so
 # the log is searched as well
@@ -19,9 +20,7 @@ proc model_random::vvp {compiled log arguments} {
     if {[catch {exec vvp -n $compiled {*}$arguments >& $log} message]} {
         return -code error "model run failed, see $log: $message"
     }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $log]
     if {[regexp -line {^(FATAL|ERROR|VVP ERROR).*$} $text line]} {
         return -code error "model run: $line"
     }
@@ -29,12 +28,7 @@ proc model_random::vvp {compiled log arguments} {
 
 proc model_random::read_counts {path} {
     variable counts
-    if {![file readable $path]} {
-        return -code error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
     set result [dict create]
     set number 0
     foreach line [split [string trim $text] "\n"] {

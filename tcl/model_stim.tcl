@@ -49,11 +49,8 @@ proc model_stim::deck {table} {
     }
 
     lappend lines "" "* CLOCK"
-    set events {}
-    foreach edge $edges {
-        lappend events [list $edge 1] [list [expr {$edge + $clock_period * $clock_duty}] 0]
-    }
-    lappend lines [stim::pwl clk 0 $events $edge_ramp $source_ohms]
+    lappend lines [stim::pwl clk 0 [stim::clock_events $edges $clock_period $clock_duty] \
+                       $edge_ramp $source_ohms]
 
     lappend lines "" "* ENCODER RESET"
     set release [expr {[lindex $edges 0] - $reset_lead}]

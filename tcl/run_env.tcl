@@ -14,6 +14,18 @@ proc supply {} {
     return $vdd
 }
 
+# FILES
+
+proc read_text {path} {
+    if {![file readable $path]} {
+        return -code error "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # CPU TIME
 
 # User plus system seconds of the ngspice run, from the cpu.txt that the deck

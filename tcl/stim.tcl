@@ -170,6 +170,15 @@ proc stim::dc {node ohms} {
 }
 
 # Per-column events of a sequence of 16-bit words, each taking effect at its time
+# CLK high from each edge for duty of the period
+proc stim::clock_events {edges period duty} {
+    set events {}
+    foreach edge $edges {
+        lappend events [list $edge 1] [list [expr {$edge + $period * $duty}] 0]
+    }
+    return $events
+}
+
 proc stim::Columns {words times} {
     set events [dict create]
     for {set column 0} {$column < 16} {incr column} {
@@ -196,11 +205,7 @@ proc stim::search_deck {table} {
     }
 
     lappend lines "" "* CLOCK"
-    set events {}
-    foreach edge $edges {
-        lappend events [list $edge 1] [list [expr {$edge + $clock_period / 2}] 0]
-    }
-    lappend lines [pwl clk 0 $events $edge_ramp $source_ohms]
+    lappend lines [pwl clk 0 [clock_events $edges $clock_period 0.5] $edge_ramp $source_ohms]
 
     lappend lines "" "* ENCODER RESET"
     set release [expr {[lindex $edges 0] - $reset_lead}]
@@ -270,10 +275,7 @@ proc stim::slice_deck {table} {
 
     # The clock rises once more after the last search, the encoder's capture edge
     lappend lines "" "* CLOCK"
-    set events {}
-    foreach edge $edges {
-        lappend events [list $edge 1] [list [expr {$edge + $clock_period * $clock_duty}] 0]
-    }
+    set events [clock_events $edges $clock_period $clock_duty]
     lappend events [list [expr {[lindex $edges end] + $clock_period}] 1]
     lappend lines [pwl clk 0 $events $edge_ramp $source_ohms]
 
