@@ -65,7 +65,7 @@ Every bench of signoff/daematchsense.toml now runs the drawn slice, extracted wi
 | --- | --- | --- | --- | --- |
 | search_typical, search_corners: keys answered right | 16 keys | 16 at every corner | all five corners | search |
 | write_all_bits (project row): storage nodes holding the table after an overwrite | 512 | 512 at every corner | all five corners | search |
-| power at 200 MHz searches, keys toggling 8.6 bits a search | at most 3 mW | 2.37 mW, of which timing_gen 0.31 mW | tt | search |
+| power at 200 MHz searches, keys toggling 8.6 bits a search | at most 3 mW | 2.37 mW, of which timing_gen 0.31 mW (schematic slice). With the drawn slice 3.06 mW, missed and listed in signoff/pending | tt | search |
 | eval_delay: CLK falling to MATCH for a one-bit miss | at most 2.0 ns | 1.459 ns (schematic slice) | ss_cold at 0 C | slice |
 | eval_delay_stretch | at most 1.5 ns (stretch) | 1.459 ns, met | ss_cold at 0 C | slice |
 | sense_margin: full match minus one-bit miss at SAE | at least 200 mV | 915 mV | ss_cold at 100 C | slice |

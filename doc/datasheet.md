@@ -89,7 +89,7 @@ Delay is CLK falling to MATCH of the one-bit miss. The sense margin is the full-
 | Figure | Value | Run |
 | --- | --- | --- |
 | Search keys answered right | 16 of 16 at every corner | search bench, CI |
-| Power, 200 MHz searches, keys toggling 8.6 bits a search | 2.37 mW at tt (limit 3 mW), timing_gen 0.31 mW | search bench, CI |
+| Power, 200 MHz searches, keys toggling 8.6 bits a search | 2.37 mW at tt (limit 3 mW), timing_gen 0.31 mW, schematic slice. 3.06 mW with the drawn slice, over the limit | search bench, CI runs of 7cc79e3 and ffc1b9e |
 | Sense amplifier offset sigma, 30 fixed seeds | 5.15 mV at tt (limit 8 mV, stretch 5 mV missed) | offset bench, CI, schematic slice |
 | Offset sigma of the drawn slice | 5.53 mV at tt, mean +5.9 mV | offset bench on the extracted slice, 30 fixed seeds |
 | Matched line above its trip at PREDICT | at least 441 mV (fs_hot at 100 C) | slice bench, CI |
@@ -161,6 +161,7 @@ The plot is drawn by `doc/plots/model_trace.gp` from the model bench at tt with 
 
 ## Open figures
 
+- Power misses its row with the drawn slice: 3.06 mW at tt against 3 mW (CI run of ffc1b9e), against 2.37 mW with the schematic slice. Two attempts are recorded in doc/notes/power_drawn.md.
 - The delay stretch of 1.5 ns is missed with the drawn slice (1.802 ns at ss_cold and 0 C). The 45% duty case and the weak-replica case of the CLK duty range were run on the schematic slice only (1.74 and 1.89 ns), and have not been run with the drawn slice.
 - Offset sigma misses its 5 mV stretch (5.53 mV drawn, 5.15 mV schematic).
 - The mismatch runs, the crossings and the energy table were made on the schematic slice and have not been repeated with the drawn one.

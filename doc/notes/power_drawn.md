@@ -1,6 +1,6 @@
 # Power with the drawn slice
 
-With the schematic slice the search bench drew 2.37 mW at tt, of which timing_gen took 0.31 mW. With every slice drawn and extracted, and with the control wires across the array and the match lines' fan-out in the wire estimate, the same bench draws 3.0605 mW, over the 3 mW row. timing_gen now takes 0.459 mW, because it drives the drawn control nets of 17 slices and 18 fF of wire a net. The other 0.54 mW is the wiring of the slices themselves (86 fF a slice), most of it on nets that switch every search: SAE_LOCAL and the latch nodes of each sense amplifier, and ML of each matched line.
+With the schematic slice the search bench drew 2.37 mW at tt, of which timing_gen took 0.31 mW. With every slice drawn and extracted, and with the control wires across the array and the match lines' fan-out in the wire estimate, the same bench draws 3.0605 mW, over the 3 mW row. timing_gen now takes 0.459 mW, because it drives the drawn control nets of 17 slices and 18 fF of wire a net. The other 0.54 mW comes with the slices' own wiring (86 fF a slice) and the fan-out. We have not split it by net.
 
 ## Records
 
