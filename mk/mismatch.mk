@@ -6,7 +6,7 @@ PREDICT_CORNERS := ss_cold sf_hot ff_hot
 CROSSING_CORNERS := ss_cold_low ss_hot ff_low_hot ff_cold ff_hot_high
 DUTY_CORNERS := tt ss_cold
 
-.PHONY: predict-margin energy crossings latch-referral
+.PHONY: predict-margin predict-margin-drawn energy crossings crossings-drawn latch-referral
 
 build/stim/predict_stim.spice build/stim/predict_ic.spice &: tcl/predict_stim.tcl tcl/stim.tcl benches/slice_table.tcl
 	tclsh tcl/predict_stim.tcl build/stim
@@ -14,13 +14,18 @@ build/stim/predict_stim.spice build/stim/predict_ic.spice &: tcl/predict_stim.tc
 build/stim/slice_stim_duty45.spice build/mismatch/slice_duty45.sp &: tcl/duty_stim.tcl tcl/stim.tcl benches/slice_table.tcl benches/slice.sp
 	tclsh tcl/duty_stim.tcl 0.45
 
-predict-margin: netlists build/stim/predict_stim.spice build/stim/predict_ic.spice
+# $(1) target, $(2) configuration, $(3) name of the outputs
+define predict_margin_run
+$(1): netlists build/stim/predict_stim.spice build/stim/predict_ic.spice $(4)
 	@mkdir -p build/mismatch
-	set -o pipefail; signoff sim -j $(MISMATCH_JOBS) --samples $(MISMATCH_SAMPLES) --out $(MISMATCH_OUT)/predict_margin \
-		benches/predict_margin.toml predict | tee build/mismatch/predict_margin.log
-	tclsh tcl/predict_margin_table.tcl $(MISMATCH_OUT)/predict_margin \
-		build/mismatch/predict_margin.md $(MISMATCH_SAMPLES) $(PREDICT_CORNERS)
-	cat build/mismatch/predict_margin.md
+	set -o pipefail; signoff sim -j $$(MISMATCH_JOBS) --samples $$(MISMATCH_SAMPLES) --out $$(MISMATCH_OUT)/$(3) \
+		$(2) predict | tee build/mismatch/$(3).log
+	tclsh tcl/predict_margin_table.tcl $$(MISMATCH_OUT)/$(3) \
+		build/mismatch/$(3).md $$(MISMATCH_SAMPLES) $$(PREDICT_CORNERS)
+	cat build/mismatch/$(3).md
+endef
+$(eval $(call predict_margin_run,predict-margin,benches/predict_margin.toml,predict_margin,))
+$(eval $(call predict_margin_run,predict-margin-drawn,benches/predict_margin_drawn.toml,predict_margin_drawn,layout))
 
 energy: netlists build/stim/predict_stim.spice build/stim/predict_ic.spice
 	@mkdir -p build/mismatch
@@ -30,20 +35,25 @@ energy: netlists build/stim/predict_stim.spice build/stim/predict_ic.spice
 
 # One macro run at a time, because each holds about 4.4 GB. Every corner runs
 # even when one fails, and the target fails at the end.
-crossings: netlists stim build/stim/slice_stim_duty45.spice build/mismatch/slice_duty45.sp
-	@mkdir -p build/mismatch/crossings
+# $(1) target, $(2) configuration, $(3) output folder under build/mismatch
+define crossings_run
+$(1): netlists stim build/stim/slice_stim_duty45.spice build/mismatch/slice_duty45.sp $(4)
+	@mkdir -p build/mismatch/$(3)
 	@status=0; \
-	for corner in $(CROSSING_CORNERS); do \
-		signoff sim --corner $$corner --out $(MISMATCH_OUT)/crossings/$$corner \
-			benches/crossings.toml slice > build/mismatch/crossings/$$corner.log 2>&1 || status=1; \
-		cat build/mismatch/crossings/$$corner.log; \
+	for corner in $$(CROSSING_CORNERS); do \
+		signoff sim --corner $$$$corner --out $$(MISMATCH_OUT)/$(3)/$$$$corner \
+			$(2) slice > build/mismatch/$(3)/$$$$corner.log 2>&1 || status=1; \
+		cat build/mismatch/$(3)/$$$$corner.log; \
 	done; \
-	for corner in $(DUTY_CORNERS); do \
-		signoff sim --corner $$corner --out $(MISMATCH_OUT)/crossings/duty45_$$corner \
-			benches/crossings.toml slice_duty45 > build/mismatch/crossings/duty45_$$corner.log 2>&1 || status=1; \
-		cat build/mismatch/crossings/duty45_$$corner.log; \
+	for corner in $$(DUTY_CORNERS); do \
+		signoff sim --corner $$$$corner --out $$(MISMATCH_OUT)/$(3)/duty45_$$$$corner \
+			$(2) slice_duty45 > build/mismatch/$(3)/duty45_$$$$corner.log 2>&1 || status=1; \
+		cat build/mismatch/$(3)/duty45_$$$$corner.log; \
 	done; \
-	exit $$status
+	exit $$$$status
+endef
+$(eval $(call crossings_run,crossings,benches/crossings.toml,crossings,))
+$(eval $(call crossings_run,crossings-drawn,benches/crossings_drawn.toml,crossings_drawn,layout))
 
 # 10 mV in series with the gate of latch NMOS M3, on a copy of the netlists
 LATCH_COPY := build/mismatch/latch_m3

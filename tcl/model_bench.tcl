@@ -141,9 +141,12 @@ proc Nanoseconds {seconds} {
 
 # MAIN
 
-proc main {} {
+proc main {part} {
     global root table_points sweep_points capacitance_points trace_line trace_search
     global random_searches
+    if {$part ni {compare random}} {
+        return -code error "usage: model_bench.tcl compare|random"
+    }
     set directory [setting SIGNOFF_DIR]
     set vdd [supply]
     cd $directory
@@ -180,6 +183,39 @@ proc main {} {
     }
     set tables [model_blocks::tables $dc $ac $vdd $table_points]
     model_blocks::write_params model_params.txt $scalars $tables
+    set vvp [compile_model $directory]
+
+    set source [lindex [dict get $tables i_source] 0]
+    set middle [expr {($table_points - 1) / 2}]
+    set figures [list \
+        trip_v [format %.4f $trip] \
+        source_ua [format %.2f [expr {1e6 * $source}]] \
+        stack_half_vdd_ua [format %.2f [expr {1e6 * [lindex [dict get $tables i_stack] $middle]}]] \
+        leak_half_vdd_na [format %.4f [expr {-1e9 * [lindex [dict get $tables i_leak] $middle]}]] \
+        c_line_half_vdd_ff [format %.2f [expr {1e15 * [lindex [dict get $tables c_line] $middle]}]] \
+        c_replica_half_vdd_ff [format %.2f [expr {1e15 * [lindex [dict get $tables c_replica] $middle]}]] \
+        source_on_ns [format %.4f [expr {1e9 * [dict get $scalars t_source_on]}]] \
+        predict_delay_ns [format %.4f [expr {1e9 * [dict get $scalars d_predict]}]] \
+        cut_delay_ns [format %.4f [expr {1e9 * [dict get $scalars d_cut]}]] \
+        sae_clock_ns [format %.4f [expr {1e9 * [dict get $scalars d_sae_clock]}]] \
+        sae_predict_ns [format %.4f [expr {1e9 * [dict get $scalars d_sae_predict]}]]]
+
+    if {$part eq "random"} {
+        # Random tables, with the parameters of this run's own block runs
+        set counts [model_random::run $vvp model_params.txt model_random.txt model_random.log \
+                        $random_searches 1]
+        lappend figures \
+            missed_hits [dict get $counts missed_hits] \
+            false_hits [dict get $counts false_hits] \
+            random_searches [dict get $counts searches] \
+            random_hits [dict get $counts hits] \
+            random_missed_lines [dict get $counts missed_lines] \
+            random_false_lines [dict get $counts false_lines]
+        foreach {name value} $figures {
+            puts "$name = $value"
+        }
+        return
+    }
 
     # Transistor search
     set table [model_stim::write $directory]
@@ -194,7 +230,6 @@ proc main {} {
     write_transistor_trace $wave $edges transistor_trace.dat
 
     # The model on the same table and keys
-    set vvp [compile_model $directory]
     write_table_file model_table.txt $table
     model_random::vvp $vvp model_given.log [list +params=model_params.txt +mode=given \
         +table=model_table.txt +out=model_given.txt +trace=model_trace.dat \
@@ -202,42 +237,19 @@ proc main {} {
     set model [model_compare::read_model model_given.txt]
     lassign [model_compare::delay_error $transistor_falls $model] delay_transistor delay_model error missing
 
-    # Random tables
-    set counts [model_random::run $vvp model_params.txt model_random.txt model_random.log \
-                    $random_searches 1]
-
-    set source [lindex [dict get $tables i_source] 0]
-    set middle [expr {($table_points - 1) / 2}]
-    set figures [list \
+    set figures [linsert $figures 0 \
         delay_error_pct [format %.3f $error] \
         addresses_identical [model_compare::addresses_identical $transistor_keys $model] \
         eval_delay_transistor_ns [Nanoseconds $delay_transistor] \
         eval_delay_model_ns [Nanoseconds $delay_model] \
-        falls_missing $missing \
-        missed_hits [dict get $counts missed_hits] \
-        false_hits [dict get $counts false_hits] \
-        random_searches [dict get $counts searches] \
-        random_hits [dict get $counts hits] \
-        random_missed_lines [dict get $counts missed_lines] \
-        random_false_lines [dict get $counts false_lines] \
-        trip_v [format %.4f $trip] \
-        source_ua [format %.2f [expr {1e6 * $source}]] \
-        stack_half_vdd_ua [format %.2f [expr {1e6 * [lindex [dict get $tables i_stack] $middle]}]] \
-        leak_half_vdd_na [format %.4f [expr {-1e9 * [lindex [dict get $tables i_leak] $middle]}]] \
-        c_line_half_vdd_ff [format %.2f [expr {1e15 * [lindex [dict get $tables c_line] $middle]}]] \
-        c_replica_half_vdd_ff [format %.2f [expr {1e15 * [lindex [dict get $tables c_replica] $middle]}]] \
-        source_on_ns [format %.4f [expr {1e9 * [dict get $scalars t_source_on]}]] \
-        predict_delay_ns [format %.4f [expr {1e9 * [dict get $scalars d_predict]}]] \
-        cut_delay_ns [format %.4f [expr {1e9 * [dict get $scalars d_cut]}]] \
-        sae_clock_ns [format %.4f [expr {1e9 * [dict get $scalars d_sae_clock]}]] \
-        sae_predict_ns [format %.4f [expr {1e9 * [dict get $scalars d_sae_predict]}]] \
-        cpu_s [format %.2f [cpu_seconds cpu.txt]]]
+        falls_missing $missing]
+    lappend figures cpu_s [format %.2f [cpu_seconds cpu.txt]]
     foreach {name value} $figures {
         puts "$name = $value"
     }
 }
 
-if {[catch main message]} {
+if {[catch {main [lindex $argv 0]} message]} {
     puts stderr "model_bench: $message"
     exit 1
 }

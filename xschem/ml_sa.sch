@@ -10,10 +10,11 @@ C {ipin.sym} -600 -840 0 0 {name=p3 lab=SAE}
 C {opin.sym} -600 -800 0 0 {name=p4 lab=OUT}
 C {iopin.sym} -600 -760 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -600 -730 0 0 {name=p6 lab=VSS}
-T {SAE buffer: the pin load stays near 5 fF for 17 slices} -660 -620 0 0 0.3 0.3 {}
+T {SAE buffer, sized down with the reset devices it drives: about 3.5 fF on the SAE pin} -660 -620 0 0 0.3 0.3 {}
+T {M7 to M10 at minimum width: the low phase gives them over 2 ns to reset} -100 -820 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -600 -500 0 0 {name=M21
 L=0.15
-W=1.5
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -31,7 +32,7 @@ C {lab_pin.sym} -580 -470 0 1 {name=l9 sig_type=std_logic lab=SAE_B}
 C {lab_pin.sym} -580 -500 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -600 -350 0 0 {name=M22
 L=0.15
-W=0.75
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -49,7 +50,7 @@ C {lab_pin.sym} -580 -320 0 1 {name=l13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -580 -350 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -500 0 0 {name=M23
 L=0.15
-W=4
+W=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -67,7 +68,7 @@ C {lab_pin.sym} -380 -470 0 1 {name=l17 sig_type=std_logic lab=SAE_LOCAL}
 C {lab_pin.sym} -380 -500 0 1 {name=l18 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -350 0 0 {name=M24
 L=0.15
-W=2
+W=1.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -85,7 +86,7 @@ C {lab_pin.sym} -380 -320 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -380 -350 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -700 0 0 {name=M7
 L=0.15
-W=0.84
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -103,7 +104,7 @@ C {lab_pin.sym} 20 -670 0 1 {name=l25 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 20 -700 0 1 {name=l26 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -700 0 0 {name=M9
 L=0.15
-W=0.84
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -157,7 +158,7 @@ C {lab_pin.sym} 620 -670 0 1 {name=l37 sig_type=std_logic lab=RESETB}
 C {lab_pin.sym} 620 -700 0 1 {name=l38 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -700 0 0 {name=M10
 L=0.15
-W=0.84
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -175,7 +176,7 @@ C {lab_pin.sym} 820 -670 0 1 {name=l41 sig_type=std_logic lab=RESETB}
 C {lab_pin.sym} 820 -700 0 1 {name=l42 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -700 0 0 {name=M8
 L=0.15
-W=0.84
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

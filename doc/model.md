@@ -25,12 +25,12 @@ The key is taken as settled before the sources switch on (it arrives 0.3 ns afte
 | `benches/model_line.sp` | DC sweep and 10 MHz AC points of the line fixtures |
 | `benches/model_timing.sp` | timing_gen with 17 slices, the replica and 16 lines held around VREF |
 | `benches/model_search.sp` | Whole macro with the search table preset by .ic and its 16 keys |
-| `tcl/model_bench.tcl` | The `model` bench, run by signoff at a corner |
+| `tcl/model_bench.tcl` | The `model` bench (`compare`: block runs, transistor search, the model on the same table) and the `model_random` bench (`random`: block runs, then the random tables), each run by signoff at a corner |
 | `mk/model.mk` | `make -j2 model-long` |
 
 ## Block runs
 
-The bench runs three decks at its corner and takes every parameter from them. Nothing is carried over from another run.
+Each of the two benches runs the block decks at its corner and takes every parameter from them, and `model` then runs the search deck. Nothing is carried over from another run, so `model_random` repeats the block runs rather than read the parameters of `model`.
 
 - The line run sweeps one node from 0 V to VDD in steps of VDD/180. The node feeds, each through its own ammeter, a slice with its source on (with ml_bias), a slice with its source off, a row of line M of the slice table that matches its key, the same row with column 15 flipped in the key, and a replica row. The source current is the on slice less the off slice, and the stack current is the matched row less the one-bit miss row. The storage nodes of both rows are held by sources, because a free cell flipped once the sweep passed about 0.15 V. The trip point is where the on slice's TRIP falls through VDD/2. The same fixtures give the capacitance at 19 bias points from the imaginary part of their 10 MHz current.
 - The timing run has timing_gen on its own supply, ml_bias, the replica row and its slice, and 16 slices whose lines are held through 100 Ohm at VREF plus or minus 5 to 700 mV, swapping sign on every search. Four searches run from the solved operating point. The first only clears the latches, and the third is high for 1 ns alone so that SAE waits for PREDICT there. The sense delay law is fitted by least squares to every MATCH that switches, against the line minus VREF read at SAE.

@@ -1,6 +1,6 @@
 # Match-line sense amplifier
 
-ml_sa is a clocked StrongARM latch that compares the match line (INP) with VREF (INN). A NAND SR latch holds the decision from one evaluation to the next, and an inverter drives MATCH. SAE low resets the latch with every internal node at VDD, and SAE high evaluates. OUT is high when INP is above INN. SAE passes through a local two-inverter buffer (SAE_LOCAL) so that each slice presents about 5 fF to the SAE net.
+ml_sa is a clocked StrongARM latch that compares the match line (INP) with VREF (INN). A NAND SR latch holds the decision from one evaluation to the next, and an inverter drives MATCH. SAE low resets the latch with every internal node at VDD, and SAE high evaluates. OUT is high when INP is above INN. SAE passes through a local two-inverter buffer (SAE_LOCAL) so that each slice presents about 3.5 fF to the SAE net.
 
 ## Ports
 
@@ -21,9 +21,9 @@ ml_sa is a clocked StrongARM latch that compares the match line (INP) with VREF 
 | M0 | nfet_01v8 | 3/0.15, nf=2 | Tail switch |
 | M3, M4 | nfet_01v8 | 3.4/0.15 | Latch NMOS, 0.51 um2 each |
 | M5, M6 | pfet_01v8 | 2/0.15 | Latch PMOS |
-| M7 to M10 | pfet_01v8 | 0.84/0.15 | Reset of DP, DN, SETB, RESETB |
-| M21, M22 and M23, M24 | pfet/nfet | 1.5/0.75 and 4/2 | SAE buffer |
-| M11 to M18 | pfet/nfet | 2 and 1.5 | NAND SR latch |
+| M7 to M10 | pfet_01v8 | 0.42/0.15 | Reset of DP, DN, SETB, RESETB, at minimum width for power (doc/notes/power_drawn.md) |
+| M21, M22 and M23, M24 | pfet/nfet | 1/0.5 and 2.5/1.25 | SAE buffer |
+| M11 to M18 | pfet/nfet | 2 and 1.5 | NAND SR latch. At half width it saved 35 uW but raised the offset sigma to 6.6 mV (doc/notes/power_drawn.md) |
 | M19, M20 | pfet/nfet | 3/1.5 | Output inverter for 12 fF |
 
 ## Offset
