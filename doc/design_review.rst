@@ -157,7 +157,10 @@ the corner named) unless a row says otherwise.
      - Row ``eval_delay`` at every corner. Recorded run: ss_cold, 0 C, 45%
        duty, with the replica's source gates 11 mV weak and its trip
        inverter 10 mV (NMOS) and 33 mV (PMOS) late, 1.89 ns and 64 of 64
-       decisions.
+       decisions, on the schematic slice. With the drawn slice 45% duty
+       alone gives 2.035 ns at ss_cold and 0 C (``make crossings-drawn``),
+       over the row, listed in signoff/pending, and 46% 2.021 ns, so the duty range is now 47% to 55%; the weak-replica case was
+       not run with the drawn slice. Not solved for the drawn slice.
    * - F3
      - Power had 30 uW of margin and the search keys toggled 7.3 bits a
        search.
@@ -165,7 +168,12 @@ the corner named) unless a row says otherwise.
      - The search keys toggle 8.6 bits a search. The input pair is 2.0 um2
        a side, the compensation devices and the local SAE buffer were
        scaled with it, the line reset device is 2.5 um, and ml_bias runs at
-       about two thirds of its former current.
+       about two thirds of its former current. With the drawn slice the
+       power rose to 3.06 mW; the sense amplifier's reset devices M7 to M10
+       went to the minimum width and its SAE buffer was shrunk with them,
+       which brought it back under 3 mW (doc/notes/power_drawn.md). Not
+       solved to the 2.5 mW asked for on the schematic: the margin under
+       the 3 mW row is that of the drawn slice.
      - Row ``power`` at tt (``search.power_mw``, ``search.key_toggles_avg``).
    * - F4
      - Lines started charging 0.9 ns after CLK rose at tt and 100 C and a
@@ -194,7 +202,10 @@ the corner named) unless a row says otherwise.
      - moderate
      - KLU in every deck. The time steps stay, because coarser steps moved
        the slice figures by up to 2.8 mV. The layout fault is caught by LVS
-       in the slice's own configuration. The circuit fault still reruns
-       the macro slice bench at ten points.
+       in the slice's own configuration. The array fault is aimed at the
+       miss_peak row (five slice runs, one a corner) instead of
+       slice_decisions (ten), and the model bench is split so that the model
+       fault reruns only the block runs and the random tables. Over the
+       35 minutes asked for: see the README for the measured time.
      - The CI time and the summed ngspice CPU time in the README, from the
        clean-clone run.

@@ -2,7 +2,7 @@
 set terminal png size 600,400 font ",10"
 set output out
 set termoption noenhanced
-set title "Sense amplifier offset, 30 fixed-seed samples, tt (schematic slice)"
+set title "Sense amplifier offset, 30 fixed-seed samples, tt (extracted slice)"
 set xlabel "input-referred offset (mV)"
 set ylabel "samples"
 set style fill solid 0.6

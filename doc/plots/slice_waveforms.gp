@@ -6,7 +6,7 @@ set multiplot layout 3,1
 set xrange [38:62]
 set key outside right
 set ylabel "V"
-set title "Slice bench, schematic, tt 27 C: match, one-bit miss, match, 16-bit miss to match"
+set title "Slice bench, extracted slice, tt 27 C: match, one-bit miss, match, 16-bit miss to match"
 plot data u ($1*1e9):2 w l t "CLK", '' u ($1*1e9):3 w l t "RST", '' u ($1*1e9):5 w l t "PREDICT", '' u ($1*1e9):4 w l t "SAE"
 unset title
 plot data u ($1*1e9):13 w l t "line M (7)", '' u ($1*1e9):14 w l t "line W (8)", \

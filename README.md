@@ -35,7 +35,7 @@ The datasheet ([doc/datasheet.md](doc/datasheet.md)) gives the ports, the cycles
 
 The rising edge of CLK starts a search and the falling edge evaluates. A reset pulse from the rising edge drives RST (about 0.36 ns at tt), which empties the lines, and clears PREDICT one stage ahead of RST. Each predict latch is cleared while PREDICT is low, so no latch can still be set when RST lets go. PRE follows the same pulse and turns the sources on 0.74 ns after CLK rises at tt. When the replica line passes its trip inverter, PREDICT follows about 0.25 ns later (tt) and every line still below its own trip point is cut. SAE rises when CLK is low and PREDICT is high, each StrongARM latch compares its line with VREF, and MATCH holds the result until the next evaluation. The encoder registers MATCH on the next rising edge. Writes use 2.5 ns slots with CLK held low.
 
-CLK may be high for 45% to 55% of its 5 ns period. At tt SAE follows CLK falling. At ss_cold it waits for PREDICT, so a shorter high phase adds to the delay from CLK falling (1.46 ns at 50%, 1.74 ns at 45%, 1.20 ns at 55%, ss_cold and 0 C, schematic slice bench).
+CLK may be high for 47% to 55% of its 5 ns period. At tt SAE follows CLK falling. At ss_cold it waits for PREDICT, so a shorter high phase adds to the delay from CLK falling. With the drawn slice at ss_cold and 0 C, eval_delay is 1.568 ns at 55%, 1.817 ns at 50%, 1.862, 1.918 and 1.935 ns at 49, 48 and 47%, and 2.021 and 2.035 ns at 46 and 45%, over the 2.0 ns row (slice bench, the 50% figure from the CI run of commit fb5c863, the others recorded runs of the same slice and `make crossings-drawn`). The 45% case of the crossings stands in signoff/pending (doc/crossings.md). At tt and 27 C eval_delay stays between 0.90 and 0.91 ns from 45% to 55%.
 
 | Stored value | X | Y | Matches key bit |
 | --- | --- | --- | --- |
@@ -48,7 +48,7 @@ CLK may be high for 45% to 55% of its 5 ns period. At tt SAE follows CLK falling
 
 | Port | Direction | Description |
 | --- | --- | --- |
-| CLK | input | Search clock, 200 MHz, high for 45% to 55% of the period. Held low during writes. |
+| CLK | input | Search clock, 200 MHz, high for 47% to 55% of the period. Held low during writes. |
 | KEY[15:0] | input | Search key, valid within 0.3 ns after the rising edge |
 | VREF | input | Sense reference, 0.5 VDD, from up to 2 kOhm |
 | WL_SEL[15:0] | input | One-hot write row select, pulse of at least 1.5 ns |
@@ -59,41 +59,43 @@ CLK may be high for 45% to 55% of its 5 ns period. At tt SAE follows CLK falling
 
 ## Results
 
-Every bench of signoff/daematchsense.toml now runs the drawn slice, extracted with its wiring capacitance (its layout key), with the schematic array and its wire estimate as load. The table below still holds the figures of the clean-clone run of commit 3df1a73, made on the schematic slice. The datasheet gives the extracted-slice figures measured so far (eval_delay 1.802 ns at ss_cold and 0 C, offset sigma 5.53 mV), and each CI run leaves its whole table in `build/signoff/daematchsense/spec/table.md`.
+Every bench of signoff/daematchsense.toml runs the drawn slice, extracted with its wiring capacitance (its layout key), with the schematic array and its wire estimate as load. The table holds the figures of the clean-clone CI run of commit fb5c863 (`.ci/run`): every figure taken from transistors has the extracted slice in it, and the other cells (array, drivers, ml_bias, timing_gen) are schematics. signoff labels such rows "met on the schematic", because not every cell of the bench is extracted. Each CI run leaves its whole table in `build/signoff/daematchsense/spec/table.md`.
 
 | Row | Limit | Worst result | Where | Bench |
 | --- | --- | --- | --- | --- |
 | search_typical, search_corners: keys answered right | 16 keys | 16 at every corner | all five corners | search |
 | write_all_bits (project row): storage nodes holding the table after an overwrite | 512 | 512 at every corner | all five corners | search |
-| power at 200 MHz searches, keys toggling 8.6 bits a search | at most 3 mW | 2.37 mW, of which timing_gen 0.31 mW (schematic slice). With the drawn slice 3.06 mW, missed and listed in signoff/pending | tt | search |
-| eval_delay: CLK falling to MATCH for a one-bit miss | at most 2.0 ns | 1.459 ns (schematic slice) | ss_cold at 0 C | slice |
-| eval_delay_stretch | at most 1.5 ns (stretch) | 1.459 ns, met | ss_cold at 0 C | slice |
-| sense_margin: full match minus one-bit miss at SAE | at least 200 mV | 915 mV | ss_cold at 100 C | slice |
-| miss_peak: highest mismatched line in precharge | at most 0.9 V | 0.451 V | ff_hot | slice |
-| predict_match_margin (project row): matched line above trip at PREDICT | at least 280 mV | 441 mV | fs_hot at 100 C | slice |
-| predict_clear (project row): PREDICT below 10% of VDD before RST falls | at least 100 ps | 174 ps | ff_hot at 0 C | slice |
+| power at 200 MHz searches, keys toggling 8.6 bits a search | at most 3 mW | 2.957 mW, of which timing_gen 0.449 mW | tt | search |
+| eval_delay: CLK falling to MATCH for a one-bit miss | at most 2.0 ns | 1.817 ns | ss_cold at 0 C | slice |
+| eval_delay_stretch | at most 1.5 ns (stretch) | 1.817 ns, missed | ss_cold at 0 C | slice |
+| sense_margin: full match minus one-bit miss at SAE | at least 200 mV | 986 mV | ss_cold | slice |
+| miss_peak: highest mismatched line in precharge | at most 0.9 V | 0.506 V | ff_hot | slice |
+| predict_match_margin (project row): matched line above trip at PREDICT | at least 280 mV | 373 mV | ss_cold at 100 C | slice |
+| predict_clear (project row): PREDICT below 10% of VDD before RST falls | at least 100 ps | 119 ps | ff_hot at 100 C | slice |
 | slice_decisions (project row), judged at the encoder's capture edge less 0.36 ns | 64 | 64 | every run | slice |
-| offset_sigma: sense amplifier, 30 fixed-seed samples | at most 8 mV | 5.15 mV (schematic slice) | tt | offset |
-| offset_sigma_stretch | at most 5 mV (stretch) | 5.15 mV, missed | tt | offset |
+| offset_sigma: sense amplifier, 30 fixed-seed samples | at most 8 mV | 5.65 mV (mean +9.7 mV) | tt | offset |
+| offset_sigma_stretch | at most 5 mV (stretch) | 5.65 mV, missed | tt | offset |
 | slice_alone_decisions (project row of signoff/ml_slice.toml), extracted slice alone | 8 | 8 | all five corners | slice_alone |
+| model_delay, model_addresses | at most 15%, 16 keys | 2.92% (0.8835 ns model, 0.9100 ns transistors), 16 | tt | model |
+| model_missed_hits, model_false_hits (project rows), 10,000 random searches | 0, 0 | 0, 0 | tt | model_random |
 | logic_bench, logic_vectors: encoder against its reference, all match vectors with reset in the middle | 0 mismatches, 65,536 vectors | 0, 65,536 | Icarus | logic |
 | logic_reset: encoder output bits unknown after reset | 0 | 0 | Icarus | reset |
 | flow_violations: router markers and antenna nets of the routed encoder | 0 | 0 | sky130hd | flow |
 | flow_setup_slack, flow_hold_slack, 5% derate | at least 0 ns | 1.009 ns setup, 0.741 ns hold, both at slow | ss_100C_1v60, ff_n40C_1v95 | flow |
-| model_delay, model_addresses (extracted slice, tt) | at most 15%, 16 keys | 1.92%, 16 | tt | model |
-| model_missed_hits, model_false_hits (project rows), 10,000 random searches | 0, 0 | 0, 0 | tt | model |
 
-The slice bench also prints the one-bit miss below the trip point at PREDICT (at least 244 mV, ff_hot at 100 C), the heaviest matched line above VREF at SAE (at least 360 mV, ss_cold at 100 C) and the largest VBP excursion (23 mV, ff_hot).
+The slice bench also prints the one-bit miss below the trip point at PREDICT (at least 206 mV, ff_hot at 100 C) and the heaviest matched line above VREF at SAE (at least 265 mV, ss_cold at 100 C). The search bench draws 2.38 to 3.78 mW at the other corners (3.78 mW at ff_hot, 1.98 V and 100 C); the specification states power at tt only.
 
-The same run took 25 minutes of wall time on 8 cores, and its 60 ngspice runs (5 search, 15 slice, 30 offset samples and the planted fault's 10 slice runs) used 89 minutes of CPU in all, by the `cpu_s` that each bench prints. A second clean-clone run, of commit 44f4f9f with the same circuits and benches, took 30 minutes and 107 CPU minutes, so the CPU time of a run moves by about a fifth with the machine's load. One search run takes about 5,800 time points and 9 to 10 CPU minutes, a slice run about 90 s and an offset sample about 5 s.
+Power with the drawn slice first came to 3.06 mW. The sense amplifier's reset devices went to the minimum width and its SAE buffer shrank with them, which took 0.10 mW off and left eval_delay where it was (doc/notes/power_drawn.md records the supply split and the variants tried, among them an SR latch at half width that raised the offset sigma to 6.6 mV and was not kept).
+
+The clean-clone CI run of commit fb5c863 (`.ci/run` with an empty HOME) took 48 minutes of wall time on 8 cores, over the 35 minutes set for it: 32 minutes for the specification rows, 14 for the three planted faults and about 2 for the tests, netlists, layout and signoff/ml_slice.toml. Its 52 ngspice runs that print `cpu_s` (5 searches, 15 slice runs, 30 offset samples, the model bench's search and the array fault's search) used 107 minutes of CPU, within the 120 minutes set; the block runs of the two model benches print no CPU time and come on top, about 2 minutes each. With the extracted slices a search run takes 630 to 705 CPU seconds (about 5,600 time points), a slice run 90 to 115 s and an offset sample about 5 s. Only four ngspice runs go at a time, because a macro run holds 4.6 GB, most of it taken while the kit's models are set up for each device. signoff starts the command benches only once the deck benches are done, so the model bench then runs alone for about 11 minutes, and each fault reruns its benches one at a time. The array fault was aimed at search_typical in that run (one search, about 12 minutes); it is now aimed at miss_peak, which the same patch fails through entry 11 matching keys 0 and 2 of the slice bench (five slice runs).
 
 ### Drawn slice
 
-`layout/ml_slice.tcl` draws ml_slice in Magic with the kit's device generators, placed by hand in seven clusters in two rows with one channel of metal2 tracks, with the input pair as four fingers in ABBA and a dummy at each end. The shared nets run the full height on metal4, so that slices stack by abutment. The slice is 46.34 x 9.93 um (459.9 um2), and its wiring carries 86 fF in all, 9.2 fF on ML and 3.0 to 5.5 fF on each latch node (doc/notes/slice_layout_clusters.md). SAE to MATCH on the slice-alone deck is 0.92 and 0.95 ns at ss_cold (schematic 0.73 and 0.75 ns). Slices stand in two stacks, one at each end of the array, so each line has up to 13 um of fan-out, which the array's wire estimate holds. The earlier two-row drawing and the attempts to run the macro on it are recorded in doc/notes/slice_in_macro.md.
+`layout/ml_slice.tcl` draws ml_slice in Magic with the kit's device generators, placed by hand in seven clusters in two rows with one channel of metal2 tracks, with the input pair as four fingers in ABBA and a dummy at each end. The shared nets run the full height on metal4, so that slices stack by abutment. The slice is 46.34 x 9.93 um (459.9 um2), and its wiring carries 85 fF in all (21.7 fF of it between VDD and VSS), 9.2 fF on ML and 4.9 to 5.4 fF on each latch node (extraction of commit fb5c863; the first drawing is described in doc/notes/slice_layout_clusters.md). SAE to MATCH on the slice-alone deck is 0.94 and 0.97 ns at ss_cold (CI run of commit fb5c863). Slices stand in two stacks, one at each end of the array, so each line has up to 13 um of fan-out, which the array's wire estimate holds. The earlier two-row drawing and the attempts to run the macro on it are recorded in doc/notes/slice_in_macro.md.
 
 ### Energy per search
 
-From `make energy` (doc/energy.md), a reduced macro with its parts on separate supplies, at tt and 27 C, schematic, nominal devices.
+From `make energy` (doc/energy.md), a reduced macro with its parts on separate supplies, at tt and 27 C, schematic, nominal devices. The bench puts each line's controller and sense amplifier on supplies of their own, which the flat extraction of the drawn slice does not allow, so it stays on the schematic. For the drawn slice, a split of the search bench's power by part at tt is in doc/notes/power_drawn.md (sense amplifiers 0.93 mW, line controllers 1.28 mW, timing_gen 0.46 mW, ml_bias 0.17 mW before the trim).
 
 | Part | pJ per search |
 | --- | --- |
@@ -117,7 +119,9 @@ From `make predict-margin` (doc/predict_margin.md), 30 fixed-seed samples of a r
 | sf_hot | 488, 34 | 288, 17 | 0 of 1920 |
 | ff_hot | 503, 25 | 236, 20 | 0 of 1920 |
 
-Mean minus five sigma stays above zero for both margins at each corner. The predict_match_margin row's limit of 280 mV is five times the largest of these sigmas. The slice bench also ran once at each corner crossing (ss at 0 and 100 C, ff at 1.62 V and 100 C, ff at 0 C, ff with high passives, 45% duty at tt and ss_cold). Every figure held its row, and the worst delay was 1.74 ns at ss_cold with 45% duty (doc/crossings.md).
+Mean minus five sigma stays above zero for both margins at each corner. The predict_match_margin row's limit of 280 mV is five times the largest of these sigmas. These samples are of the schematic slice; `make predict-margin-drawn` runs the same samples with the drawn slice and has not been run yet.
+
+The slice bench also ran once at each corner crossing (ss at 0 and 100 C, ff at 1.62 V and 100 C, ff at 0 C, ff with high passives, 45% duty at tt and ss_cold), on the schematic (`make crossings`) and with the drawn slice (`make crossings-drawn`). On the schematic every figure held its row. With the drawn slice every figure held its row except eval_delay at ss_cold with 45% duty, 2.035 ns (doc/crossings.md).
 
 ## Building and testing
 
@@ -136,7 +140,9 @@ Longer runs are make targets outside CI, and their results are recorded in doc/.
 | --- | --- | --- |
 | `make predict-margin` | Reduced macro with every device drawn, 30 fixed-seed samples at ss_cold, sf_hot and ff_hot | doc/predict_margin.md |
 | `make energy` | Reduced macro with its parts on separate supplies, tt | doc/energy.md |
+| `make predict-margin-drawn` | The same with the drawn slice, extracted | not run yet |
 | `make crossings` | Slice bench at the corner crossings and at 45% CLK duty | doc/crossings.md |
+| `make crossings-drawn` | The same with the drawn slice, extracted | doc/crossings.md |
 | `make latch-referral` | Offset bench with 10 mV in series with one latch gate | doc/notes/sense_amplifier.md |
 | `make layout-png` | Picture of the drawn slice | doc/ml_slice_layout.png |
 | `make logic` | Encoder bench and reset test in Icarus | printed |
@@ -161,7 +167,7 @@ Longer runs are make targets outside CI, and their results are recorded in doc/.
 
 ![Slice bench at tt](doc/slice_tt.png)
 
-`doc/slice_tt.png` is drawn by `doc/plots/slice_waveforms.gp` (gnuplot) from the slice bench's `slice.dat` at tt and 27 C of the clean-clone run named above (schematic). Line M (entry 7) matches only search 1, line W (entry 8) misses search 1 by one bit on column 15, and line F (entry 15) comes from a 16-bit miss and matches search 3.
+`doc/slice_tt.png` is drawn by `doc/plots/slice_waveforms.gp` (gnuplot) from the slice bench's `slice.dat` at tt and 27 C of the clean-clone CI run of commit fb5c863 (extracted slice). Line M (entry 7) matches only search 1, line W (entry 8) misses search 1 by one bit on column 15, and line F (entry 15) comes from a 16-bit miss and matches search 3.
 
 ![Drawn slice](doc/ml_slice_layout.png)
 

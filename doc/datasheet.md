@@ -4,7 +4,7 @@ daematchsense is a 16-entry by 16-bit NOR ternary CAM search macro for SKY130 at
 
 The match lines use early predict-and-terminate precharge. Each line charges through a current-limited PMOS source that is weaker than one compare stack. A replica line, as heavy as the heaviest real line, times a predict strobe. Every line that is still below its own trip inverter's threshold at that strobe is judged a miss and has its source cut, so a missing line never swings to the rail. Each line then has its own StrongARM sense amplifier, which compares it with the reference VREF.
 
-The macro is simulated with its drawn match-line slices, extracted with their wiring capacitance, in every bench of the sign-off configuration (signoff/daematchsense.toml). The per-corner table below holds the figures of the schematic slice from the clean-clone CI run of commit 7cc79e3, kept for comparison, and the rows of the extracted slice from the runs named beside them. The whole table of a CI run on the extracted slice is left in `build/signoff/daematchsense/spec/table.md`. The section on open figures states what is unmet.
+The macro is simulated with its drawn match-line slices, extracted with their wiring capacitance, in every bench of the sign-off configuration (signoff/daematchsense.toml). The figures below come from the clean-clone CI run of commit fb5c863, with the extracted slice in every transistor bench, unless a row names another run. The whole table of a CI run on the extracted slice is left in `build/signoff/daematchsense/spec/table.md`. The section on open figures states what is unmet.
 
 ## Block diagram
 
@@ -36,7 +36,7 @@ The macro is simulated with its drawn match-line slices, extracted with their wi
 
 | Port | Direction | Description |
 | --- | --- | --- |
-| CLK | input | Search clock, 200 MHz, high for 45% to 55% of the period, held low during writes |
+| CLK | input | Search clock, 200 MHz, high for 47% to 55% of the period, held low during writes |
 | KEY[15:0] | input | Search key, valid within 0.3 ns after CLK rises |
 | VREF | input | Sense reference, 0.5 VDD, from a source of up to 2 kOhm |
 | WL_SEL[15:0] | input | One-hot write row select, a pulse of at least 1.5 ns |
@@ -58,48 +58,48 @@ CLK rising starts a search. A reset pulse empties every match line and clears PR
 
 | Timing figure | tt | ss_cold | Run |
 | --- | --- | --- | --- |
-| CLK falling to MATCH, one-bit miss, 50% duty | 0.74 ns | 1.46 ns at 0 C | slice bench, CI |
-| The same, 45% duty | 0.74 ns | 1.74 ns | make crossings |
-| The same, 55% duty | 0.74 ns | 1.20 ns | recorded runs (doc/notes/eval_delay_duty.md) |
-| PREDICT low before RST falls | 242 ps | 373 ps at 0 C | slice bench, CI (least 174 ps, ff_hot at 0 C) |
+| CLK falling to MATCH, one-bit miss, 50% duty | 0.90 ns | 1.817 ns at 0 C | slice bench, CI |
+| The same, 49% duty | | 1.862 ns | recorded run, drawn slice |
+| The same, 48% duty | | 1.918 ns | recorded run, drawn slice |
+| The same, 47% duty | | 1.935 ns | recorded run, drawn slice |
+| The same, 46% duty | | 2.021 ns, over the 2.0 ns row | recorded run, drawn slice |
+| The same, 45% duty | 0.90 ns | 2.035 ns, over the 2.0 ns row | make crossings-drawn |
+| The same, 55% duty | 0.91 ns | 1.568 ns | recorded runs, drawn slice |
+| PREDICT low before RST falls | 183 ps | 312 ps at 0 C | slice bench, CI (least 119 ps, ff_hot at 100 C) |
 
-At tt SAE follows CLK falling. At ss_cold SAE waits for PREDICT, which is timed from the rising edge, so a shorter high phase adds its shortfall to the delay from CLK falling. CLK may therefore be high for 45% to 55% of the period.
+At tt SAE follows CLK falling. At ss_cold SAE waits for PREDICT, which is timed from the rising edge, so a shorter high phase adds its shortfall to the delay from CLK falling. CLK may therefore be high for 47% to 55% of the period. The recorded runs are `signoff sim` of the slice bench at ss_cold and 0 C (and at tt for 55%) with the stimulus of `tcl/duty_stim.tcl 0.46` to `0.49` and `0.55`, on the slice of commit fb5c863, from a scratch configuration that includes benches/crossings_drawn.toml. With the schematic slice 45% gave 1.74 ns (doc/crossings.md).
 
 Writes use 2.5 ns slots with CLK held low. WL_SEL selects one row, and WDX and WDY drive its X and Y bit lines. The search bench writes the complement of the table first and then the table, and every one of the 512 storage nodes holds the table at every corner.
 
 ## Electrical figures
 
-From the clean-clone CI run of commit 7cc79e3 (`.ci/run`, signoff/daematchsense.toml), with the schematic slice. Delay and margins come from the slice bench, which searches a preset table four times (match, one-bit miss on the weakest column beside the heaviest matched line, match, and a line that comes from a 16-bit miss with KEY 0.3 ns late).
+From the clean-clone CI run of commit fb5c863 (`.ci/run`, signoff/daematchsense.toml), with the extracted slice. Delay and margins come from the slice bench, which searches a preset table four times (match, one-bit miss on the weakest column beside the heaviest matched line, match, and a line that comes from a 16-bit miss with KEY 0.3 ns late).
 
-| Corner | Process, VDD, passives | Delay 0 C (ns) | Delay 100 C (ns) | Sense margin (mV) | Miss peak (V) |
-| --- | --- | --- | --- | --- | --- |
-| tt | tt, 1.80 V, 27 C | 0.737 | 0.762 | 1742 | 0.306 |
-| ss_cold | ss, 1.62 V, 0 C, high | 1.459 | 1.232 | 1049 | 0.199 |
-| ff_hot | ff, 1.98 V, 100 C, low | 0.540 | 0.571 | 1972 | 0.451 |
-| sf_hot | sf, 1.62 V, 100 C | 0.950 | 0.900 | 1465 | 0.294 |
-| fs_hot | fs, 1.98 V, 100 C | 0.637 | 0.675 | 1899 | 0.438 |
-| Limit | | at most 2.0 | at most 2.0 | at least 200 | at most 0.9 |
-| ss_cold, extracted slice | | 1.802 | | 1012 at 0 C | 0.243 at 0 C |
-| ff_hot, extracted slice | | 0.653 | 0.680 | 1960 at 100 C | 0.507 at 100 C |
+| Corner | Process, VDD, passives | Delay 0 C (ns) | Delay 100 C (ns) | Sense margin (mV) | Miss peak (V) | Power (mW) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | tt, 1.80 V, 27 C | 0.917 | 0.921 | 1676 | 0.360 | 2.957 |
+| ss_cold | ss, 1.62 V, 0 C, high | 1.817 | 1.609 | 986 | 0.243 | 2.378 |
+| ff_hot | ff, 1.98 V, 100 C, low | 0.652 | 0.685 | 1960 | 0.506 | 3.777 |
+| sf_hot | sf, 1.62 V, 100 C | 1.141 | 1.089 | 1266 | 0.321 | 2.345 |
+| fs_hot | fs, 1.98 V, 100 C | 0.784 | 0.817 | 1821 | 0.502 | 3.742 |
+| Limit | | at most 2.0 | at most 2.0 | at least 200 | at most 0.9 | at most 3 at tt |
 
-The two rows of the extracted slice come from `signoff sim` of the slice bench on the committed circuit with the drawn slice's layout key, on 2026-12-23 (ss_cold at 0 C, ff_hot at 0 and 100 C). Both decided 64 of 64.
+Every one of these runs decided 64 of 64 in the slice bench and answered 16 of 16 keys in the search bench. The specification states power at tt only; the other corners are printed by the same bench. With the schematic slice (CI run of commit 7cc79e3) the delay was 1.459 ns at ss_cold and 0 C and the power 2.37 mW at tt.
 
-Delay is CLK falling to MATCH of the one-bit miss. The sense margin is the full-match line minus the one-bit-miss line at SAE, with the leakiest matched pattern, at the corner's own temperature (ss_cold at 100 C gives 915 mV). The miss peak is the highest voltage of a mismatched line during precharge.
+Delay is CLK falling to MATCH of the one-bit miss. The sense margin is the full-match line minus the one-bit-miss line at SAE, with the leakiest matched pattern, at the corner's own temperature (ss_cold at 100 C gives 819 mV). The miss peak is the highest voltage of a mismatched line during precharge.
 
 | Figure | Value | Run |
 | --- | --- | --- |
-| Search keys answered right | 16 of 16 at every corner | search bench, CI |
-| Power, 200 MHz searches, keys toggling 8.6 bits a search | 2.37 mW at tt (limit 3 mW), timing_gen 0.31 mW, schematic slice. 3.06 mW with the drawn slice, over the limit | search bench, CI runs of 7cc79e3 and ffc1b9e |
-| Sense amplifier offset sigma, 30 fixed seeds | 5.15 mV at tt (limit 8 mV, stretch 5 mV missed) | offset bench, CI, schematic slice |
-| Offset sigma of the drawn slice | 5.53 mV at tt, mean +5.9 mV | offset bench on the extracted slice, 30 fixed seeds |
-| Matched line above its trip at PREDICT | at least 441 mV (fs_hot at 100 C) | slice bench, CI |
-| One-bit miss below its trip at PREDICT | at least 244 mV (ff_hot at 100 C) | slice bench, CI |
-| Drawn slice | 46.34 x 9.93 um, 459.9 um2, 86 fF of wiring | signoff/ml_slice.toml, extracted layout |
-| Search at ss_cold with the drawn slice | 16 of 16 keys, 512 nodes, 2.45 mW | search bench, extracted slice |
+| Search keys answered right | 16 of 16 at every corner, 512 of 512 storage nodes | search bench, CI |
+| Power, 200 MHz searches, keys toggling 8.6 bits a search | 2.957 mW at tt (limit 3 mW), timing_gen 0.449 mW | search bench, CI |
+| Sense amplifier offset sigma, 30 fixed seeds | 5.65 mV at tt, mean +9.7 mV (limit 8 mV, stretch 5 mV missed) | offset bench, CI |
+| Matched line above its trip at PREDICT | at least 373 mV (ss_cold at 100 C) | slice bench, CI |
+| One-bit miss below its trip at PREDICT | at least 206 mV (ff_hot at 100 C) | slice bench, CI |
+| Drawn slice | 46.34 x 9.93 um, 459.9 um2, 85 fF of wiring | signoff/ml_slice.toml, extracted layout |
 
 ![Delay and margins against corner](corners.png)
 
-The corner plot and the offset histogram are drawn by `doc/plots/datasheet_data.tcl` with `corners.gp` and `offset.gp` from the CI run of commit 7cc79e3 (schematic slice).
+The corner plot and the offset histogram are drawn by `doc/plots/datasheet_data.tcl` with `corners.gp` and `offset.gp` from the CI run of commit fb5c863 (extracted slice), and the slice waveforms by `slice_waveforms.gp` from the same run's slice bench at tt.
 
 ![Offset of 30 samples](offset_tt.png)
 
@@ -107,7 +107,7 @@ The corner plot and the offset histogram are drawn by `doc/plots/datasheet_data.
 
 ## Energy per search
 
-From `make energy` (doc/energy.md), a reduced macro with its parts on separate supplies, at tt and 27 C, schematic, nominal devices.
+From `make energy` (doc/energy.md), a reduced macro with its parts on separate supplies, at tt and 27 C, schematic slice, nominal devices. The bench needs each line's controller and sense amplifier as separate instances, so it has no drawn-slice version; the split of the drawn macro's power by part is in doc/notes/power_drawn.md.
 
 | Part | pJ per search |
 | --- | --- |
@@ -123,7 +123,7 @@ A cut line costs 0.99 of a matched line. A matched line holds about two thirds o
 
 ## Mismatch and crossings
 
-From `make predict-margin` (doc/predict_margin.md), 30 fixed-seed samples of a reduced macro with every device drawn, schematic.
+From `make predict-margin` (doc/predict_margin.md), 30 fixed-seed samples of a reduced macro with every device drawn, schematic slice. `make predict-margin-drawn` runs the same with the drawn slice and has not been run yet.
 
 | Corner | Matched line above its trip at PREDICT, mean and sigma (mV) | One-bit miss below its trip, mean and sigma (mV) | Wrong MATCH |
 | --- | --- | --- | --- |
@@ -131,11 +131,11 @@ From `make predict-margin` (doc/predict_margin.md), 30 fixed-seed samples of a r
 | sf_hot | 488, 34 | 288, 17 | 0 of 1920 |
 | ff_hot | 503, 25 | 236, 20 | 0 of 1920 |
 
-Mean minus five sigma stays above zero for both margins at each corner. The slice bench also ran once at each crossing of the specification's ranges (ss at 0 and 100 C, ff at 1.62 V and 100 C, ff at 0 C, ff with high passives, 45% duty at tt and ss_cold). Every figure held its row, and the worst delay was 1.74 ns at ss_cold with 45% duty (doc/crossings.md).
+Mean minus five sigma stays above zero for both margins at each corner. The slice bench also ran once at each crossing of the specification's ranges (ss at 0 and 100 C, ff at 1.62 V and 100 C, ff at 0 C, ff with high passives, 45% duty at tt and ss_cold), on the schematic and with the drawn slice (doc/crossings.md). With the drawn slice every figure held its row except eval_delay at ss_cold with 45% duty (2.035 ns); the least PREDICT clear was 119 ps (ff_hot_high) and the least sense margin 819 mV (ss_hot).
 
 ## Model against transistors
 
-The real-number model (model/tcam_model.sv, doc/model.md) solves every line in closed form from block runs that its bench makes at the corner, and drives the RTL encoder. The model bench at tt, with the extracted slice, gave a one-bit-miss delay of 0.889 ns against 0.9065 ns on the transistors (1.92%, limit 15%) and the same hit flag and address for 16 of 16 keys. Its short run of 10,000 fixed-seed searches over random tables, with the offset, trip point and source current drawn from their measured spreads, gave no missed and no false hit.
+The real-number model (model/tcam_model.sv, doc/model.md) solves every line in closed form from block runs that its bench makes at the corner, and drives the RTL encoder. The model bench at tt, with the extracted slice, gave a one-bit-miss delay of 0.8835 ns against 0.9100 ns on the transistors (2.92%, limit 15%) and the same hit flag and address for 16 of 16 keys (CI run of commit fb5c863). The model_random bench's short run of 10,000 fixed-seed searches over random tables, with the offset, trip point and source current drawn from their measured spreads, gave no missed and no false hit.
 
 | Offset scale | Missed hits | False hits |
 | --- | --- | --- |
@@ -148,7 +148,7 @@ The long run (`make model-long`, one million searches a scale, seed 1, parameter
 
 ![Model against transistors](model_trace.png)
 
-The plot is drawn by `doc/plots/model_trace.gp` from the model bench at tt with the extracted slice (line 0, search 2, a one-bit miss after a match).
+The plot is drawn by `doc/plots/model_trace.gp` from the model bench of the CI run of commit fb5c863 at tt, with the extracted slice (line 0, search 2, a one-bit miss after a match).
 
 ## Encoder
 
@@ -161,8 +161,9 @@ The plot is drawn by `doc/plots/model_trace.gp` from the model bench at tt with 
 
 ## Open figures
 
-- Power misses its row with the drawn slice: 3.06 mW at tt against 3 mW (CI run of ffc1b9e), against 2.37 mW with the schematic slice. Two attempts are recorded in doc/notes/power_drawn.md.
-- The delay stretch of 1.5 ns is missed with the drawn slice (1.802 ns at ss_cold and 0 C). The 45% duty case and the weak-replica case of the CLK duty range were run on the schematic slice only (1.74 and 1.89 ns), and have not been run with the drawn slice.
-- Offset sigma misses its 5 mV stretch (5.53 mV drawn, 5.15 mV schematic).
-- The mismatch runs, the crossings and the energy table were made on the schematic slice and have not been repeated with the drawn one.
+- eval_delay at ss_cold and 0 C with 45% CLK duty is 2.035 ns with the drawn slice, over the 2.0 ns row (signoff/pending), and 46% gives 2.021 ns, so the duty range is 47% to 55%. The weak-replica case of the duty range (replica source and trip devices 3 sigma weak, 1.89 ns with 45% duty on the schematic) has not been run with the drawn slice.
+- The delay stretch of 1.5 ns is missed (1.817 ns at ss_cold and 0 C; 1.459 ns on the schematic).
+- Offset sigma misses its 5 mV stretch (5.65 mV).
+- Power is met with 43 uW to spare (2.957 mW at tt), not with the margin that a 2.5 mW schematic figure was meant to leave.
+- The mismatch runs and the energy table are of the schematic slice and have not been repeated with the drawn one.
 - A cut line costs 0.99 of a matched line, so the cut saves little energy.

@@ -23,7 +23,7 @@ The controllers' share is the charge of the lines: a cut line draws the source c
 | --- | --- | --- |
 | 1 | Drawn slice as first committed (clean-clone CI run of ffc1b9e) | 3.0605 mW |
 | 2 | ml_bias scaled to 0.42 um stack devices and 2.23 um diodes, so VBP stays put at 84% of the current (`signoff sim` of the search bench at tt on a copy of the netlists) | 3.0285 mW, not kept |
-| 3 | Sense amplifier: SAE buffer M21, M22 at 1/0.5 um and M23, M24 at 2.5/1.25 um, reset devices M7 to M10 at 0.42 um; slice redrawn with these sizes | POWER_CI, kept |
+| 3 | Sense amplifier: SAE buffer M21, M22 at 1/0.5 um and M23, M24 at 2.5/1.25 um, reset devices M7 to M10 at 0.42 um; slice redrawn with these sizes | 2.9568 mW (clean-clone CI run of fb5c863), kept |
 
 Attempt 2 saved 32 uW, the bias current's share and no more, and at ss_cold it slows the replica and with it the strobe (eval_delay 1.932 ns against 1.818 ns at ss_cold and 0 C).
 
@@ -64,4 +64,4 @@ The row with the SR latch at half width was drawn first (M21 and M22 rounded to 
 | the same with the SAE buffer back at its first sizes | 6.55 |
 | SAE buffer smaller, M7 to M10 at 0.42 um, SR latch at its first sizes | 5.65 |
 
-The SR latch's input devices M11, M14, M15 and M18 load SETB and RESETB while the latch regenerates, and at half width their mismatch shows in the offset. A sigma of 6.6 mV from 30 samples leaves too little room under the 8 mV row for the spread of the estimate itself (about 13% at one sigma), while the power figure is a deterministic run, so the SR latch stays at 2 and 1.5 um. The kept slice is the row "SAE buffer smaller, M7 to M10 at 0.42 um" of the first table, drawn in the same outline (459.9 um2), with DRC, LVS, extraction and slice_alone passing in signoff/ml_slice.toml. Its figures are in the clean-clone CI run (README, Results).
+The SR latch's input devices M11, M14, M15 and M18 load SETB and RESETB while the latch regenerates, and at half width their mismatch shows in the offset. A sigma of 6.6 mV from 30 samples leaves too little room under the 8 mV row for the spread of the estimate itself (about 13% at one sigma), while the power figure is a deterministic run, so the SR latch stays at 2 and 1.5 um. The kept slice is the row "SAE buffer smaller, M7 to M10 at 0.42 um" of the first table, drawn in the same outline (459.9 um2), with DRC, LVS, extraction and slice_alone passing in signoff/ml_slice.toml. In the clean-clone CI run of fb5c863 it draws 2.9568 mW at tt, eval_delay is 1.817 ns at ss_cold and 0 C, and the offset sigma is 5.65 mV over the 30 samples.
