@@ -159,8 +159,9 @@ the corner named) unless a row says otherwise.
        inverter 10 mV (NMOS) and 33 mV (PMOS) late, 1.89 ns and 64 of 64
        decisions, on the schematic slice. With the drawn slice 45% duty
        alone gives 2.035 ns at ss_cold and 0 C (``make crossings-drawn``),
-       over the row, listed in signoff/pending, and 46% 2.021 ns, so the duty range is now 47% to 55%; the weak-replica case was
-       not run with the drawn slice. Not solved for the drawn slice.
+       over the row, listed in signoff/pending, and 46% gives 2.021 ns,
+       so the duty range is now 47% to 55%; the weak-replica case was not
+       run with the drawn slice. Not solved for the drawn slice.
    * - F3
      - Power had 30 uW of margin and the search keys toggled 7.3 bits a
        search.

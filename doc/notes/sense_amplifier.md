@@ -1,6 +1,6 @@
 # Match-line sense amplifier
 
-ml_sa is a clocked StrongARM latch that compares the match line (INP) with VREF (INN). A NAND SR latch holds the decision from one evaluation to the next, and an inverter drives MATCH. SAE low resets the latch with every internal node at VDD, and SAE high evaluates. OUT is high when INP is above INN. SAE passes through a local two-inverter buffer (SAE_LOCAL) so that each slice presents about 3.5 fF to the SAE net.
+ml_sa is a clocked StrongARM latch that compares the match line (INP) with VREF (INN). A NAND SR latch holds the decision from one evaluation to the next, and an inverter drives MATCH. SAE low resets the latch with every internal node at VDD, and SAE high evaluates. OUT is high when INP is above INN. SAE passes through a local two-inverter buffer (SAE_LOCAL) so that each slice presents an estimated 3.5 fF (gate area of M21 and M22 and the extracted wire) to the SAE net.
 
 ## Ports
 
