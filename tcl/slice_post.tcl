@@ -190,6 +190,50 @@ proc predict_clear {wave table searches vdd} {
     return $worst
 }
 
+# Time of the lowest point of a window, the earliest if several are equal
+proc lowest_time {wave name from to} {
+    set time {}
+    set best {}
+    foreach {x y} [wave::Window $wave $name $from $to] {
+        if {$best eq "" || $y < $best} {
+            set time $x
+            set best $y
+        }
+    }
+    return $time
+}
+
+# Highest PREDICT while every line is still empty, from its clear until the
+# replica line crosses the trip point. The window opens at PREDICT's lowest
+# point between its clear and RST falling, so the tail of the clearing edge
+# is left out. If RST falls first, the window opens at the clear.
+proc predict_runt {wave table searches vdd trip} {
+    set period [dict get $table clock_period]
+    set worst {}
+    set k 0
+    foreach search $searches {
+        set rise [dict get $search rise]
+        set open [expr {max($rise - $period / 2, [wave::first $wave])}]
+        try {
+            set low [wave::cross $wave v(xmacro.predict) [expr {0.1 * $vdd}] fall \
+                         $open [dict get $search fall]]
+            set reset [wave::cross $wave v(xmacro.rst) [expr {$vdd / 2}] fall \
+                           $rise [dict get $search fall]]
+            set start [lowest_time $wave v(xmacro.predict) $low [expr {max($low, $reset)}]]
+            set tripped [wave::cross $wave v(xmacro.ml_rep) $trip rise \
+                             $reset [dict get $search capture]]
+            set high [wave::maximum $wave v(xmacro.predict) $start $tripped]
+        } on error message {
+            return -code error "search $k: $message"
+        }
+        if {$worst eq "" || $high > $worst} {
+            set worst $high
+        }
+        incr k
+    }
+    return $worst
+}
+
 # MAIN
 
 proc main {} {
@@ -217,6 +261,7 @@ proc main {} {
         vbp_excursion_mv [format %.2f [expr {1e3 * [vbp_excursion $wave $searches]}]] \
         decisions_correct [decisions $wave $table $searches $vdd] \
         predict_clear_ps [format %.1f [expr {1e12 * [predict_clear $wave $table $searches $vdd]}]] \
+        predict_runt_pct [format %.1f [expr {100 * [predict_runt $wave $table $searches $vdd $trip] / $vdd}]] \
         cpu_s [format %.2f [cpu_seconds [file join $directory cpu.txt]]]]
 
     foreach {name value} $figures {

@@ -64,8 +64,10 @@ test slice-table-6 {decisions of the whole table} -body {
 # 60 ns. Within a search, at offsets from its rising edge: PREDICT falls from
 # the previous strobe at 0.2 ns (below 0.1 vdd at 0.24 ns), RST falls at
 # 0.35 ns, reset ends at 0.4 ns, a miss line peaks at 0.8 ns and settles at
-# 0.25 V, PREDICT rises at 1.4 ns, CLK falls at 2.5 ns, SAE rises at 2.6 ns and
-# MATCH switches 0.6 ns after CLK falls (0.8 ns for line W in search 1).
+# 0.25 V, the replica line ramps from 0 at 0.4 ns to vdd at 2.4 ns (through the
+# 0.55 V trip point at 1.011 ns), PREDICT rises at 1.4 ns, CLK falls at 2.5 ns,
+# SAE rises at 2.6 ns and MATCH switches 0.6 ns after CLK falls (0.8 ns for
+# line W in search 1).
 
 set vdd 1.8
 
@@ -102,7 +104,7 @@ proc slice_data {directory args} {
     set base [dict get $table first_edge]
     set options [dict merge {peak {} predict {} sense {} flip {} no_reset {} drop {} no_sae -1
         delay 0.8e-9 vbp {-30e-3 20e-3} duty 0.5 capture 1 predict_fall {} predict_dip {}
-        predict_stuck -1 rst_fall {}} $args]
+        predict_stuck -1 rst_fall {} predict_runt {} rep_high {}} $args]
     set names {v(clk) v(xmacro.rst) v(xmacro.sae) v(xmacro.predict)}
     for {set r 0} {$r < 16} {incr r} {
         lappend names v(xmacro.ml$r)
@@ -145,13 +147,20 @@ proc slice_data {directory args} {
             set low [expr {[dict exists $options predict_dip $k] ? [dict get $options predict_dip $k] : 0}]
             set predict_fall [expr {[dict exists $options predict_fall $k] ? [dict get $options predict_fall $k] : 0.2e-9}]
             step v(xmacro.predict) [expr {$edge + $predict_fall}] $low
+            if {[dict exists $options predict_runt $k]} {
+                lassign [dict get $options predict_runt $k] time height
+                dict lappend signals v(xmacro.predict) [expr {$edge + $time - 50e-12}] $low \
+                    [expr {$edge + $time}] $height [expr {$edge + $time + 50e-12}] $low
+            }
             step v(xmacro.predict) [expr {$edge + 1.4e-9}] $vdd
         }
         if {$k != [dict get $options no_sae]} {
             step v(xmacro.sae) [expr {$edge + 2.6e-9}] $vdd
         }
-        dict lappend signals v(xmacro.ml_rep) $edge $vdd [expr {$edge + 0.4e-9}] 0 \
-            [expr {$edge + 2.4e-9}] $vdd
+        set start [lindex [dict get $signals v(xmacro.ml_rep)] end]
+        set top [expr {[dict exists $options rep_high $k] ? [dict get $options rep_high $k] : $vdd}]
+        dict lappend signals v(xmacro.ml_rep) $edge $start [expr {$edge + 0.4e-9}] 0 \
+            [expr {$edge + 2.4e-9}] $top
 
         for {set r 0} {$r < 16} {incr r} {
             set name v(xmacro.ml$r)
@@ -283,6 +292,7 @@ match_minus_vref_mv = 800.00
 vbp_excursion_mv = 30.00
 decisions_correct = 64
 predict_clear_ps = 110.0
+predict_runt_pct = 0.0
 cpu_s = 130.00} {}}
 
 test slice-post-2 {delay runs from the falling clock edge} -body {
@@ -455,6 +465,51 @@ test slice-post-17j {PREDICT stays high through search 2} -body {
 test slice-post-17k {RST not saved} -body {
     slice_run drop v(xmacro.rst)
 } -match glob -result {1 {} {slice_post: search 0: *missing vector v(xmacro.rst)}}
+
+# PREDICT RUNT
+# Runts are 0.1 ns triangles. Those of 0.3, 0.45 and 0.5 V are 16.7, 25.0
+# and 27.8% of vdd.
+
+test slice-post-17l {PREDICT stays at 0 from its clear to the replica crossing} -body {
+    figure [slice_run] predict_runt_pct
+} -result 0.0
+
+test slice-post-17m {runt of 0.5 V at 0.6 ns in search 2} -body {
+    figure [slice_run predict_runt {2 {0.6e-9 0.5}}] predict_runt_pct
+} -result 27.8
+
+test slice-post-17n {runts in searches 0 and 3, larger in search 3} -body {
+    figure [slice_run predict_runt {0 {0.6e-9 0.3} 3 {0.7e-9 0.45}}] predict_runt_pct
+} -result 25.0
+
+test slice-post-17o {runts in searches 0 and 3, larger in search 0} -body {
+    figure [slice_run predict_runt {0 {0.7e-9 0.45} 3 {0.6e-9 0.3}}] predict_runt_pct
+} -result 25.0
+
+test slice-post-17p {runt ending just before the replica crossing} -body {
+    figure [slice_run predict_runt {1 {0.95e-9 0.5}}] predict_runt_pct
+} -result 27.8
+
+test slice-post-17q {runt after the replica crossing and before the strobe} -body {
+    figure [slice_run predict_runt {1 {1.2e-9 0.5}}] predict_runt_pct
+} -result 0.0
+
+# The window opens at PREDICT's low point before RST falls, not at RST
+test slice-post-17r {runt starting after the clear and before RST falls} -body {
+    figure [slice_run predict_runt {1 {0.32e-9 0.45}}] predict_runt_pct
+} -result 25.0
+
+test slice-post-17s {RST falls before PREDICT is low} -body {
+    figure [slice_run predict_fall {2 0.4e-9} predict_runt {2 {0.6e-9 0.5}}] predict_runt_pct
+} -result 27.8
+
+test slice-post-17t {replica line not saved} -body {
+    slice_run drop v(xmacro.ml_rep)
+} -match glob -result {1 {} {slice_post: search 0: *missing vector v(xmacro.ml_rep)}}
+
+test slice-post-17u {replica line stays below the trip point in search 1} -body {
+    slice_run rep_high {1 0.5}
+} -match glob -result {1 {} {slice_post: search 1: *v(xmacro.ml_rep) does not rise through 0.55*}}
 
 test slice-post-18 {trip point of a steeper inverter} -setup {
     set directory [fresh]

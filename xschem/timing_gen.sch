@@ -13,12 +13,12 @@ C {opin.sym} -400 100 0 0 {name=p6 lab=SAE}
 C {iopin.sym} -400 140 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -400 180 0 0 {name=p8 lab=VSS}
 T {clock buffer} 0 -200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=MP1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=MP1 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 0 0 0 {name=lp1g lab=CLK}
 C {lab_pin.sym} 120 -30 0 0 {name=lp1s lab=VDD}
 C {lab_pin.sym} 120 30 0 0 {name=lp1d lab=ckb}
 C {lab_pin.sym} 120 0 0 0 {name=lp1b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 100 120 0 0 {name=MN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 120 0 0 {name=MN1 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 120 0 0 {name=ln1g lab=CLK}
 C {lab_pin.sym} 120 90 0 0 {name=ln1d lab=ckb}
 C {lab_pin.sym} 120 150 0 0 {name=ln1s lab=VSS}
@@ -114,30 +114,30 @@ C {lab_pin.sym} 2180 120 0 0 {name=ln8g lab=pn}
 C {lab_pin.sym} 2220 90 0 0 {name=ln8d lab=RST}
 C {lab_pin.sym} 2220 150 0 0 {name=ln8s lab=VSS}
 C {lab_pin.sym} 2220 120 0 0 {name=ln8b lab=VSS}
-T {PRE is the reset pulse through two stages, one stage behind RST} 0 500 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MP10 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {PRE is the reset pulse through two stages, one stage behind RST. The wide driver turns the sources on as RST lets go, which brings the replica crossing 0.15 ns sooner at ss_cold} 0 500 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MP10 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 600 0 0 {name=lp10g lab=pn}
 C {lab_pin.sym} 320 570 0 0 {name=lp10s lab=VDD}
 C {lab_pin.sym} 320 630 0 0 {name=lp10d lab=prenb}
 C {lab_pin.sym} 320 600 0 0 {name=lp10b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 300 720 0 0 {name=MN10 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 720 0 0 {name=MN10 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 720 0 0 {name=ln10g lab=pn}
 C {lab_pin.sym} 320 690 0 0 {name=ln10d lab=prenb}
 C {lab_pin.sym} 320 750 0 0 {name=ln10s lab=VSS}
 C {lab_pin.sym} 320 720 0 0 {name=ln10b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 500 600 0 0 {name=MP25 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 600 0 0 {name=MP25 L=0.15 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 600 0 0 {name=lp25g lab=prenb}
 C {lab_pin.sym} 520 570 0 0 {name=lp25s lab=VDD}
 C {lab_pin.sym} 520 630 0 0 {name=lp25d lab=PRE}
 C {lab_pin.sym} 520 600 0 0 {name=lp25b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 500 720 0 0 {name=MN25 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 720 0 0 {name=MN25 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 720 0 0 {name=ln25g lab=prenb}
 C {lab_pin.sym} 520 690 0 0 {name=ln25d lab=PRE}
 C {lab_pin.sym} 520 750 0 0 {name=ln25s lab=VSS}
 C {lab_pin.sym} 520 720 0 0 {name=ln25b lab=VSS}
-T {predict arming: the replica trip must be seen high after RST before it can fire} 1000 500 0 0 0.4 0.4 {}
+T {predict arming: cleared by the local pulse, set once the replica trip is seen high} 1000 500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=MAPA L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 600 0 0 {name=lAPAg lab=RST}
+C {lab_pin.sym} 980 600 0 0 {name=lAPAg lab=prenb}
 C {lab_pin.sym} 1020 570 0 0 {name=lAPAt lab=VDD}
 C {lab_pin.sym} 1020 630 0 0 {name=lAPAu lab=A_x}
 C {lab_pin.sym} 1020 600 0 0 {name=lAPAb lab=VDD}
@@ -147,7 +147,7 @@ C {lab_pin.sym} 1020 690 0 0 {name=lAPBt lab=A_x}
 C {lab_pin.sym} 1020 750 0 0 {name=lAPBu lab=arm}
 C {lab_pin.sym} 1020 720 0 0 {name=lAPBb lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 840 0 0 {name=MANA L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 840 0 0 {name=lANAg lab=RST}
+C {lab_pin.sym} 980 840 0 0 {name=lANAg lab=prenb}
 C {lab_pin.sym} 1020 810 0 0 {name=lANAt lab=arm}
 C {lab_pin.sym} 1020 870 0 0 {name=lANAu lab=VSS}
 C {lab_pin.sym} 1020 840 0 0 {name=lANAb lab=VSS}
@@ -176,13 +176,23 @@ C {lab_pin.sym} 1580 840 0 0 {name=lBNBg lab=arm}
 C {lab_pin.sym} 1620 810 0 0 {name=lBNBt lab=armb}
 C {lab_pin.sym} 1620 870 0 0 {name=lBNBu lab=VSS}
 C {lab_pin.sym} 1620 840 0 0 {name=lBNBb lab=VSS}
-T {predict strobe: armed, replica past its trip point, outside the reset pulse. The pulse clears PREDICT one stage ahead of RST, so every predict latch is clear before RST lets go of the lines} 1000 1000 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1100 0 0 {name=MCPA L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {predict strobe: armed, replica past its trip point, outside the reset pulse. The pulse clears PREDICT one stage ahead of RST, so every predict latch is clear before RST lets go of the lines. It also clears s1 directly, because the replica trip may still be climbing when the pulse ends, and s1 left high then would send a runt onto PREDICT while every line is empty} 1000 1000 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1100 0 0 {name=MCPP L=0.15 W=4.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 1100 0 0 {name=lCPPg lab=prenb}
+C {lab_pin.sym} 820 1070 0 0 {name=lCPPt lab=VDD}
+C {lab_pin.sym} 820 1130 0 0 {name=lCPPu lab=D_x}
+C {lab_pin.sym} 820 1100 0 0 {name=lCPPb lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1340 0 0 {name=MCNC L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 1340 0 0 {name=lCNCg lab=prenb}
+C {lab_pin.sym} 1420 1310 0 0 {name=lCNCt lab=s1}
+C {lab_pin.sym} 1420 1370 0 0 {name=lCNCu lab=VSS}
+C {lab_pin.sym} 1420 1340 0 0 {name=lCNCb lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1100 0 0 {name=MCPA L=0.15 W=4.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 1100 0 0 {name=lCPAg lab=armb}
-C {lab_pin.sym} 1020 1070 0 0 {name=lCPAt lab=VDD}
+C {lab_pin.sym} 1020 1070 0 0 {name=lCPAt lab=D_x}
 C {lab_pin.sym} 1020 1130 0 0 {name=lCPAu lab=C_x}
 C {lab_pin.sym} 1020 1100 0 0 {name=lCPAb lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1220 0 0 {name=MCPB L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1220 0 0 {name=MCPB L=0.15 W=4.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 1220 0 0 {name=lCPBg lab=TRIP}
 C {lab_pin.sym} 1020 1190 0 0 {name=lCPBt lab=C_x}
 C {lab_pin.sym} 1020 1250 0 0 {name=lCPBu lab=s1}
@@ -227,44 +237,34 @@ C {lab_pin.sym} 1980 1220 0 0 {name=ln16g lab=prb}
 C {lab_pin.sym} 2020 1190 0 0 {name=ln16d lab=PREDICT}
 C {lab_pin.sym} 2020 1250 0 0 {name=ln16s lab=VSS}
 C {lab_pin.sym} 2020 1220 0 0 {name=ln16b lab=VSS}
-T {SAE is CLK low and PREDICT: the replica is past its trip point, so matched lines sit above VREF} 0 1600 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1700 0 0 {name=MSPA L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 1700 0 0 {name=lSPAg lab=ck}
+T {SAE is CLK low and the strobe, in two stages like PREDICT, so at the slow corner it fires with PREDICT rather than after it. A miss line sits at its miss level whether or not it is cut yet} 0 1600 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1700 0 0 {name=MSPA L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 1700 0 0 {name=lSPAg lab=s1}
 C {lab_pin.sym} 120 1670 0 0 {name=lSPAt lab=VDD}
-C {lab_pin.sym} 120 1730 0 0 {name=lSPAu lab=S_x}
+C {lab_pin.sym} 120 1730 0 0 {name=lSPAu lab=sen}
 C {lab_pin.sym} 120 1700 0 0 {name=lSPAb lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1820 0 0 {name=MSPB L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 1820 0 0 {name=lSPBg lab=prb}
-C {lab_pin.sym} 120 1790 0 0 {name=lSPBt lab=S_x}
-C {lab_pin.sym} 120 1850 0 0 {name=lSPBu lab=sn}
-C {lab_pin.sym} 120 1820 0 0 {name=lSPBb lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1940 0 0 {name=MSNA L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 1940 0 0 {name=lSNAg lab=ck}
-C {lab_pin.sym} 120 1910 0 0 {name=lSNAt lab=sn}
-C {lab_pin.sym} 120 1970 0 0 {name=lSNAu lab=VSS}
-C {lab_pin.sym} 120 1940 0 0 {name=lSNAb lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1940 0 0 {name=MSNB L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 1940 0 0 {name=lSNBg lab=prb}
-C {lab_pin.sym} 320 1910 0 0 {name=lSNBt lab=sn}
-C {lab_pin.sym} 320 1970 0 0 {name=lSNBu lab=VSS}
-C {lab_pin.sym} 320 1940 0 0 {name=lSNBb lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1700 0 0 {name=MP20 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 1700 0 0 {name=lp20g lab=sn}
-C {lab_pin.sym} 620 1670 0 0 {name=lp20s lab=VDD}
-C {lab_pin.sym} 620 1730 0 0 {name=lp20d lab=s6}
-C {lab_pin.sym} 620 1700 0 0 {name=lp20b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1820 0 0 {name=MN20 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 1820 0 0 {name=ln20g lab=sn}
-C {lab_pin.sym} 620 1790 0 0 {name=ln20d lab=s6}
-C {lab_pin.sym} 620 1850 0 0 {name=ln20s lab=VSS}
-C {lab_pin.sym} 620 1820 0 0 {name=ln20b lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1700 0 0 {name=MSPB L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 1700 0 0 {name=lSPBg lab=ckb}
+C {lab_pin.sym} 320 1670 0 0 {name=lSPBt lab=VDD}
+C {lab_pin.sym} 320 1730 0 0 {name=lSPBu lab=sen}
+C {lab_pin.sym} 320 1700 0 0 {name=lSPBb lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1820 0 0 {name=MSNA L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 1820 0 0 {name=lSNAg lab=s1}
+C {lab_pin.sym} 120 1790 0 0 {name=lSNAt lab=sen}
+C {lab_pin.sym} 120 1850 0 0 {name=lSNAu lab=S_x}
+C {lab_pin.sym} 120 1820 0 0 {name=lSNAb lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1940 0 0 {name=MSNB L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 1940 0 0 {name=lSNBg lab=ckb}
+C {lab_pin.sym} 120 1910 0 0 {name=lSNBt lab=S_x}
+C {lab_pin.sym} 120 1970 0 0 {name=lSNBu lab=VSS}
+C {lab_pin.sym} 120 1940 0 0 {name=lSNBb lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1700 0 0 {name=MP21 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 1700 0 0 {name=lp21g lab=s6}
+C {lab_pin.sym} 780 1700 0 0 {name=lp21g lab=sen}
 C {lab_pin.sym} 820 1670 0 0 {name=lp21s lab=VDD}
 C {lab_pin.sym} 820 1730 0 0 {name=lp21d lab=SAE}
 C {lab_pin.sym} 820 1700 0 0 {name=lp21b lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1820 0 0 {name=MN21 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 1820 0 0 {name=ln21g lab=s6}
+C {lab_pin.sym} 780 1820 0 0 {name=ln21g lab=sen}
 C {lab_pin.sym} 820 1790 0 0 {name=ln21d lab=SAE}
 C {lab_pin.sym} 820 1850 0 0 {name=ln21s lab=VSS}
 C {lab_pin.sym} 820 1820 0 0 {name=ln21b lab=VSS}

@@ -19,3 +19,25 @@ Runs on the schematic slice bench at ss_cold and 0 C (`signoff sim` of the slice
 | 45% duty, replica's source gates 11 mV weak, its trip NMOS gate 10 mV and PMOS gate 33 mV late | 1.892 |
 
 The shifts of the last case are three sigma by the kit's matching constants for the two 1 um2 source units together, the 1 um2 trip NMOS and the 0.21 um2 trip PMOS, each applied by a DC source in series with the gate in a copy of the replica's controller. Every case decided 64 of 64. The same 55% stimulus at tt gave 0.744 ns. The specification's 1.5 ns stretch is met at 50% and 55% duty and missed at 45%.
+
+## With the drawn slice
+
+The drawn slice is slower than the schematic one, and the same shift then crossed the row: 1.817 ns at 50% and 2.035 ns at 45% at ss_cold and 0 C (CI run and `make crossings-drawn` of commit fb5c863). A slice bench at ss_cold with timing_gen's nodes saved split the 45% case from CLK rising as 1.09 ns to PRE at half of VDD, 1.68 ns for the replica to reach its trip point, 0.53 ns from the replica's TRIP to SAE through four stages, and 1.0 ns from SAE to MATCH.
+
+We changed timing_gen only, so the slice kept its drawing.
+
+- The PRE driver went from 4/2 um to 10/5 um, and its first stage from 2/1 um to 4/2 um. PRE rose slowly on its 17 slices and 18 fF of wire, and now reaches half of VDD 0.1 ns sooner. The sources then turn on as RST lets go, and the replica crosses its trip point 0.15 ns sooner.
+- SAE is CLK low and the strobe s1, through a NAND2 and the SAE driver, instead of CLK low and PREDICT through four stages. At ss_cold SAE now rises with PREDICT.
+
+Slice bench at ss_cold and 0 C, drawn slice, `signoff sim` on the changed netlists:
+
+| Case | Before | After |
+| --- | --- | --- |
+| 50% duty | 1.817 ns | 1.538 ns |
+| 45% duty | 2.035 ns | 1.782 ns |
+| 55% duty | 1.568 ns | 1.311 ns |
+| 45% duty, replica's source gates 11 mV weak, its trip NMOS gate 10 mV and PMOS gate 33 mV late | not run | 1.958 ns |
+
+The last case applies the same three-sigma shifts as on the schematic, by DC sources in series with the gates of the replica's source units and trip inverter in a copy of the extracted slice that only the replica uses. Every case decided 64 of 64. At tt the delay fell from 0.91 to 0.78 ns with 50% duty.
+
+The faster strobe has a price. The matched lines are read earlier, so the heaviest matched line stands less far above VREF at SAE: 297 mV instead of 373 mV at ss_cold and 0 C with 45% duty, and 207 mV instead of 265 mV at ss and 100 C with 50% duty. A replica three sigma weak reads them later and higher (404 mV at ss_cold, 45%). The predict margin of a matched line grew, from 435 to 473 mV at ss_cold with 45% duty, because PREDICT now follows s1 with a little more load.
