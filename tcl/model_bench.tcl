@@ -32,7 +32,18 @@ proc render {name output substitutions} {
 # A run fails on a non-zero exit, on any line of its log that names an
 # error, or on a missing output file
 proc ngspice {deck log outputs} {
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
+    ngspice_finish [ngspice_start $deck $log] $deck $log $outputs
+}
+
+# The pipe is opened for writing because the output goes to the log. ngspice
+# reads nothing from it
+proc ngspice_start {deck log} {
+    open "|ngspice -b $deck >& $log" w
+}
+
+# Closing the pipe waits for ngspice and raises its exit status
+proc ngspice_finish {channel deck log outputs} {
+    if {[catch {close $channel} message]} {
         return -code error "ngspice $deck failed, see $log: $message"
     }
     set text [read_text $log]
@@ -152,6 +163,15 @@ proc main {part} {
     cd $directory
     spice_init $directory
 
+    # The transistor search needs nothing from the block runs, so it runs
+    # beside them
+    if {$part eq "compare"} {
+        set table [model_stim::write $directory]
+        encoder_wrapper $directory
+        render model_search.sp search.sp {}
+        set ::search [ngspice_start search.sp search.log]
+    }
+
     # Line currents, capacitances and trip point
     set steps [expr {$sweep_points - 1}]
     set biases {}
@@ -218,10 +238,9 @@ proc main {part} {
     }
 
     # Transistor search
-    set table [model_stim::write $directory]
-    encoder_wrapper $directory
-    render model_search.sp search.sp {}
-    ngspice search.sp search.log {search.dat cpu.txt}
+    set search $::search
+    unset ::search
+    ngspice_finish $search search.sp search.log {search.dat cpu.txt}
     set wave [wave::read search.dat]
     set edges [model_compare::clock_edges $wave $vdd]
     set transistor_keys [model_compare::transistor_keys $wave $edges $vdd]
@@ -249,7 +268,12 @@ proc main {part} {
     }
 }
 
+# A search still running when a block run fails is ended with the bench
 if {[catch {main [lindex $argv 0]} message]} {
+    if {[info exists ::search]} {
+        catch {exec kill {*}[pid $::search]}
+        catch {close $::search}
+    }
     puts stderr "model_bench: $message"
     exit 1
 }
