@@ -29,6 +29,14 @@ stim: $(STIM)
 $(STIM) &: tcl/stim.tcl tcl/tcam_ref.tcl benches/search_table.tcl benches/slice_table.tcl
 	tclsh tcl/stim.tcl build/stim
 
+# The search bench at tt: every key's expected and read address, then the figures
+SEARCH_OUT := build/signoff-search
+
+.PHONY: search
+search: all
+	set -o pipefail; signoff sim --corner tt --out $(SEARCH_OUT) signoff/daematchsense.toml search | tee $(SEARCH_OUT).log
+	@cat $(SEARCH_OUT)/spec/search/tt/search_keys.txt
+
 # Each macro run holds about 4.5 GB, so four at a time fit in 24 GB.
 SIGNOFF_JOBS ?= 4
 

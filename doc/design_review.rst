@@ -210,3 +210,93 @@ the corner named) unless a row says otherwise.
        35 minutes asked for: see the README for the measured time.
      - The CI time and the summed ngspice CPU time in the README, from the
        clean-clone run.
+
+The review of the drawn-slice revision added the cases G1 to G9. Figures in
+this part come from the slice bench with the drawn slice, extracted, unless a
+row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The predict latch sees TRIP, which lags a rising line, so the margin
+       that counts is the line level at which its own TRIP falls. At
+       ss_cold that dynamic margin had a mean of 258 mV and a sigma of
+       51 mV over 30 samples of the drawn slice, 4.7 mV at mean minus five
+       sigma.
+     - serious
+     - Not solved. PREDICT now follows the strobe with a little more load,
+       which raised the static margin of a matched line at ss_cold and 0 C
+       from 435 to 473 mV (45% duty); the dynamic margin is not measured
+       yet.
+     - Not covered. ``make predict-margin-drawn`` records the static
+       margins on the drawn slice (doc/predict_margin.md); the row
+       ``predict_match_margin`` holds the static margin.
+   * - G2
+     - The sense amplifier compares a matched line with VREF, and the
+       heaviest matched line stood only 265 mV above VREF at SAE at ss and
+       100 C, while mismatch moves the strobe.
+     - serious
+     - Not solved. SAE now rises with PREDICT at ss_cold instead of after
+       it, which lowered the figure to 207 mV at ss and 100 C.
+     - Not covered by a row. The slice bench prints
+       ``match_minus_vref_mv`` at every corner.
+   * - G3
+     - MTR forces TRIP high during RST, so the strobe's arming could not see
+       a replica line that RST left high.
+     - serious
+     - Not solved. The arm latch now sets only when TRIP is seen above
+       about 1.1 V at ss_cold, after the pulse.
+     - Not covered.
+   * - G4
+     - The datasheet promised 47% to 55% duty while CI ran 50% only. With
+       45% duty at ss_cold and 0 C eval_delay was 2.035 ns.
+     - serious
+     - The PRE driver was widened, which turns the sources on as RST lets
+       go, and SAE comes from the strobe in two stages instead of four.
+       45% duty gives 1.782 ns at ss_cold and 0 C, and 1.958 ns with the
+       replica's source and trip devices three sigma weak. The duty range
+       is 45% to 55%. The sense path still has joins on li, the RC
+       extraction was not repeated, and the MATCH and TRIP wires of the
+       floorplan are not yet in the estimate.
+     - Recorded runs (doc/notes/eval_delay_duty.md) and
+       ``make crossings-drawn`` (doc/crossings.md). Not yet in CI.
+   * - G5
+     - The power row leaves out the encoder, about 0.18 to 0.26 mW.
+     - serious
+     - Open.
+     - Not covered.
+   * - G6
+     - The input pair is routed asymmetrically and the drawn slice's mean
+       offset is +9.7 mV.
+     - moderate
+     - Open.
+     - The offset bench prints the mean; no row.
+   * - G7
+     - The model is compared with the transistors at tt only, where SAE
+       follows CLK, and its cut test leaves out the trip lag.
+     - moderate
+     - Open.
+     - Not covered.
+   * - G8
+     - A cut line costs 0.99 of a matched line, and nothing compares the
+       technique with a conventional precharge.
+     - moderate
+     - Open.
+     - Not covered.
+   * - G9
+     - PREDICT rose again as a runt when the reset pulse ended, to 0.75 V at
+       ss_cold and 0 C with 45% duty, while every line was empty with its
+       TRIP high. A slightly larger runt sets every predict latch and every
+       key misses.
+     - serious
+     - The pulse clears the arm latch and the strobe s1 directly inside
+       timing_gen (doc/notes/predict_runt.md).
+     - Row ``predict_runt`` (``slice.predict_runt_pct``, at most 10% of
+       VDD) at every corner and at 0 and 100 C.

@@ -33,9 +33,9 @@ The datasheet ([doc/datasheet.md](doc/datasheet.md)) gives the ports, the cycles
 
 ## Search cycle
 
-The rising edge of CLK starts a search and the falling edge evaluates. A reset pulse from the rising edge drives RST (about 0.36 ns at tt), which empties the lines, and clears PREDICT one stage ahead of RST. Each predict latch is cleared while PREDICT is low, so no latch can still be set when RST lets go. PRE follows the same pulse and turns the sources on 0.74 ns after CLK rises at tt. When the replica line passes its trip inverter, PREDICT follows about 0.25 ns later (tt) and every line still below its own trip point is cut. SAE rises when CLK is low and PREDICT is high, each StrongARM latch compares its line with VREF, and MATCH holds the result until the next evaluation. The encoder registers MATCH on the next rising edge. Writes use 2.5 ns slots with CLK held low.
+The rising edge of CLK starts a search and the falling edge evaluates. A reset pulse from the rising edge drives RST (about 0.34 ns at tt), which empties the lines, and clears PREDICT one stage ahead of RST. Each predict latch is cleared while PREDICT is low, so no latch can still be set when RST lets go. The same pulse clears the strobe's arm latch and the strobe itself inside timing_gen, so PREDICT cannot rise again until the replica line has been seen empty and has then crossed its trip point. PRE follows the pulse and turns the sources on 0.69 ns after CLK rises at tt, as RST lets go. When the replica line passes its trip inverter, PREDICT follows about 0.3 ns later (tt) and every line still below its own trip point is cut. SAE rises when CLK is low and the strobe has fired, each StrongARM latch compares its line with VREF, and MATCH holds the result until the next evaluation. The encoder registers MATCH on the next rising edge. Writes use 2.5 ns slots with CLK held low.
 
-CLK may be high for 47% to 55% of its 5 ns period. At tt SAE follows CLK falling. At ss_cold it waits for PREDICT, so a shorter high phase adds to the delay from CLK falling. With the drawn slice at ss_cold and 0 C, eval_delay is 1.568 ns at 55%, 1.817 ns at 50%, 1.862, 1.918 and 1.935 ns at 49, 48 and 47%, and 2.021 and 2.035 ns at 46 and 45%, over the 2.0 ns row (slice bench, the 50% figure from the CI run of commit fb5c863, the others recorded runs of the same slice and `make crossings-drawn`). The 45% case of the crossings stands in signoff/pending (doc/crossings.md). At tt and 27 C eval_delay stays between 0.90 and 0.91 ns from 45% to 55%.
+CLK may be high for 45% to 55% of its 5 ns period. At tt SAE follows CLK falling. At ss_cold the strobe comes after CLK falls, and SAE rises with PREDICT, so a shorter high phase adds to the delay from CLK falling. With the drawn slice at ss_cold and 0 C, eval_delay is 1.311 ns at 55%, 1.538 ns at 50% and 1.782 ns at 45%, and 1.958 ns at 45% with the replica's source and trip devices three sigma weak (slice bench, recorded runs, doc/notes/eval_delay_duty.md). At tt and 27 C it is 0.78 ns at 50% and 0.79 ns at 45%.
 
 | Stored value | X | Y | Matches key bit |
 | --- | --- | --- | --- |
@@ -48,7 +48,7 @@ CLK may be high for 47% to 55% of its 5 ns period. At tt SAE follows CLK falling
 
 | Port | Direction | Description |
 | --- | --- | --- |
-| CLK | input | Search clock, 200 MHz, high for 47% to 55% of the period. Held low during writes. |
+| CLK | input | Search clock, 200 MHz, high for 45% to 55% of the period. Held low during writes. |
 | KEY[15:0] | input | Search key, valid within 0.3 ns after the rising edge |
 | VREF | input | Sense reference, 0.5 VDD, from up to 2 kOhm |
 | WL_SEL[15:0] | input | One-hot write row select, pulse of at least 1.5 ns |
@@ -129,6 +129,7 @@ The project needs the tools of this machine image: xschem, ngspice 45 with its d
 
 ```
 make        # xschem netlists, the encoder for d_cosim, the bench stimuli, the drawn slice
+make search # the search bench at tt: each key's expected and read address, and the power
 make test   # tcltest tests, then signoff run on signoff/ml_slice.toml and signoff/daematchsense.toml
 ```
 

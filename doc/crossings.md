@@ -69,3 +69,26 @@ One row is missed: eval_delay at ss_cold and 0 C with 45% CLK duty, 2.0354 ns ag
 - At ss_cold SAE waits for PREDICT, as on the schematic, so MATCH comes at the same time after the rising edge whatever the duty, and eval_delay, which is counted from CLK falling, grows by most of the 0.25 ns that CLK falls earlier: 1.817 ns at 50% duty (macro slice bench at ss_cold and 0 C, CI run of commit fb5c863) and 2.035 ns at 45%. The drawn slice is slower than the schematic one (1.459 ns at 50%), so the same shift now crosses the limit. Recorded runs of the same slice bench at ss_cold and 0 C with other duties (stimulus of `tcl/duty_stim.tcl`, scratch configuration that includes benches/crossings_drawn.toml) gave 1.862, 1.918, 1.935 and 2.021 ns at 49, 48, 47 and 46%, each with 64 of 64 decisions, and 1.568 ns at 55%. The delay does not grow evenly with the shortfall, and the limit lies between 46 and 47%. The README states a duty range of 47% to 55%.
 - Fast devices with high passives at 1.98 V and 100 C give the shortest clear of PREDICT before RST falls (119 ps against the row's 100 ps) and the smallest one-bit miss margin at PREDICT (211 mV).
 - Slow devices at 100 C give the lowest sense margin (819 mV) and the lowest matched line above VREF (265 mV).
+
+## Drawn slice with the revised timing_gen
+
+timing_gen was then changed: the reset pulse clears the strobe directly (doc/notes/predict_runt.md), the PRE driver is wider and SAE comes from the strobe in two stages (doc/notes/eval_delay_duty.md). `make crossings-drawn` was run again on 2026-12-23 with that timing_gen and the same drawn slice, one macro run at a time. Every run finished, and every row of `benches/crossings.toml` was met at every crossing, the 45% duty case at ss_cold included. The slice bench now also prints `predict_runt_pct`, the highest PREDICT from its clear until the replica crosses its trip point.
+
+| Figure | ss_cold_low | ss_hot | ff_low_hot | ff_cold | ff_hot_high | tt, 45% | ss_cold, 45% |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| eval_delay_ns (at most 2.0) | 1.5367 | 1.3971 | 0.8576 | 0.5634 | 0.5968 | 0.7949 | 1.7821 |
+| margin_mv (at least 200) | 917.45 | 748.77 | 1424 | 1974 | 1954.3 | 1483.2 | 902.16 |
+| miss_peak_v (at most 0.9) | 0.2474 | 0.3223 | 0.3585 | 0.4259 | 0.4988 | 0.3606 | 0.2429 |
+| trip_v | 0.6947 | 0.6501 | 0.6259 | 0.7074 | 0.6764 | 0.6871 | 0.6947 |
+| predict_miss_margin_mv | 458.87 | 345.55 | 286.73 | 298.1 | 207.35 | 342.59 | 460.75 |
+| predict_match_margin_mv (at least 100) | 496.57 | 424.36 | 422.53 | 527.48 | 493.87 | 491.57 | 473.34 |
+| match_minus_vref_mv | 310.5 | 207.13 | 705.44 | 949.25 | 945.11 | 728.92 | 296.74 |
+| vbp_excursion_mv | 23.08 | 22.08 | 28.53 | 32.94 | 29.71 | 25.62 | 19.27 |
+| decisions_correct (at least 64) | 64 | 64 | 64 | 64 | 64 | 64 | 64 |
+| predict_clear_ps (at least 100) | 346.3 | 317.1 | 192.3 | 137.5 | 134.6 | 203.7 | 341.1 |
+| predict_runt_pct | 0.6 | 0.7 | 0.8 | 1.1 | 1.2 | 0.9 | 0.6 |
+| cpu_s | 90.86 | 100.13 | 95.11 | 105.62 | 96.53 | 103.6 | 95.64 |
+
+- eval_delay at ss_cold with 45% duty fell from 2.035 to 1.782 ns, and the slowest crossing at 50% duty, ss_cold_low, from 1.804 to 1.537 ns. The README's duty range is 45% to 55% again.
+- The heaviest matched line now stands less far above VREF at SAE, because SAE no longer waits for PREDICT's own edge: 207 mV at ss_hot against 265 mV before. The sense margin at ss_hot fell from 819 to 749 mV for the same reason.
+- PREDICT now stays below 1.2% of VDD from its clear until the replica crosses its trip point at every crossing.

@@ -36,7 +36,7 @@ The macro is simulated with its drawn match-line slices, extracted with their wi
 
 | Port | Direction | Description |
 | --- | --- | --- |
-| CLK | input | Search clock, 200 MHz, high for 47% to 55% of the period, held low during writes |
+| CLK | input | Search clock, 200 MHz, high for 45% to 55% of the period, held low during writes |
 | KEY[15:0] | input | Search key, valid within 0.3 ns after CLK rises |
 | VREF | input | Sense reference, 0.5 VDD, from a source of up to 2 kOhm |
 | WL_SEL[15:0] | input | One-hot write row select, a pulse of at least 1.5 ns |
@@ -54,20 +54,18 @@ The macro is simulated with its drawn match-line slices, extracted with their wi
 
 ## Search and write cycles
 
-CLK rising starts a search. A reset pulse empties every match line and clears PREDICT one stage ahead of RST, so that no predict latch can still be set when RST ends. PRE follows the same pulse and turns the sources on, 0.74 ns after CLK rises at tt. When the replica line passes its trip inverter, PREDICT fires about 0.25 ns later at tt, and every line still below its own trip point is cut. SAE rises once CLK is low and PREDICT is high. Each sense amplifier compares its line with VREF, and MATCH holds the decision until the next evaluation. The encoder registers MATCH on the next rising edge, and its setup time (0.36 ns for dfxtp_1 from the kit's Liberty) is taken off the time that MATCH is given.
+CLK rising starts a search. A reset pulse empties every match line and clears PREDICT one stage ahead of RST, so that no predict latch can still be set when RST ends. The same pulse clears the strobe inside timing_gen, so PREDICT cannot rise again before the replica line has crossed its trip point. PRE follows the pulse and turns the sources on, 0.69 ns after CLK rises at tt. When the replica line passes its trip inverter, PREDICT fires about 0.3 ns later at tt, and every line still below its own trip point is cut. SAE rises once CLK is low and the strobe has fired. Each sense amplifier compares its line with VREF, and MATCH holds the decision until the next evaluation. The encoder registers MATCH on the next rising edge, and its setup time (0.36 ns for dfxtp_1 from the kit's Liberty) is taken off the time that MATCH is given.
 
 | Timing figure | tt | ss_cold | Run |
 | --- | --- | --- | --- |
-| CLK falling to MATCH, one-bit miss, 50% duty | 0.90 ns | 1.817 ns at 0 C | slice bench, CI |
-| The same, 49% duty | | 1.862 ns | recorded run, drawn slice |
-| The same, 48% duty | | 1.918 ns | recorded run, drawn slice |
-| The same, 47% duty | | 1.935 ns | recorded run, drawn slice |
-| The same, 46% duty | | 2.021 ns, over the 2.0 ns row | recorded run, drawn slice |
-| The same, 45% duty | 0.90 ns | 2.035 ns, over the 2.0 ns row | make crossings-drawn |
-| The same, 55% duty | 0.91 ns | 1.568 ns | recorded runs, drawn slice |
-| PREDICT low before RST falls | 183 ps | 312 ps at 0 C | slice bench, CI (least 119 ps, ff_hot at 100 C) |
+| CLK falling to MATCH, one-bit miss, 50% duty | 0.78 ns | 1.538 ns at 0 C | slice bench, CI |
+| The same, 45% duty | 0.79 ns | 1.782 ns | make crossings-drawn |
+| The same, 45% duty, replica's source and trip devices 3 sigma weak | | 1.958 ns | recorded run, drawn slice |
+| The same, 55% duty | | 1.311 ns | recorded run, drawn slice |
+| PREDICT low before RST falls | 204 ps | 347 ps at 0 C | slice bench, CI |
+| Highest PREDICT from its clear until the replica crosses its trip point | 0.9% of VDD | 0.6% of VDD at 0 C | slice bench, CI |
 
-At tt SAE follows CLK falling. At ss_cold SAE waits for PREDICT, which is timed from the rising edge, so a shorter high phase adds its shortfall to the delay from CLK falling. CLK may therefore be high for 47% to 55% of the period. The recorded runs are `signoff sim` of the slice bench at ss_cold and 0 C (and at tt for 55%) with the stimulus of `tcl/duty_stim.tcl 0.46` to `0.49` and `0.55`, on the slice of commit fb5c863, from a scratch configuration that includes benches/crossings_drawn.toml. With the schematic slice 45% gave 1.74 ns (doc/crossings.md).
+At tt SAE follows CLK falling. At ss_cold the strobe comes after CLK falls and SAE rises with PREDICT, so a shorter high phase adds its shortfall to the delay from CLK falling. CLK may be high for 45% to 55% of the period. The 55% and weak-replica runs are `signoff sim` of the slice bench at ss_cold and 0 C with the stimulus of `tcl/duty_stim.tcl`, from a scratch configuration with the drawn slice; the weak replica has DC sources in series with the gates of its source units (11 mV) and trip inverter (10 mV on the NMOS, 33 mV on the PMOS) in a copy of the extracted slice that only the replica uses (doc/notes/eval_delay_duty.md).
 
 Writes use 2.5 ns slots with CLK held low. WL_SEL selects one row, and WDX and WDY drive its X and Y bit lines. The search bench writes the complement of the table first and then the table, and every one of the 512 storage nodes holds the table at every corner.
 
