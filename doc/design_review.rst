@@ -157,11 +157,12 @@ the corner named) unless a row says otherwise.
      - Row ``eval_delay`` at every corner. Recorded run: ss_cold, 0 C, 45%
        duty, with the replica's source gates 11 mV weak and its trip
        inverter 10 mV (NMOS) and 33 mV (PMOS) late, 1.89 ns and 64 of 64
-       decisions, on the schematic slice. With the drawn slice 45% duty
-       alone gives 2.035 ns at ss_cold and 0 C (``make crossings-drawn``),
-       over the row, listed in signoff/pending, and 46% gives 2.021 ns,
-       so the duty range is now 47% to 55%; the weak-replica case was not
-       run with the drawn slice. Not solved for the drawn slice.
+       decisions, on the schematic slice. The drawn slice first gave
+       2.035 ns at 45% duty. A wider PRE driver and SAE from the strobe in
+       two stages then gave 1.782 ns at 45% duty
+       (``make crossings-drawn``) and 1.958 ns with the same weak replica,
+       on the drawn slice at ss_cold and 0 C, 64 of 64 decisions each
+       (doc/notes/eval_delay_duty.md). The duty range is 45% to 55%.
    * - F3
      - Power had 30 uW of margin and the search keys toggled 7.3 bits a
        search.
@@ -172,7 +173,8 @@ the corner named) unless a row says otherwise.
        about two thirds of its former current. With the drawn slice the
        power rose to 3.06 mW; the sense amplifier's reset devices M7 to M10
        went to the minimum width and its SAE buffer was shrunk with them,
-       which brought it back under 3 mW (doc/notes/power_drawn.md). Not
+       which brought it back under 3 mW (doc/notes/power_drawn.md). The
+       revised timing_gen of G4 and G9 added 37 uW (2.993 mW). Not
        solved to the 2.5 mW asked for on the schematic: the margin under
        the 3 mW row is that of the drawn slice.
      - Row ``power`` at tt (``search.power_mw``, ``search.key_toggles_avg``).
@@ -206,8 +208,11 @@ the corner named) unless a row says otherwise.
        in the slice's own configuration. The array fault is aimed at the
        miss_peak row (five slice runs, one a corner) instead of
        slice_decisions (ten), and the model bench is split so that the model
-       fault reruns only the block runs and the random tables. Over the
-       35 minutes asked for: see the README for the measured time.
+       fault reruns only the block runs and the random tables. The model
+       bench now runs its transistor search beside its block runs, and the
+       array fault is aimed at slice_decisions_typical, one slice run at
+       tt. The clean-clone CI run of commit d7caa4f took 28 minutes, and
+       its ngspice runs used 85 minutes of CPU by their ``cpu_s``.
      - The CI time and the summed ngspice CPU time in the README, from the
        clean-clone run.
 

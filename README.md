@@ -59,39 +59,40 @@ CLK may be high for 45% to 55% of its 5 ns period. At tt SAE follows CLK falling
 
 ## Results
 
-Every bench of signoff/daematchsense.toml runs the drawn slice, extracted with its wiring capacitance (its layout key), with the schematic array and its wire estimate as load. The table holds the figures of the clean-clone CI run of commit fb5c863 (`.ci/run`): every figure taken from transistors has the extracted slice in it, and the other cells (array, drivers, ml_bias, timing_gen) are schematics. signoff labels such rows "met on the schematic", because not every cell of the bench is extracted. Each CI run leaves its whole table in `build/signoff/daematchsense/spec/table.md`.
+Every bench of signoff/daematchsense.toml runs the drawn slice, extracted with its wiring capacitance (its layout key), with the schematic array and its wire estimate as load. The table holds the figures of the clean-clone CI run of commit d7caa4f (`.ci/run`): every figure taken from transistors has the extracted slice in it, and the other cells (array, drivers, ml_bias, timing_gen) are schematics. signoff labels such rows "met on the schematic", because not every cell of the bench is extracted. Each CI run leaves its whole table in `build/signoff/daematchsense/spec/table.md`.
 
 | Row | Limit | Worst result | Where | Bench |
 | --- | --- | --- | --- | --- |
 | search_typical, search_corners: keys answered right | 16 keys | 16 at every corner | all five corners | search |
 | write_all_bits (project row): storage nodes holding the table after an overwrite | 512 | 512 at every corner | all five corners | search |
-| power at 200 MHz searches, keys toggling 8.6 bits a search | at most 3 mW | 2.957 mW, of which timing_gen 0.449 mW | tt | search |
-| eval_delay: CLK falling to MATCH for a one-bit miss | at most 2.0 ns | 1.817 ns | ss_cold at 0 C | slice |
-| eval_delay_stretch | at most 1.5 ns (stretch) | 1.817 ns, missed | ss_cold at 0 C | slice |
-| sense_margin: full match minus one-bit miss at SAE | at least 200 mV | 986 mV | ss_cold | slice |
-| miss_peak: highest mismatched line in precharge | at most 0.9 V | 0.506 V | ff_hot | slice |
-| predict_match_margin (project row): matched line above trip at PREDICT | at least 280 mV | 373 mV | ss_cold at 100 C | slice |
-| predict_clear (project row): PREDICT below 10% of VDD before RST falls | at least 100 ps | 119 ps | ff_hot at 100 C | slice |
-| slice_decisions (project row), judged at the encoder's capture edge less 0.36 ns | 64 | 64 | every run | slice |
+| power at 200 MHz searches, keys toggling 8.6 bits a search | at most 3 mW | 2.993 mW, of which timing_gen 0.463 mW | tt | search |
+| eval_delay: CLK falling to MATCH for a one-bit miss | at most 2.0 ns | 1.538 ns | ss_cold at 0 C | slice |
+| eval_delay_stretch | at most 1.5 ns (stretch) | 1.538 ns, missed | ss_cold at 0 C | slice |
+| sense_margin: full match minus one-bit miss at SAE | at least 200 mV | 912 mV | ss_cold | slice |
+| miss_peak: highest mismatched line in precharge | at most 0.9 V | 0.508 V | ff_hot | slice |
+| predict_match_margin (project row): matched line above trip at PREDICT | at least 280 mV | 424 mV | ss_cold at 100 C | slice |
+| predict_clear (project row): PREDICT below 10% of VDD before RST falls | at least 100 ps | 134 ps | ff_hot at 100 C | slice |
+| predict_runt (project row): highest PREDICT from its clear until the replica crosses its trip point | at most 10% of VDD | 1.2% | ff_hot at 100 C | slice |
+| slice_decisions, slice_decisions_typical (project rows), judged at the encoder's capture edge less 0.36 ns | 64 | 64 | every run | slice |
 | offset_sigma: sense amplifier, 30 fixed-seed samples | at most 8 mV | 5.65 mV (mean +9.7 mV) | tt | offset |
 | offset_sigma_stretch | at most 5 mV (stretch) | 5.65 mV, missed | tt | offset |
 | slice_alone_decisions (project row of signoff/ml_slice.toml), extracted slice alone | 8 | 8 | all five corners | slice_alone |
-| model_delay, model_addresses | at most 15%, 16 keys | 2.92% (0.8835 ns model, 0.9100 ns transistors), 16 | tt | model |
+| model_delay, model_addresses | at most 15%, 16 keys | 2.80% (0.7677 ns model, 0.7899 ns transistors), 16 | tt | model |
 | model_missed_hits, model_false_hits (project rows), 10,000 random searches | 0, 0 | 0, 0 | tt | model_random |
 | logic_bench, logic_vectors: encoder against its reference, all match vectors with reset in the middle | 0 mismatches, 65,536 vectors | 0, 65,536 | Icarus | logic |
 | logic_reset: encoder output bits unknown after reset | 0 | 0 | Icarus | reset |
 | flow_violations: router markers and antenna nets of the routed encoder | 0 | 0 | sky130hd | flow |
 | flow_setup_slack, flow_hold_slack, 5% derate | at least 0 ns | 1.009 ns setup, 0.741 ns hold, both at slow | ss_100C_1v60, ff_n40C_1v95 | flow |
 
-The slice bench also prints the one-bit miss below the trip point at PREDICT (at least 206 mV, ff_hot at 100 C) and the heaviest matched line above VREF at SAE (at least 265 mV, ss_cold at 100 C). The search bench draws 2.38 to 3.78 mW at the other corners (3.78 mW at ff_hot, 1.98 V and 100 C); the specification states power at tt only.
+The slice bench also prints the one-bit miss below the trip point at PREDICT (at least 201 mV, ff_hot at 100 C) and the heaviest matched line above VREF at SAE (at least 207 mV, ss_cold at 100 C). The search bench draws 2.37 to 3.82 mW at the other corners (3.82 mW at ff_hot, 1.98 V and 100 C); the specification states power at tt only.
 
-Power with the drawn slice first came to 3.06 mW. The sense amplifier's reset devices went to the minimum width and its SAE buffer shrank with them, which took 0.10 mW off and left eval_delay where it was (doc/notes/power_drawn.md records the supply split and the variants tried, among them an SR latch at half width that raised the offset sigma to 6.6 mV and was not kept).
+Power with the drawn slice first came to 3.06 mW. The sense amplifier's reset devices went to the minimum width and its SAE buffer shrank with them, which took 0.10 mW off and left eval_delay where it was (doc/notes/power_drawn.md records the supply split and the variants tried, among them an SR latch at half width that raised the offset sigma to 6.6 mV and was not kept). The revised timing_gen then added 37 uW, 8 uW of it in its wider PRE driver, and leaves 7 uW under the row.
 
-The clean-clone CI run of commit fb5c863 (`.ci/run` with an empty HOME) took 48 minutes of wall time on 8 cores, over the 35 minutes set for it: 32 minutes for the specification rows, 14 for the three planted faults and about 2 for the tests, netlists, layout and signoff/ml_slice.toml. Its 52 ngspice runs that print `cpu_s` (5 searches, 15 slice runs, 30 offset samples, the model bench's search and the array fault's search) used 107 minutes of CPU, within the 120 minutes set; the block runs of the two model benches print no CPU time and come on top, about 2 minutes each. With the extracted slices a search run takes 630 to 705 CPU seconds (about 5,600 time points), a slice run 90 to 115 s and an offset sample about 5 s. Only four ngspice runs go at a time, because a macro run holds 4.6 GB, most of it taken while the kit's models are set up for each device. signoff starts the command benches only once the deck benches are done, so the model bench then runs alone for about 11 minutes, and each fault reruns its benches one at a time. The array fault was aimed at search_typical in that run (one search, about 12 minutes); it is now aimed at miss_peak, which the same patch fails through entry 11 matching keys 0 and 2 of the slice bench (five slice runs).
+The clean-clone CI run of commit d7caa4f (`.ci/run` with an empty HOME) took 28 minutes of wall time on 8 cores: 25 minutes for the specification rows of signoff/daematchsense.toml, 1.5 for its three planted faults, and about 1.5 for the tests, netlists, layout and signoff/ml_slice.toml. Its 52 ngspice runs that print `cpu_s` (5 searches, 15 slice runs, 30 offset samples, the model bench's search and the array fault's slice run) used 85 minutes of CPU, and every process of the run together 94 minutes, so the ngspice CPU time stays within 120 minutes. With the extracted slices a search run takes 570 to 655 CPU seconds (about 5,500 time points), a slice run 90 to 110 s and an offset sample about 5 s. Only four ngspice runs go at a time, because a macro run holds 4.6 GB, most of it taken while the kit's models are set up for each device. signoff starts the command benches only once the deck benches are done; the model bench runs its transistor search beside its block runs, so it takes about 6 minutes. The array fault is aimed at slice_decisions_typical, which the patch fails through entry 11 matching keys 0 and 2 of the slice bench, so it reruns one slice run. The earlier run of commit fb5c863 took 48 minutes, with the model bench's block runs and search in turn and the array fault on a row of five slice runs.
 
 ### Drawn slice
 
-`layout/ml_slice.tcl` draws ml_slice in Magic with the kit's device generators, placed by hand in seven clusters in two rows with one channel of metal2 tracks, with the input pair as four fingers in ABBA and a dummy at each end. The shared nets run the full height on metal4, so that slices stack by abutment. The slice is 46.34 x 9.93 um (459.9 um2), and its wiring carries 85 fF in all (21.7 fF of it between VDD and VSS), 9.2 fF on ML and 4.9 to 5.4 fF on each latch node (extraction of commit fb5c863; the first drawing is described in doc/notes/slice_layout_clusters.md). SAE to MATCH on the slice-alone deck is 0.94 and 0.97 ns at ss_cold (CI run of commit fb5c863). Slices stand in two stacks, one at each end of the array, so each line has up to 13 um of fan-out, which the array's wire estimate holds. The earlier two-row drawing and the attempts to run the macro on it are recorded in doc/notes/slice_in_macro.md.
+`layout/ml_slice.tcl` draws ml_slice in Magic with the kit's device generators, placed by hand in seven clusters in two rows with one channel of metal2 tracks, with the input pair as four fingers in ABBA and a dummy at each end. The shared nets run the full height on metal4, so that slices stack by abutment. The slice is 46.34 x 9.93 um (459.9 um2), and its wiring carries 85 fF in all (21.7 fF of it between VDD and VSS), 9.2 fF on ML and 4.9 to 5.4 fF on each latch node (extraction of commit fb5c863; the first drawing is described in doc/notes/slice_layout_clusters.md). SAE to MATCH on the slice-alone deck is 0.94 and 0.97 ns at ss_cold (CI run of commit fb5c863), and about 1.0 ns in the macro at ss_cold and 0 C. Slices stand in two stacks, one at each end of the array, so each line has up to 13 um of fan-out, which the array's wire estimate holds. The earlier two-row drawing and the attempts to run the macro on it are recorded in doc/notes/slice_in_macro.md.
 
 ### Energy per search
 
@@ -111,17 +112,17 @@ A cut line costs 0.99 of a matched line. A matched line holds about two thirds o
 
 ### Mismatch and crossings
 
-From `make predict-margin` (doc/predict_margin.md), 30 fixed-seed samples of a reduced macro with every device drawn, schematic:
+From `make predict-margin-drawn` (doc/predict_margin.md), 30 fixed-seed samples of a reduced macro with every device drawn and every slice the drawn one, extracted, with the present timing_gen. The dynamic margin is the matched line at PREDICT above the level at which its own TRIP fell, which counts the trip inverter's lag.
 
-| Corner | Matched line above its trip at PREDICT, mean and sigma (mV) | One-bit miss below its trip, mean and sigma (mV) | Wrong MATCH |
-| --- | --- | --- | --- |
-| ss_cold | 431, 55 | 477, 17 | 0 of 1920 |
-| sf_hot | 488, 34 | 288, 17 | 0 of 1920 |
-| ff_hot | 503, 25 | 236, 20 | 0 of 1920 |
+| Corner | Matched line above its trip at PREDICT, mean and sigma (mV) | Dynamic margin, mean and sigma (mV) | One-bit miss below its trip, mean and sigma (mV) | Wrong MATCH |
+| --- | --- | --- | --- | --- |
+| ss_cold | 447, 45 | 276, 43 | 461, 15 | 0 of 1920 |
+| sf_hot | 471, 33 | 284, 32 | 282, 14 | 0 of 1920 |
+| ff_hot | 507, 30 | 309, 25 | 198, 16 | 0 of 1920 |
 
-Mean minus five sigma stays above zero for both margins at each corner. The predict_match_margin row's limit of 280 mV is five times the largest of these sigmas. These samples are of the schematic slice; `make predict-margin-drawn` runs the same samples with the drawn slice and has not been run yet.
+Mean minus five sigma stays above zero for every margin at each corner. The dynamic margin is thinnest at ss_cold, 60 mV at five sigma over the three lines measured and 16 mV for the one-bit-miss line W in the searches that it matches. The predict_match_margin row's limit of 280 mV is five times the largest sigma of the same run on the schematic (55 mV, `make predict-margin`).
 
-The slice bench also ran once at each corner crossing (ss at 0 and 100 C, ff at 1.62 V and 100 C, ff at 0 C, ff with high passives, 45% duty at tt and ss_cold), on the schematic (`make crossings`) and with the drawn slice (`make crossings-drawn`). On the schematic every figure held its row. With the drawn slice every figure held its row except eval_delay at ss_cold with 45% duty, 2.035 ns (doc/crossings.md).
+The slice bench also ran once at each corner crossing (ss at 0 and 100 C, ff at 1.62 V and 100 C, ff at 0 C, ff with high passives, 45% duty at tt and ss_cold), on the schematic (`make crossings`) and with the drawn slice (`make crossings-drawn`). With the drawn slice and the present timing_gen every figure held its row at every crossing, 45% duty at ss_cold included (1.782 ns), and the least sense margin was 749 mV (ss_hot) (doc/crossings.md).
 
 ## Building and testing
 
@@ -141,7 +142,7 @@ Longer runs are make targets outside CI, and their results are recorded in doc/.
 | --- | --- | --- |
 | `make predict-margin` | Reduced macro with every device drawn, 30 fixed-seed samples at ss_cold, sf_hot and ff_hot | doc/predict_margin.md |
 | `make energy` | Reduced macro with its parts on separate supplies, tt | doc/energy.md |
-| `make predict-margin-drawn` | The same with the drawn slice, extracted | not run yet |
+| `make predict-margin-drawn` | The same with the drawn slice, extracted | doc/predict_margin.md |
 | `make crossings` | Slice bench at the corner crossings and at 45% CLK duty | doc/crossings.md |
 | `make crossings-drawn` | The same with the drawn slice, extracted | doc/crossings.md |
 | `make latch-referral` | Offset bench with 10 mV in series with one latch gate | doc/notes/sense_amplifier.md |
@@ -168,7 +169,7 @@ Longer runs are make targets outside CI, and their results are recorded in doc/.
 
 ![Slice bench at tt](doc/slice_tt.png)
 
-`doc/slice_tt.png` is drawn by `doc/plots/slice_waveforms.gp` (gnuplot) from the slice bench's `slice.dat` at tt and 27 C of the clean-clone CI run of commit fb5c863 (extracted slice). Line M (entry 7) matches only search 1, line W (entry 8) misses search 1 by one bit on column 15, and line F (entry 15) comes from a 16-bit miss and matches search 3.
+`doc/slice_tt.png` is drawn by `doc/plots/slice_waveforms.gp` (gnuplot) from the slice bench's `slice.dat` at tt and 27 C of the clean-clone CI run of commit d7caa4f (extracted slice). Line M (entry 7) matches only search 1, line W (entry 8) misses search 1 by one bit on column 15, and line F (entry 15) comes from a 16-bit miss and matches search 3.
 
 ![Drawn slice](doc/ml_slice_layout.png)
 

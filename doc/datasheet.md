@@ -4,7 +4,7 @@ daematchsense is a 16-entry by 16-bit NOR ternary CAM search macro for SKY130 at
 
 The match lines use early predict-and-terminate precharge. Each line charges through a current-limited PMOS source that is weaker than one compare stack. A replica line, as heavy as the heaviest real line, times a predict strobe. Every line that is still below its own trip inverter's threshold at that strobe is judged a miss and has its source cut, so a missing line never swings to the rail. Each line then has its own StrongARM sense amplifier, which compares it with the reference VREF.
 
-The macro is simulated with its drawn match-line slices, extracted with their wiring capacitance, in every bench of the sign-off configuration (signoff/daematchsense.toml). The figures below come from the clean-clone CI run of commit fb5c863, with the extracted slice in every transistor bench, unless a row names another run. The whole table of a CI run on the extracted slice is left in `build/signoff/daematchsense/spec/table.md`. The section on open figures states what is unmet.
+The macro is simulated with its drawn match-line slices, extracted with their wiring capacitance, in every bench of the sign-off configuration (signoff/daematchsense.toml). The figures below come from the clean-clone CI run of commit d7caa4f, with the extracted slice in every transistor bench, unless a row names another run. The whole table of a CI run on the extracted slice is left in `build/signoff/daematchsense/spec/table.md`. The section on open figures states what is unmet.
 
 ## Block diagram
 
@@ -71,33 +71,34 @@ Writes use 2.5 ns slots with CLK held low. WL_SEL selects one row, and WDX and W
 
 ## Electrical figures
 
-From the clean-clone CI run of commit fb5c863 (`.ci/run`, signoff/daematchsense.toml), with the extracted slice. Delay and margins come from the slice bench, which searches a preset table four times (match, one-bit miss on the weakest column beside the heaviest matched line, match, and a line that comes from a 16-bit miss with KEY 0.3 ns late).
+From the clean-clone CI run of commit d7caa4f (`.ci/run`, signoff/daematchsense.toml), with the extracted slice. Delay and margins come from the slice bench, which searches a preset table four times (match, one-bit miss on the weakest column beside the heaviest matched line, match, and a line that comes from a 16-bit miss with KEY 0.3 ns late).
 
 | Corner | Process, VDD, passives | Delay 0 C (ns) | Delay 100 C (ns) | Sense margin (mV) | Miss peak (V) | Power (mW) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | tt, 1.80 V, 27 C | 0.917 | 0.921 | 1676 | 0.360 | 2.957 |
-| ss_cold | ss, 1.62 V, 0 C, high | 1.817 | 1.609 | 986 | 0.243 | 2.378 |
-| ff_hot | ff, 1.98 V, 100 C, low | 0.652 | 0.685 | 1960 | 0.506 | 3.777 |
-| sf_hot | sf, 1.62 V, 100 C | 1.141 | 1.089 | 1266 | 0.321 | 2.345 |
-| fs_hot | fs, 1.98 V, 100 C | 0.784 | 0.817 | 1821 | 0.502 | 3.742 |
+| tt | tt, 1.80 V, 27 C | 0.786 | 0.812 | 1657 | 0.361 | 2.993 |
+| ss_cold | ss, 1.62 V, 0 C, high | 1.538 | 1.397 | 912 | 0.243 | 2.371 |
+| ff_hot | ff, 1.98 V, 100 C, low | 0.563 | 0.598 | 1954 | 0.508 | 3.823 |
+| sf_hot | sf, 1.62 V, 100 C | 0.986 | 0.948 | 1166 | 0.321 | 2.377 |
+| fs_hot | fs, 1.98 V, 100 C | 0.685 | 0.711 | 1790 | 0.504 | 3.787 |
 | Limit | | at most 2.0 | at most 2.0 | at least 200 | at most 0.9 | at most 3 at tt |
 
-Every one of these runs decided 64 of 64 in the slice bench and answered 16 of 16 keys in the search bench. The specification states power at tt only; the other corners are printed by the same bench. With the schematic slice (CI run of commit 7cc79e3) the delay was 1.459 ns at ss_cold and 0 C and the power 2.37 mW at tt.
+Every one of these runs decided 64 of 64 in the slice bench and answered 16 of 16 keys in the search bench. The specification states power at tt only; the other corners are printed by the same bench. With the schematic slice (CI run of commit 7cc79e3) the delay was 1.459 ns at ss_cold and 0 C and the power 2.37 mW at tt. With the drawn slice and the earlier timing_gen (CI run of commit fb5c863) they were 1.817 ns and 2.957 mW.
 
-Delay is CLK falling to MATCH of the one-bit miss. The sense margin is the full-match line minus the one-bit-miss line at SAE, with the leakiest matched pattern, at the corner's own temperature (ss_cold at 100 C gives 819 mV). The miss peak is the highest voltage of a mismatched line during precharge.
+Delay is CLK falling to MATCH of the one-bit miss. The sense margin is the full-match line minus the one-bit-miss line at SAE, with the leakiest matched pattern, at the corner's own temperature (ss_cold at 100 C gives 749 mV). The miss peak is the highest voltage of a mismatched line during precharge.
 
 | Figure | Value | Run |
 | --- | --- | --- |
 | Search keys answered right | 16 of 16 at every corner, 512 of 512 storage nodes | search bench, CI |
-| Power, 200 MHz searches, keys toggling 8.6 bits a search | 2.957 mW at tt (limit 3 mW), timing_gen 0.449 mW | search bench, CI |
+| Power, 200 MHz searches, keys toggling 8.6 bits a search | 2.993 mW at tt (limit 3 mW), timing_gen 0.463 mW | search bench, CI |
 | Sense amplifier offset sigma, 30 fixed seeds | 5.65 mV at tt, mean +9.7 mV (limit 8 mV, stretch 5 mV missed) | offset bench, CI |
-| Matched line above its trip at PREDICT | at least 373 mV (ss_cold at 100 C) | slice bench, CI |
-| One-bit miss below its trip at PREDICT | at least 206 mV (ff_hot at 100 C) | slice bench, CI |
+| Matched line above its trip at PREDICT | at least 424 mV (ss_cold at 100 C) | slice bench, CI |
+| One-bit miss below its trip at PREDICT | at least 201 mV (ff_hot at 100 C) | slice bench, CI |
+| Heaviest matched line above VREF at SAE | at least 207 mV (ss_cold at 100 C) | slice bench, CI |
 | Drawn slice | 46.34 x 9.93 um, 459.9 um2, 85 fF of wiring | signoff/ml_slice.toml, extracted layout |
 
 ![Delay and margins against corner](corners.png)
 
-The corner plot and the offset histogram are drawn by `doc/plots/datasheet_data.tcl` with `corners.gp` and `offset.gp` from the CI run of commit fb5c863 (extracted slice), and the slice waveforms by `slice_waveforms.gp` from the same run's slice bench at tt.
+The corner plot and the offset histogram are drawn by `doc/plots/datasheet_data.tcl` with `corners.gp` and `offset.gp` from the CI run of commit d7caa4f (extracted slice), and the slice waveforms by `slice_waveforms.gp` from the same run's slice bench at tt.
 
 ![Offset of 30 samples](offset_tt.png)
 
@@ -121,19 +122,19 @@ A cut line costs 0.99 of a matched line. A matched line holds about two thirds o
 
 ## Mismatch and crossings
 
-From `make predict-margin` (doc/predict_margin.md), 30 fixed-seed samples of a reduced macro with every device drawn, schematic slice. `make predict-margin-drawn` runs the same with the drawn slice and has not been run yet.
+From `make predict-margin-drawn` (doc/predict_margin.md), 30 fixed-seed samples of a reduced macro with every device drawn, with the drawn slice extracted and the present timing_gen. The dynamic margin counts the trip inverter's lag: it is the matched line at PREDICT above the level at which its own TRIP fell.
 
-| Corner | Matched line above its trip at PREDICT, mean and sigma (mV) | One-bit miss below its trip, mean and sigma (mV) | Wrong MATCH |
-| --- | --- | --- | --- |
-| ss_cold | 431, 55 | 477, 17 | 0 of 1920 |
-| sf_hot | 488, 34 | 288, 17 | 0 of 1920 |
-| ff_hot | 503, 25 | 236, 20 | 0 of 1920 |
+| Corner | Matched line above its trip at PREDICT, mean and sigma (mV) | Dynamic margin, mean and sigma (mV) | One-bit miss below its trip, mean and sigma (mV) | Wrong MATCH |
+| --- | --- | --- | --- | --- |
+| ss_cold | 447, 45 | 276, 43 | 461, 15 | 0 of 1920 |
+| sf_hot | 471, 33 | 284, 32 | 282, 14 | 0 of 1920 |
+| ff_hot | 507, 30 | 309, 25 | 198, 16 | 0 of 1920 |
 
-Mean minus five sigma stays above zero for both margins at each corner. The slice bench also ran once at each crossing of the specification's ranges (ss at 0 and 100 C, ff at 1.62 V and 100 C, ff at 0 C, ff with high passives, 45% duty at tt and ss_cold), on the schematic and with the drawn slice (doc/crossings.md). With the drawn slice every figure held its row except eval_delay at ss_cold with 45% duty (2.035 ns); the least PREDICT clear was 119 ps (ff_hot_high) and the least sense margin 819 mV (ss_hot).
+Mean minus five sigma stays above zero for every margin at each corner, and is thinnest for the dynamic margin at ss_cold (60 mV over the three lines, 16 mV for line W alone). The slice bench also ran once at each crossing of the specification's ranges (ss at 0 and 100 C, ff at 1.62 V and 100 C, ff at 0 C, ff with high passives, 45% duty at tt and ss_cold), on the schematic and with the drawn slice (doc/crossings.md). With the drawn slice and the present timing_gen every figure held its row at every crossing; the least PREDICT clear was 135 ps (ff_hot_high) and the least sense margin 749 mV (ss_hot).
 
 ## Model against transistors
 
-The real-number model (model/tcam_model.sv, doc/model.md) solves every line in closed form from block runs that its bench makes at the corner, and drives the RTL encoder. The model bench at tt, with the extracted slice, gave a one-bit-miss delay of 0.8835 ns against 0.9100 ns on the transistors (2.92%, limit 15%) and the same hit flag and address for 16 of 16 keys (CI run of commit fb5c863). The model_random bench's short run of 10,000 fixed-seed searches over random tables, with the offset, trip point and source current drawn from their measured spreads, gave no missed and no false hit.
+The real-number model (model/tcam_model.sv, doc/model.md) solves every line in closed form from block runs that its bench makes at the corner, and drives the RTL encoder. The model bench at tt, with the extracted slice, gave a one-bit-miss delay of 0.7677 ns against 0.7899 ns on the transistors (2.80%, limit 15%) and the same hit flag and address for 16 of 16 keys (CI run of commit d7caa4f). The model_random bench's short run of 10,000 fixed-seed searches over random tables, with the offset, trip point and source current drawn from their measured spreads, gave no missed and no false hit.
 
 | Offset scale | Missed hits | False hits |
 | --- | --- | --- |
@@ -146,7 +147,7 @@ The long run (`make model-long`, one million searches a scale, seed 1, parameter
 
 ![Model against transistors](model_trace.png)
 
-The plot is drawn by `doc/plots/model_trace.gp` from the model bench of the CI run of commit fb5c863 at tt, with the extracted slice (line 0, search 2, a one-bit miss after a match).
+The plot is drawn by `doc/plots/model_trace.gp` from the model bench of the CI run of commit d7caa4f at tt, with the extracted slice (line 0, search 2, a one-bit miss after a match).
 
 ## Encoder
 
@@ -159,9 +160,10 @@ The plot is drawn by `doc/plots/model_trace.gp` from the model bench of the CI r
 
 ## Open figures
 
-- eval_delay at ss_cold and 0 C with 45% CLK duty is 2.035 ns with the drawn slice, over the 2.0 ns row (signoff/pending), and 46% gives 2.021 ns, so the duty range is 47% to 55%. The weak-replica case of the duty range (replica source and trip devices 3 sigma weak, 1.89 ns with 45% duty on the schematic) has not been run with the drawn slice.
-- The delay stretch of 1.5 ns is missed (1.817 ns at ss_cold and 0 C; 1.459 ns on the schematic).
-- Offset sigma misses its 5 mV stretch (5.65 mV).
-- Power is met with 43 uW to spare (2.957 mW at tt), not with the margin that a 2.5 mW schematic figure was meant to leave.
-- The mismatch runs and the energy table are of the schematic slice and have not been repeated with the drawn one.
+- The delay stretch of 1.5 ns is missed (1.538 ns at ss_cold and 0 C; 1.459 ns on the schematic slice with the earlier timing_gen).
+- Offset sigma misses its 5 mV stretch (5.65 mV), and the mean offset of the drawn slice is +9.7 mV.
+- Power is met with 7 uW to spare (2.993 mW at tt), and the encoder's power is not in it.
+- The heaviest matched line stands 207 mV above VREF at SAE at ss_cold and 100 C, and no row holds it against the strobe's spread under mismatch.
+- The dynamic predict margin at ss_cold is 16 mV at mean minus five sigma for line W.
+- The energy table is of the schematic slice and has not been repeated with the drawn one.
 - A cut line costs 0.99 of a matched line, so the cut saves little energy.

@@ -68,6 +68,8 @@ The comparison is made on the search table and its 16 keys. The delay is taken f
 | Delay error | | 2.12% | model_delay, at most 15% |
 | Keys with the same hit flag and address | 16 of 16 | | model_addresses, at least 16 |
 
+That run was on the schematic slice. With the drawn slice and the present timing_gen (CI run of commit d7caa4f) the figures are 0.7899 ns on the transistors and 0.7677 ns in the model, 2.80%, with 16 of 16 keys alike; the model's block run gives SAE 42 ps ahead of PREDICT's mid-point (`sae_predict_ns`), because SAE now comes from the strobe itself.
+
 The transistor search took 362 s of CPU. The model writes the trajectory of line 0 in search 2 (a one-bit miss on bit 4 after a match) as `model_trace.dat` in the bench's run folder, and the bench writes the same line from the transistor run as `transistor_trace.dat`, both as time from the rising edge and line voltage. At 1.5 ns the model is at 255 mV and the transistors at 273 mV, and at 2.0 ns at 279 and 290 mV. After the cut the model line falls faster: at SAE (2.8 ns) it is near 20 mV where the transistor line is near 90 mV. Both files plot directly, for example `plot "model_trace.dat" with lines, "transistor_trace.dat" with lines` in gnuplot.
 
 ## Random tables

@@ -111,3 +111,32 @@ Mean minus five sigma stays above zero for both margins at all three corners. Th
 ## Where the spread comes from
 
 The trip points vary little (sigma 4 to 6 mV). The rest of the spread of the match margin is mostly shared by the three lines of a sample. Lines M and F differ with a sigma of 53, 34 and 22 mV at ss_cold, sf_hot and ff_hot, against 60, 40 and 27 mV for line M alone, so about two thirds of the variance is common to the lines. The common part comes through PREDICT. Read from each sample's predict.dat, PREDICT rose in search 1 3.09 ns after the rising CLK edge at ss_cold with a sigma of 103 ps (2.19 ns and 42 ps at sf_hot, 1.38 ns and 26 ps at ff_hot), while line M rose at 0.7, 1.0 and 1.6 V/ns. PREDICT moves by more than the margin does, so part of its spread is shared with the lines' own ramps. The one-bit miss margin varies by 17 to 20 mV, because the miss level is set by the source against a conducting stack and not by the time of PREDICT.
+
+## Results with the drawn slice
+
+`make predict-margin-drawn` runs the same samples from `benches/predict_margin_drawn.toml`, in which every ml_slice, the replica's included, is the drawn slice extracted with its wiring capacitance. The run below was made on 2026-12-23 with the revised timing_gen, whose reset pulse clears the strobe directly (doc/notes/predict_runt.md), 90 samples on two cores in 42 minutes while other runs shared the machine. All three rows of the configuration were met, and no sample made a wrong decision.
+
+| Corner | Figure | Mean | Sigma | Worst (sample) | Mean - 5 sigma |
+| --- | --- | --- | --- | --- | --- |
+| ss_cold | match_margin_mv | 446.6 | 44.9 | 365.5 (15) | 222.1 |
+| ss_cold | miss_margin_mv | 461.3 | 14.9 | 437.0 (24) | 386.8 |
+| ss_cold | dynamic_margin_mv | 275.5 | 43.0 | 193.9 (15) | 60.4 |
+| ss_cold | dynamic_margin_m_mv | 309.9 | 40.7 | 229.9 (16) | 106.3 |
+| ss_cold | dynamic_margin_w_mv | 311.2 | 59.0 | 193.9 (15) | 16.1 |
+| ss_cold | dynamic_margin_f_mv | 311.0 | 50.1 | 209.4 (30) | 60.7 |
+| sf_hot | match_margin_mv | 470.8 | 33.3 | 420.3 (22) | 304.2 |
+| sf_hot | miss_margin_mv | 282.1 | 13.5 | 260.1 (24) | 214.5 |
+| sf_hot | dynamic_margin_mv | 283.5 | 32.1 | 230.3 (15) | 122.9 |
+| ff_hot | match_margin_mv | 507.0 | 29.6 | 433.9 (22) | 359.1 |
+| ff_hot | miss_margin_mv | 197.6 | 16.0 | 170.9 (24) | 117.6 |
+| ff_hot | dynamic_margin_mv | 308.7 | 24.5 | 248.9 (22) | 186.2 |
+| ss_cold | wrong_decisions | 0 | 0 | 0 | |
+| sf_hot | wrong_decisions | 0 | 0 | 0 | |
+| ff_hot | wrong_decisions | 0 | 0 | 0 | |
+
+The table keeps the combined figures of every corner and the per-line dynamic margins of ss_cold; the whole table is written to `build/mismatch/predict_margin_drawn.md`. Trip points moved up by about 24 mV at ss_cold and 12 to 15 mV at sf_hot and ff_hot against the schematic, with the same sigma of 4 to 6 mV.
+
+- The static match margin at ss_cold is 222 mV at mean minus five sigma, against 156 mV on the schematic with the earlier timing_gen. The two runs differ in both the slice and timing_gen, and the revised timing_gen fires PREDICT a little later after the replica's trip.
+- The dynamic margin at ss_cold is 60.4 mV at mean minus five sigma over the three lines, but 16.1 mV for line W alone, whose sigma is the largest (59 mV). A margin of 50 mV at five sigma for every line is not reached.
+- The one-bit miss margin is thinnest at ff_hot (118 mV at mean minus five sigma), 19 mV lower than on the schematic.
+- No sample shows a runt on PREDICT. Every margin was read at the strobe that follows the replica's crossing.

@@ -65,3 +65,15 @@ The row with the SR latch at half width was drawn first (M21 and M22 rounded to 
 | SAE buffer smaller, M7 to M10 at 0.42 um, SR latch at its first sizes | 5.65 |
 
 The SR latch's input devices M11, M14, M15 and M18 load SETB and RESETB while the latch regenerates, and at half width their mismatch shows in the offset. A sigma of 6.6 mV from 30 samples leaves too little room under the 8 mV row for the spread of the estimate itself (about 13% at one sigma), while the power figure is a deterministic run, so the SR latch stays at 2 and 1.5 um. The kept slice is the row "SAE buffer smaller, M7 to M10 at 0.42 um" of the first table, drawn in the same outline (459.9 um2), with DRC, LVS, extraction and slice_alone passing in signoff/ml_slice.toml. In the clean-clone CI run of fb5c863 it draws 2.9568 mW at tt, eval_delay is 1.817 ns at ss_cold and 0 C, and the offset sigma is 5.65 mV over the 30 samples.
+
+## The revised timing_gen
+
+The timing_gen that clears the strobe from the reset pulse, turns the sources on sooner and takes SAE from the strobe in two stages (doc/notes/eval_delay_duty.md) raised the search bench's power at tt from 2.9568 to 2.9934 mW, 6.6 uW under the row. Search bench at tt, drawn slice, `signoff sim`:
+
+| timing_gen | Power (mW) | timing_gen supply (mW) | Rest (mW) |
+| --- | --- | --- | --- |
+| before | 2.9568 | 0.4490 | 2.5078 |
+| revised, PRE driver 7/3.5 um | 2.9851 | 0.4549 | 2.5302 |
+| revised, PRE driver 10/5 um, as kept | 2.9934 | 0.4627 | 2.5307 |
+
+The wider PRE driver costs 8 uW, almost all of it in timing_gen's own supply. The other 22 uW, outside timing_gen, came with the strobe change itself. The strobe now drives the SAE gate as well, and PREDICT fires a little later against the rising lines (a matched line stands 53 mV higher above its trip point at PREDICT at tt), so every cut line runs its source a little longer. We kept it, because the later strobe is margin that the predict decision needs at ss_cold, and the 7/3.5 um PRE driver gave 2.019 ns at ss_cold with 45% duty and a weak replica, over the 2.0 ns row.
