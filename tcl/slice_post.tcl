@@ -161,23 +161,25 @@ proc decisions {wave table searches vdd} {
     return $count
 }
 
+# PREDICT below 0.1 vdd and RST falling through vdd/2 in one search. PREDICT
+# is looked for from half a period before the rising clock edge, well after
+# the previous search's own clearing.
+proc clear_times {wave table search vdd} {
+    set rise [dict get $search rise]
+    set open [expr {max($rise - [dict get $table clock_period] / 2, [wave::first $wave])}]
+    list [wave::cross $wave v(xmacro.predict) [expr {0.1 * $vdd}] fall $open [dict get $search fall]] \
+        [wave::cross $wave v(xmacro.rst) [expr {$vdd / 2}] fall $rise [dict get $search fall]]
+}
+
 # RST must outlast the clearing of PREDICT, the one strobe net of the 16 line
 # slices. Each search gives the time from PREDICT below 0.1 vdd to RST
-# falling through vdd/2, and the smallest is kept. PREDICT is looked for from
-# half a period before the rising clock edge, well after the previous
-# search's own clearing.
+# falling, and the smallest is kept.
 proc predict_clear {wave table searches vdd} {
-    set period [dict get $table clock_period]
     set worst {}
     set k 0
     foreach search $searches {
-        set rise [dict get $search rise]
-        set open [expr {max($rise - $period / 2, [wave::first $wave])}]
         try {
-            set low [wave::cross $wave v(xmacro.predict) [expr {0.1 * $vdd}] fall \
-                         $open [dict get $search fall]]
-            set reset [wave::cross $wave v(xmacro.rst) [expr {$vdd / 2}] fall \
-                           $rise [dict get $search fall]]
+            lassign [clear_times $wave $table $search $vdd] low reset
         } on error message {
             return -code error "search $k: $message"
         }
@@ -208,17 +210,11 @@ proc lowest_time {wave name from to} {
 # point between its clear and RST falling, so the tail of the clearing edge
 # is left out. If RST falls first, the window opens at the clear.
 proc predict_runt {wave table searches vdd trip} {
-    set period [dict get $table clock_period]
     set worst {}
     set k 0
     foreach search $searches {
-        set rise [dict get $search rise]
-        set open [expr {max($rise - $period / 2, [wave::first $wave])}]
         try {
-            set low [wave::cross $wave v(xmacro.predict) [expr {0.1 * $vdd}] fall \
-                         $open [dict get $search fall]]
-            set reset [wave::cross $wave v(xmacro.rst) [expr {$vdd / 2}] fall \
-                           $rise [dict get $search fall]]
+            lassign [clear_times $wave $table $search $vdd] low reset
             set start [lowest_time $wave v(xmacro.predict) $low [expr {max($low, $reset)}]]
             set tripped [wave::cross $wave v(xmacro.ml_rep) $trip rise \
                              $reset [dict get $search capture]]
