@@ -267,9 +267,10 @@ row says otherwise.
        go, and SAE comes from the strobe in two stages instead of four.
        45% duty gives 1.782 ns at ss_cold and 0 C, and 1.958 ns with the
        replica's source and trip devices three sigma weak. The duty range
-       is 45% to 55%. The sense path still has joins on li, the RC
-       extraction was not repeated, and the MATCH and TRIP wires of the
-       floorplan are not yet in the estimate.
+       is 45% to 55%. With the slice extracted with wire resistance the
+       45% case gives 1.882 ns and the weak-replica case 2.080 ns, over
+       the row, because the sense path still has joins on li. The MATCH
+       and TRIP wires of the floorplan are not yet in the estimate.
      - Recorded runs (doc/notes/eval_delay_duty.md) and
        ``make crossings-drawn`` (doc/crossings.md). Not yet in CI.
    * - G5

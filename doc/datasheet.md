@@ -165,5 +165,6 @@ The plot is drawn by `doc/plots/model_trace.gp` from the model bench of the CI r
 - Power is met with 7 uW to spare (2.993 mW at tt), and the encoder's power is not in it.
 - The heaviest matched line stands 207 mV above VREF at SAE at ss_cold and 100 C, and no row holds it against the strobe's spread under mismatch.
 - The dynamic predict margin at ss_cold is 16 mV at mean minus five sigma for line W.
+- With the slice extracted with wire resistance, 45% duty at ss_cold and 0 C gives 1.882 ns, and 2.080 ns with the replica three sigma weak, over the 2.0 ns row (recorded runs, doc/notes/eval_delay_duty.md). The rows are judged on the capacitance-only extraction.
 - The energy table is of the schematic slice and has not been repeated with the drawn one.
 - A cut line costs 0.99 of a matched line, so the cut saves little energy.

@@ -41,3 +41,7 @@ Slice bench at ss_cold and 0 C, drawn slice, `signoff sim` on the changed netlis
 The last case applies the same three-sigma shifts as on the schematic, by DC sources in series with the gates of the replica's source units and trip inverter in a copy of the extracted slice that only the replica uses. Every case decided 64 of 64. At tt the delay fell from 0.91 to 0.78 ns with 50% duty.
 
 The faster strobe has a price. The matched lines are read earlier, so the heaviest matched line stands less far above VREF at SAE: 297 mV instead of 373 mV at ss_cold and 0 C with 45% duty, and 207 mV instead of 265 mV at ss and 100 C with 50% duty. A replica three sigma weak reads them later and higher (404 mV at ss_cold, 45%). The predict margin of a matched line grew, from 435 to 473 mV at ss_cold with 45% duty, because PREDICT now follows s1 with a little more load.
+
+## With wire resistance
+
+The slice is extracted with capacitance only in every bench. We ran the 45% duty case once more with `parasitics = "rc"` on the slice (scratch configuration, `signoff sim` at ss_cold and 0 C, present timing_gen). eval_delay rose from 1.782 to 1.882 ns, and the weak-replica case from 1.958 to 2.080 ns, over the 2.0 ns row. In the weak-replica run the replica's own slice is the capacitance-only copy with the gate shifts, and the 16 line slices carry their resistance. Every run decided 64 of 64. Most of the 0.1 ns is in SAE to MATCH, whose joins run on li, so moving the sense path's joins to metal is the next step for the slice's drawing.
