@@ -256,8 +256,9 @@ row says otherwise.
      - MTR forces TRIP high during RST, so the strobe's arming could not see
        a replica line that RST left high.
      - serious
-     - Not solved. The arm latch now sets only when TRIP is seen above
-       about 1.1 V at ss_cold, after the pulse.
+     - Not solved. The arm latch still sets once TRIP is seen high after
+       the pulse (about 1.1 V at ss_cold), and the replica line reaches 10%
+       of VDD only about 30 ps before RST falls at ff_hot.
      - Not covered.
    * - G4
      - The datasheet promised 47% to 55% duty while CI ran 50% only. With

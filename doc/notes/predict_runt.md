@@ -7,4 +7,4 @@ We clear both from the pulse itself.
 - The arm latch is cleared by prenb, the inverted pulse inside timing_gen, instead of RST. It falls about 0.2 ns sooner.
 - s1 is a NOR3 of armb, TRIP and prenb. The pulse pulls s1 low directly, and the series PMOS on prenb keeps it low until the pulse has ended. After that armb holds it low, because the latch only arms once TRIP is seen high (about 1.1 V at ss_cold), well above the level at which s1 can rise.
 
-With this change PREDICT stays at 0 V from its clear until the replica crosses its trip point at every corner run (slice bench, ss_cold, ss_hot, tt, sf_hot, fs_hot and ff_hot, drawn slice). The slice bench prints `predict_runt_pct`, the highest PREDICT in that window as a share of VDD, and the project row `predict_runt` holds it at 10% or less at every corner and at 0 and 100 C.
+With this change PREDICT stays below 1.2% of VDD from its clear until the replica crosses its trip point at every corner and at 0 and 100 C (slice bench, drawn slice, CI run of commit d7caa4f), and below 1.2% at every crossing of doc/crossings.md. The slice bench prints `predict_runt_pct`, the highest PREDICT in that window as a share of VDD, and the project row `predict_runt` holds it at 10% or less at every corner and at 0 and 100 C.
