@@ -258,7 +258,7 @@ row says otherwise.
      - serious
      - Not solved. The arm latch still sets once TRIP is seen high after
        the pulse (about 1.1 V at ss_cold), and the replica line reaches 10%
-       of VDD only about 30 ps before RST falls at ff_hot.
+       of VDD only 42 ps before RST falls at ff_hot.
      - Not covered.
    * - G4
      - The datasheet promised 47% to 55% duty while CI ran 50% only. With
