@@ -529,7 +529,7 @@ rtrip15 tripramp ml15 {trip_ohms}
 
 .control
 set num_threads=1
-save v(clk) v(predict) v(sae) v(vdd) v(ml7) v(ml8) v(ml15) v(trip7) v(trip8) v(trip15)
+save v(clk) v(predict) v(sae) v(rst) v(trip_rep) v(vref) v(vdd) v(ml7) v(ml8) v(ml15) v(trip7) v(trip8) v(trip15)
 save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
 run
 rusage totaltime
@@ -537,7 +537,7 @@ let points = length(time)
 echo "sim_points = $&points"
 set wr_singlescale
 set wr_vecnames
-wrdata predict.dat v(clk) v(predict) v(sae) v(ml7) v(ml8) v(ml15) v(trip7) v(trip8) v(trip15) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
+wrdata predict.dat v(clk) v(predict) v(sae) v(rst) v(trip_rep) v(vref) v(ml7) v(ml8) v(ml15) v(trip7) v(trip8) v(trip15) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
 
 alterparam trip_ohms=10
 reset

@@ -24,7 +24,9 @@ xmacro clk
 + vdd vddt 0 tcam16x16
 
 * ENCODER INPUT AS BUILT
-* sky130_fd_sc_hd__dfxtp_1 D pin, 1.678 fF at tt, plus 10 fF of wire
+* sky130_fd_sc_hd__dfxtp_1 D pin, 1.678 fF at tt, plus 10 fF of wire. The
+* encoder stands beside the east stack, so MATCH of the west stack (rows 8
+* to 15) crosses the array as well, about 90 um more at 0.2 fF/um.
 cmatch0 match0 0 11.7f
 cmatch1 match1 0 11.7f
 cmatch2 match2 0 11.7f
@@ -33,14 +35,14 @@ cmatch4 match4 0 11.7f
 cmatch5 match5 0 11.7f
 cmatch6 match6 0 11.7f
 cmatch7 match7 0 11.7f
-cmatch8 match8 0 11.7f
-cmatch9 match9 0 11.7f
-cmatch10 match10 0 11.7f
-cmatch11 match11 0 11.7f
-cmatch12 match12 0 11.7f
-cmatch13 match13 0 11.7f
-cmatch14 match14 0 11.7f
-cmatch15 match15 0 11.7f
+cmatch8 match8 0 29.7f
+cmatch9 match9 0 29.7f
+cmatch10 match10 0 29.7f
+cmatch11 match11 0 29.7f
+cmatch12 match12 0 29.7f
+cmatch13 match13 0 29.7f
+cmatch14 match14 0 29.7f
+cmatch15 match15 0 29.7f
 
 * TRIP POINT
 * A spare slice whose line is ramped slowly (20 mV/ns) gives the trip
@@ -51,6 +53,7 @@ xtripdc tripml vref vdd 0 0 0 0 tripmatch trip_dc vdd 0 ml_slice
 .control
 set num_threads=1
 save v(clk) v(xmacro.rst) v(xmacro.sae) v(xmacro.predict) v(xmacro.ml_rep) v(vref) v(xmacro.vbp) v(vdd) v(tripml) v(trip_dc)
+save v(xmacro.trip0) v(xmacro.trip1) v(xmacro.trip2) v(xmacro.trip3) v(xmacro.trip4) v(xmacro.trip5) v(xmacro.trip6) v(xmacro.trip7) v(xmacro.trip8) v(xmacro.trip9) v(xmacro.trip10) v(xmacro.trip11) v(xmacro.trip12) v(xmacro.trip13) v(xmacro.trip14) v(xmacro.trip15)
 save v(xmacro.ml0) v(xmacro.ml1) v(xmacro.ml2) v(xmacro.ml3) v(xmacro.ml4) v(xmacro.ml5) v(xmacro.ml6) v(xmacro.ml7) v(xmacro.ml8) v(xmacro.ml9) v(xmacro.ml10) v(xmacro.ml11) v(xmacro.ml12) v(xmacro.ml13) v(xmacro.ml14) v(xmacro.ml15)
 save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
 run
@@ -59,7 +62,7 @@ echo "sim_points = $&points"
 
 set wr_singlescale
 set wr_vecnames
-wrdata slice.dat v(clk) v(xmacro.rst) v(xmacro.sae) v(xmacro.predict) v(xmacro.ml0) v(xmacro.ml1) v(xmacro.ml2) v(xmacro.ml3) v(xmacro.ml4) v(xmacro.ml5) v(xmacro.ml6) v(xmacro.ml7) v(xmacro.ml8) v(xmacro.ml9) v(xmacro.ml10) v(xmacro.ml11) v(xmacro.ml12) v(xmacro.ml13) v(xmacro.ml14) v(xmacro.ml15) v(xmacro.ml_rep) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(vref) v(xmacro.vbp) v(vdd)
+wrdata slice.dat v(clk) v(xmacro.rst) v(xmacro.sae) v(xmacro.predict) v(xmacro.ml0) v(xmacro.ml1) v(xmacro.ml2) v(xmacro.ml3) v(xmacro.ml4) v(xmacro.ml5) v(xmacro.ml6) v(xmacro.ml7) v(xmacro.ml8) v(xmacro.ml9) v(xmacro.ml10) v(xmacro.ml11) v(xmacro.ml12) v(xmacro.ml13) v(xmacro.ml14) v(xmacro.ml15) v(xmacro.ml_rep) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(vref) v(xmacro.vbp) v(vdd) v(xmacro.trip0) v(xmacro.trip1) v(xmacro.trip2) v(xmacro.trip3) v(xmacro.trip4) v(xmacro.trip5) v(xmacro.trip6) v(xmacro.trip7) v(xmacro.trip8) v(xmacro.trip9) v(xmacro.trip10) v(xmacro.trip11) v(xmacro.trip12) v(xmacro.trip13) v(xmacro.trip14) v(xmacro.trip15)
 let sweep = v(tripml)
 setscale sweep
 wrdata trip_dc.dat v(trip_dc)

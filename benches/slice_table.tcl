@@ -20,13 +20,23 @@ lappend slice(entries) xxxxxxxxxxxxxxxx   ;# 14 default, hits every key
 lappend slice(entries) 1001011000111010   ;# 15 line F, exact key 3
 
 # Key 1 differs from key 0 on column 15 alone and key 3 is the complement of
-# key 0. The key holds key 3 before edge 0.
+# key 0. Searches 4 to 7 repeat keys 0 and 1 at the two ends of the clock's
+# duty range, so that line W's MATCH falls at 45% and at 55% as in search 1.
 set slice(keys) {
     0110100111000101
     1110100111000101
     0110100111000101
     1001011000111010
+    0110100111000101
+    1110100111000101
+    0110100111000101
+    1110100111000101
 }
+set slice(duties) {0.5 0.5 0.5 0.5 0.45 0.45 0.55 0.55}   ;# high share of each period
+set slice(held_key) 3   ;# search whose key is held before edge 0
+
+# Searches in which line W's MATCH falls after a match in the search before
+set slice(timed) {1 5 7}
 
 # LINE ROLES
 set slice(line_m) 7   ;# heaviest matched line of search 1
@@ -36,7 +46,6 @@ set slice(line_f) 15  ;# 16-bit miss in search 0, match in search 3
 # TIMING (seconds)
 set slice(first_edge)     40e-9
 set slice(clock_period)   5e-9
-set slice(clock_duty)     0.5     ;# high share of the period
 set slice(key_delay)      0.3e-9
 set slice(edge_ramp)      100e-12
 set slice(source_ohms)    200
@@ -51,7 +60,7 @@ set slice(capture_setup)  0.36e-9
 
 set slice(decision_delay) 4e-9    ;# predict margin bench, after each falling clock edge
 
-# The clock rises once more 5 ns after edge 3 to capture search 3. The run
-# goes on to 7 ns because the predict margin bench reads search 3 4 ns after
-# its falling edge.
+# The clock rises once more 5 ns after the last edge to capture the last
+# search. The run goes on to 7 ns because the predict margin bench reads the
+# last search 4 ns after its falling edge.
 set slice(stop_after)     7e-9

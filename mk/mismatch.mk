@@ -2,17 +2,13 @@
 MISMATCH_OUT := build/signoff-mismatch
 MISMATCH_SAMPLES ?= 30
 MISMATCH_JOBS ?= 2
-PREDICT_CORNERS := ss_cold sf_hot ff_hot
+PREDICT_CORNERS := ss_cold ss_hot sf_hot ff_hot
 CROSSING_CORNERS := ss_cold_low ss_hot ff_low_hot ff_cold ff_hot_high
-DUTY_CORNERS := tt ss_cold
 
 .PHONY: predict-margin predict-margin-drawn energy crossings crossings-drawn latch-referral
 
 build/stim/predict_stim.spice build/stim/predict_ic.spice &: tcl/predict_stim.tcl tcl/stim.tcl benches/slice_table.tcl
 	tclsh tcl/predict_stim.tcl build/stim
-
-build/stim/slice_stim_duty45.spice build/mismatch/slice_duty45.sp &: tcl/duty_stim.tcl tcl/stim.tcl benches/slice_table.tcl benches/slice.sp
-	tclsh tcl/duty_stim.tcl 0.45
 
 # $(1) target, $(2) configuration, $(3) name of the outputs
 define predict_margin_run
@@ -37,18 +33,13 @@ energy: netlists build/stim/predict_stim.spice build/stim/predict_ic.spice
 # even when one fails, and the target fails at the end.
 # $(1) target, $(2) configuration, $(3) output folder under build/mismatch
 define crossings_run
-$(1): netlists stim build/stim/slice_stim_duty45.spice build/mismatch/slice_duty45.sp $(4)
+$(1): netlists stim $(4)
 	@mkdir -p build/mismatch/$(3)
 	@status=0; \
 	for corner in $$(CROSSING_CORNERS); do \
 		signoff sim --corner $$$$corner --out $$(MISMATCH_OUT)/$(3)/$$$$corner \
 			$(2) slice > build/mismatch/$(3)/$$$$corner.log 2>&1 || status=1; \
 		cat build/mismatch/$(3)/$$$$corner.log; \
-	done; \
-	for corner in $$(DUTY_CORNERS); do \
-		signoff sim --corner $$$$corner --out $$(MISMATCH_OUT)/$(3)/duty45_$$$$corner \
-			$(2) slice_duty45 > build/mismatch/$(3)/duty45_$$$$corner.log 2>&1 || status=1; \
-		cat build/mismatch/$(3)/duty45_$$$$corner.log; \
 	done; \
 	exit $$$$status
 endef

@@ -98,7 +98,7 @@ proc energy::summary {energies} {
 proc energy::main {} {
     set directory [setting SIGNOFF_DIR]
     set vdd [supply]
-    set table [stim::slice_table]
+    set table [stim::leading_searches [stim::slice_table] 4]
     set wave [wave::read [file join $directory energy.dat]]
     if {[dict get $wave scale] ne "time"} {
         return -code error "energy.dat does not start with time"

@@ -15,10 +15,33 @@ proc predict_margin::roles {table} {
 }
 
 # SEARCH EVENTS
-# Rising clock edge, falling edge and PREDICT of each search, each within its own cycle
+# Rising clock edge, falling edge, SAE and the replica's trip of each search,
+# each within its own cycle. PREDICT is its first rise after the replica's
+# TRIP falls, so that a runt before it is never taken as the strobe, and the
+# runt is the highest PREDICT from its clear until that trip.
 
 proc predict_margin::searches {wave table vdd} {
-    slice_searches $wave $table $vdd {predict v(predict)}
+    set half [expr {$vdd / 2}]
+    set searches {}
+    set k 0
+    foreach search [slice_searches $wave $table $vdd {sae v(sae)}] {
+        set end [expr {min([dict get $search rise] + [dict get $table clock_period], [wave::last $wave])}]
+        try {
+            set reset [lindex [clear_times $wave $table $search $vdd v(predict) v(rst)] 1]
+            set tripped [wave::cross $wave v(trip_rep) $half fall $reset $end]
+            dict set search predict [wave::cross $wave v(predict) $half rise $tripped $end]
+            dict set search runt [runt_height $wave $table $search $vdd v(predict) v(rst) $tripped]
+        } on error message {
+            return -code error "search $k: $message"
+        }
+        lappend searches $search
+        incr k
+    }
+    return $searches
+}
+
+proc predict_margin::runt {searches} {
+    tcl::mathfunc::max {*}[lmap search $searches {dict get $search runt}]
 }
 
 # TRIP POINTS
@@ -98,6 +121,27 @@ proc predict_margin::margins {wave table searches trips vdd} {
     return $result
 }
 
+# Each real line that matches, minus VREF, at SAE
+proc predict_margin::match_minus_vref {wave table searches} {
+    set worst {}
+    set keys [dict get $table keys]
+    set entries [dict get $table entries]
+    set k 0
+    foreach search $searches {
+        set sae [dict get $search sae]
+        dict for {role r} [roles $table] {
+            if {[tcam::matches [lindex $entries $r] [lindex $keys $k]]} {
+                set margin [expr {[wave::value $wave [line $r] $sae] - [wave::value $wave v(vref) $sae]}]
+                if {$worst eq "" || $margin < $worst} {
+                    set worst $margin
+                }
+            }
+        }
+        incr k
+    }
+    return $worst
+}
+
 # Smallest margin of the given kind, of one role or of all
 proc predict_margin::worst {margins kind {role *}} {
     set worst {}
@@ -140,7 +184,7 @@ proc predict_margin::wrong_decisions {wave table searches vdd} {
 # MAIN
 
 proc predict_margin::figures {directory vdd} {
-    set table [stim::slice_table]
+    set table [stim::leading_searches [stim::slice_table] 4]
     set wave [wave::read [file join $directory predict.dat]]
     set ramp [wave::read [file join $directory trip.dat]]
     foreach data [list $wave $ramp] {
@@ -167,6 +211,8 @@ proc predict_margin::figures {directory vdd} {
         match_margin_mv [format %.2f [expr {1e3 * [worst $margins match]}]] \
         dynamic_margin_mv [format %.2f [expr {1e3 * [worst $margins dynamic]}]] \
         miss_margin_mv [format %.2f [expr {1e3 * [worst $margins miss]}]] \
+        match_minus_vref_mv [format %.2f [expr {1e3 * [match_minus_vref $wave $table $searches]}]] \
+        predict_runt_pct [format %.1f [expr {100 * [runt $searches] / $vdd}]] \
         wrong_decisions [wrong_decisions $wave $table $searches $vdd]
     return $figures
 }

@@ -1,8 +1,9 @@
 namespace eval margin_table {
     variable margins {match_margin_mv miss_margin_mv dynamic_margin_mv match_margin_m_mv
         match_margin_w_mv match_margin_f_mv miss_margin_w_mv dynamic_margin_m_mv
-        dynamic_margin_w_mv dynamic_margin_f_mv}
+        dynamic_margin_w_mv dynamic_margin_f_mv match_minus_vref_mv}
     variable trips {trip_m_v trip_w_v trip_f_v}
+    variable peaks {predict_runt_pct}
 }
 
 # SAMPLES
@@ -89,11 +90,13 @@ proc margin_table::worst {values {sense lowest}} {
 proc margin_table::summary {samples} {
     variable margins
     variable trips
+    variable peaks
     set result [dict create]
-    foreach name [concat $margins $trips] {
+    foreach name [concat $margins $trips $peaks] {
         set values [column $samples $name]
+        set direction [expr {$name in $peaks ? "highest" : "lowest"}]
         dict set result $name [dict create mean [mean $values] sigma [sigma $values] \
-                                   worst [worst $values]]
+                                   worst [worst $values $direction]]
     }
     set wrong [column $samples wrong_decisions]
     dict set result wrong_decisions [dict create mean [mean $wrong] sigma [sigma $wrong] \
@@ -106,15 +109,16 @@ proc margin_table::summary {samples} {
 proc margin_table::table {corners} {
     variable margins
     variable trips
+    variable peaks
     set lines {}
     lappend lines "| Corner | Figure | Mean | Sigma | Worst (sample) | Mean - 5 sigma |" \
         "| --- | --- | --- | --- | --- | --- |"
     dict for {corner summary} $corners {
-        foreach name [concat $margins $trips] {
+        foreach name [concat $margins $trips $peaks] {
             dict with summary $name {}
             lassign $worst low sample
             set five [expr {$name in $margins ? [format %.1f [expr {$mean - 5 * $sigma}]] : ""}]
-            set digits [expr {$name in $margins ? "%.1f" : "%.4f"}]
+            set digits [expr {$name in $trips ? "%.4f" : "%.1f"}]
             lappend lines [format "| %s | %s | $digits | $digits | $digits (%d) | %s |" \
                                $corner $name $mean $sigma $low $sample $five]
         }

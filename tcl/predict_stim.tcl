@@ -9,7 +9,8 @@ proc predict::rows {table} {
                                 [dict get $table line_f]]
 }
 
-# The slice bench's stimulus, with the word line selects of absent rows left out
+# The slice bench's stimulus, with the word line selects of absent rows left out.
+# The bench runs the four 50% searches alone, so the table comes cut to those.
 proc predict::deck {table} {
     set rows [rows $table]
     set lines {}
@@ -45,7 +46,7 @@ proc predict::main {arguments} {
     }
     set directory [lindex $arguments 0]
     file mkdir $directory
-    set table [stim::slice_table]
+    set table [stim::leading_searches [stim::slice_table] 4]
     foreach {name text} [list predict_stim.spice [deck $table] predict_ic.spice [ic $table]] {
         set channel [open [file join $directory $name] w]
         puts $channel $text

@@ -94,3 +94,38 @@ proc slice_searches {wave table vdd strobes} {
     }
     return $searches
 }
+
+# PREDICT CLEAR AND RUNT
+
+# PREDICT below 0.1 vdd and RST falling through vdd/2 in one search. PREDICT
+# is looked for from half a period before the rising clock edge, well after
+# the previous search's own clearing.
+proc clear_times {wave table search vdd predict rst} {
+    set rise [dict get $search rise]
+    set open [expr {max($rise - [dict get $table clock_period] / 2, [wave::first $wave])}]
+    list [wave::cross $wave $predict [expr {0.1 * $vdd}] fall $open [dict get $search fall]] \
+        [wave::cross $wave $rst [expr {$vdd / 2}] fall $rise [dict get $search fall]]
+}
+
+# Time of the lowest point of a window, the earliest if several are equal
+proc lowest_time {wave name from to} {
+    set time {}
+    set best {}
+    foreach {x y} [wave::Window $wave $name $from $to] {
+        if {$best eq "" || $y < $best} {
+            set time $x
+            set best $y
+        }
+    }
+    return $time
+}
+
+# Highest PREDICT from its clear until the replica trips. The window opens
+# at PREDICT's lowest point between its clear and RST falling, so the tail of
+# the clearing edge is left out. If RST falls first, the window opens at the
+# clear.
+proc runt_height {wave table search vdd predict rst tripped} {
+    lassign [clear_times $wave $table $search $vdd $predict $rst] low reset
+    set start [lowest_time $wave $predict $low [expr {max($low, $reset)}]]
+    wave::maximum $wave $predict $start $tripped
+}

@@ -48,21 +48,68 @@ proc matching {table k} {
 
 # FIGURES
 
-# The decision must come before the next search evaluates
-proc eval_delay {wave table searches vdd} {
-    set fall [dict get [lindex $searches 1] fall]
-    set next [dict get [lindex $searches 2] fall]
+# The timed searches, each checked to take line W from a match to a miss
+proc timed_searches {table} {
+    set keys [dict get $table keys]
+    set w [lindex [dict get $table entries] [dict get $table line_w]]
+    foreach k [dict get $table timed] {
+        if {$k < 1 || ![tcam::matches $w [lindex $keys $k-1]] || [tcam::matches $w [lindex $keys $k]]} {
+            return -code error "search $k does not take line W from a match to a miss"
+        }
+    }
+    dict get $table timed
+}
+
+# Figure name of a timed search, by its duty
+proc delay_name {table k} {
+    set percent [expr {round(100 * [lindex [dict get $table duties] $k])}]
+    if {$percent == 50} {
+        return eval_delay_ns
+    }
+    return eval_delay_${percent}_ns
+}
+
+# Line W's MATCH falls after CLK falls. A slow decision may run into the
+# next search, up to its own falling edge.
+proc eval_delay {wave table searches vdd k} {
+    set fall [dict get [lindex $searches $k] fall]
+    if {$k + 1 < [llength $searches]} {
+        set next [dict get [lindex $searches $k+1] fall]
+    } else {
+        set next [expr {min($fall + [dict get $table clock_period], [wave::last $wave])}]
+    }
     set name v(match[dict get $table line_w])
     if {[catch {wave::cross $wave $name [expr {$vdd / 2}] fall $fall $next} done]} {
-        return -code error "search 1: $done"
+        return -code error "search $k: $done"
     }
     expr {$done - $fall}
 }
 
+# Line M minus line W at SAE, the smallest over the timed searches
 proc sense_margin {wave table searches} {
-    set sae [dict get [lindex $searches 1] sae]
-    expr {[wave::value $wave [line [dict get $table line_m]] $sae]
-          - [wave::value $wave [line [dict get $table line_w]] $sae]}
+    set worst {}
+    foreach k [timed_searches $table] {
+        set sae [dict get [lindex $searches $k] sae]
+        set margin [expr {[wave::value $wave [line [dict get $table line_m]] $sae]
+                          - [wave::value $wave [line [dict get $table line_w]] $sae]}]
+        if {$worst eq "" || $margin < $worst} {
+            set worst $margin
+        }
+    }
+    return $worst
+}
+
+# Trip point minus line W at PREDICT, the smallest over the timed searches
+proc predict_miss_margin {wave table searches trip} {
+    set worst {}
+    foreach k [timed_searches $table] {
+        set predict [dict get [lindex $searches $k] predict]
+        set margin [expr {$trip - [wave::value $wave [line [dict get $table line_w]] $predict]}]
+        if {$worst eq "" || $margin < $worst} {
+            set worst $margin
+        }
+    }
+    return $worst
 }
 
 # Precharge peak of every mismatched line. A line that matched the previous
@@ -115,6 +162,42 @@ proc predict_match_margin {wave table searches trip} {
     return $worst
 }
 
+# Line voltage where TRIP of line r falls through vdd/2 in a search. TRIP is
+# still low from a previous match at the rising edge, so it must first rise
+# during reset.
+proc dynamic_trip {wave r search vdd} {
+    set half [expr {$vdd / 2}]
+    set name v(xmacro.trip$r)
+    set start [dict get $search rise]
+    set end [dict get $search capture]
+    if {[wave::value $wave $name $start] <= $half} {
+        set start [wave::cross $wave $name $half rise $start $end]
+    }
+    wave::value $wave [line $r] [wave::cross $wave $name $half fall $start $end]
+}
+
+# Each matched line at PREDICT minus the level at which its own TRIP fell,
+# so the trip inverter's lag is counted
+proc dynamic_margin {wave table searches vdd} {
+    set worst {}
+    set k 0
+    foreach search $searches {
+        foreach r [lindex [matching $table $k] 0] {
+            try {
+                set crossing [dynamic_trip $wave $r $search $vdd]
+            } on error message {
+                return -code error "search $k, line $r: $message"
+            }
+            set margin [expr {[wave::value $wave [line $r] [dict get $search predict]] - $crossing}]
+            if {$worst eq "" || $margin < $worst} {
+                set worst $margin
+            }
+        }
+        incr k
+    }
+    return $worst
+}
+
 proc match_minus_vref {wave table searches} {
     set worst {}
     set k 0
@@ -132,7 +215,7 @@ proc match_minus_vref {wave table searches} {
     return $worst
 }
 
-# Over the four searches, up to the capture edge of the last one
+# Over every search, up to the capture edge of the last one
 proc vbp_excursion {wave searches} {
     set start [dict get [lindex $searches 0] rise]
     set end [dict get [lindex $searches end] capture]
@@ -161,16 +244,6 @@ proc decisions {wave table searches vdd} {
     return $count
 }
 
-# PREDICT below 0.1 vdd and RST falling through vdd/2 in one search. PREDICT
-# is looked for from half a period before the rising clock edge, well after
-# the previous search's own clearing.
-proc clear_times {wave table search vdd} {
-    set rise [dict get $search rise]
-    set open [expr {max($rise - [dict get $table clock_period] / 2, [wave::first $wave])}]
-    list [wave::cross $wave v(xmacro.predict) [expr {0.1 * $vdd}] fall $open [dict get $search fall]] \
-        [wave::cross $wave v(xmacro.rst) [expr {$vdd / 2}] fall $rise [dict get $search fall]]
-}
-
 # RST must outlast the clearing of PREDICT, the one strobe net of the 16 line
 # slices. Each search gives the time from PREDICT below 0.1 vdd to RST
 # falling, and the smallest is kept.
@@ -179,7 +252,7 @@ proc predict_clear {wave table searches vdd} {
     set k 0
     foreach search $searches {
         try {
-            lassign [clear_times $wave $table $search $vdd] low reset
+            lassign [clear_times $wave $table $search $vdd v(xmacro.predict) v(xmacro.rst)] low reset
         } on error message {
             return -code error "search $k: $message"
         }
@@ -192,33 +265,40 @@ proc predict_clear {wave table searches vdd} {
     return $worst
 }
 
-# Time of the lowest point of a window, the earliest if several are equal
-proc lowest_time {wave name from to} {
-    set time {}
-    set best {}
-    foreach {x y} [wave::Window $wave $name $from $to] {
-        if {$best eq "" || $y < $best} {
-            set time $x
-            set best $y
+# The replica line must be empty well before RST lets go, or the strobe
+# fires early. Each search gives the time from the replica line falling
+# below 0.1 vdd to RST falling through vdd/2, and the smallest is kept.
+proc replica_reset {wave table searches vdd} {
+    set worst {}
+    set k 0
+    foreach search $searches {
+        try {
+            set reset [lindex [clear_times $wave $table $search $vdd v(xmacro.predict) v(xmacro.rst)] 1]
+            set low [wave::cross $wave v(xmacro.ml_rep) [expr {0.1 * $vdd}] fall \
+                         [dict get $search rise] [dict get $search fall]]
+        } on error message {
+            return -code error "search $k: $message"
         }
+        set margin [expr {$reset - $low}]
+        if {$worst eq "" || $margin < $worst} {
+            set worst $margin
+        }
+        incr k
     }
-    return $time
+    return $worst
 }
 
 # Highest PREDICT while every line is still empty, from its clear until the
-# replica line crosses the trip point. The window opens at PREDICT's lowest
-# point between its clear and RST falling, so the tail of the clearing edge
-# is left out. If RST falls first, the window opens at the clear.
+# replica line crosses the trip point
 proc predict_runt {wave table searches vdd trip} {
     set worst {}
     set k 0
     foreach search $searches {
         try {
-            lassign [clear_times $wave $table $search $vdd] low reset
-            set start [lowest_time $wave v(xmacro.predict) $low [expr {max($low, $reset)}]]
+            set reset [lindex [clear_times $wave $table $search $vdd v(xmacro.predict) v(xmacro.rst)] 1]
             set tripped [wave::cross $wave v(xmacro.ml_rep) $trip rise \
                              $reset [dict get $search capture]]
-            set high [wave::maximum $wave v(xmacro.predict) $start $tripped]
+            set high [runt_height $wave $table $search $vdd v(xmacro.predict) v(xmacro.rst) $tripped]
         } on error message {
             return -code error "search $k: $message"
         }
@@ -243,22 +323,26 @@ proc main {} {
     }
     set trip [trip_point [file join $directory trip_dc.dat] $vdd]
     set searches [search_events $wave $table $vdd]
-    set predict [dict get [lindex $searches 1] predict]
-    set line_w [line [dict get $table line_w]]
 
-    set figures [list \
-        eval_delay_ns [format %.4f [expr {1e9 * [eval_delay $wave $table $searches $vdd]}]] \
+    set figures {}
+    foreach k [timed_searches $table] {
+        lappend figures [delay_name $table $k] \
+            [format %.4f [expr {1e9 * [eval_delay $wave $table $searches $vdd $k]}]]
+    }
+    lappend figures \
         margin_mv [format %.2f [expr {1e3 * [sense_margin $wave $table $searches]}]] \
         miss_peak_v [format %.4f [miss_peak $wave $table $searches $vdd]] \
         trip_v [format %.4f $trip] \
-        predict_miss_margin_mv [format %.2f [expr {1e3 * ($trip - [wave::value $wave $line_w $predict])}]] \
+        predict_miss_margin_mv [format %.2f [expr {1e3 * [predict_miss_margin $wave $table $searches $trip]}]] \
         predict_match_margin_mv [format %.2f [expr {1e3 * [predict_match_margin $wave $table $searches $trip]}]] \
+        dynamic_margin_mv [format %.2f [expr {1e3 * [dynamic_margin $wave $table $searches $vdd]}]] \
         match_minus_vref_mv [format %.2f [expr {1e3 * [match_minus_vref $wave $table $searches]}]] \
         vbp_excursion_mv [format %.2f [expr {1e3 * [vbp_excursion $wave $searches]}]] \
         decisions_correct [decisions $wave $table $searches $vdd] \
         predict_clear_ps [format %.1f [expr {1e12 * [predict_clear $wave $table $searches $vdd]}]] \
         predict_runt_pct [format %.1f [expr {100 * [predict_runt $wave $table $searches $vdd $trip] / $vdd}]] \
-        cpu_s [format %.2f [cpu_seconds [file join $directory cpu.txt]]]]
+        replica_reset_ps [format %.1f [expr {1e12 * [replica_reset $wave $table $searches $vdd]}]] \
+        cpu_s [format %.2f [cpu_seconds [file join $directory cpu.txt]]]
 
     foreach {name value} $figures {
         puts "$name = $value"

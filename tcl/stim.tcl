@@ -33,8 +33,43 @@ proc stim::search_table {} {
 proc stim::slice_table {} {
     variable root
     set table [table [file join $root benches slice_table.tcl] slice]
-    Check $table 16 4
+    Check $table 16 8
+    CheckSearches $table
     return $table
+}
+
+# The first count searches of the slice table, for the benches that judge
+# the 50% searches alone
+proc stim::leading_searches {table count} {
+    foreach field {keys duties} {
+        dict set table $field [lrange [dict get $table $field] 0 $count-1]
+    }
+    dict set table timed [lmap k [dict get $table timed] {expr {$k < $count ? $k : [continue]}}]
+    return $table
+}
+
+# Each search's duty, the held key and the timed searches
+proc stim::CheckSearches {table} {
+    foreach field {duties held_key timed} {
+        if {![dict exists $table $field]} {
+            return -code error "table has no $field"
+        }
+    }
+    set count [llength [dict get $table keys]]
+    set duties [dict get $table duties]
+    if {[llength $duties] != $count} {
+        return -code error "table needs $count duties"
+    }
+    foreach duty $duties {
+        if {![string is double -strict $duty] || $duty <= 0.2 || $duty >= 0.8} {
+            return -code error "bad clock duty \"$duty\": need a share between 0.2 and 0.8"
+        }
+    }
+    foreach k [concat [list [dict get $table held_key]] [dict get $table timed]] {
+        if {![string is integer -strict $k] || $k < 0 || $k >= $count} {
+            return -code error "bad search index \"$k\""
+        }
+    }
 }
 
 proc stim::Check {table entries keys} {
@@ -170,11 +205,17 @@ proc stim::dc {node ohms} {
 }
 
 # Per-column events of a sequence of 16-bit words, each taking effect at its time
-# CLK high from each edge for duty of the period
+# CLK high from each edge for duty of the period, one duty for every edge or one each
 proc stim::clock_events {edges period duty} {
+    if {[llength $duty] == 1} {
+        set duty [lrepeat [llength $edges] $duty]
+    }
+    if {[llength $duty] != [llength $edges]} {
+        return -code error "[llength $edges] edges but [llength $duty] duties"
+    }
     set events {}
-    foreach edge $edges {
-        lappend events [list $edge 1] [list [expr {$edge + $period * $duty}] 0]
+    foreach edge $edges share $duty {
+        lappend events [list $edge 1] [list [expr {$edge + $period * $share}] 0]
     }
     return $events
 }
@@ -275,18 +316,18 @@ proc stim::slice_deck {table} {
 
     # The clock rises once more after the last search, the encoder's capture edge
     lappend lines "" "* CLOCK"
-    set events [clock_events $edges $clock_period $clock_duty]
+    set events [clock_events $edges $clock_period $duties]
     lappend events [list [expr {[lindex $edges end] + $clock_period}] 1]
     lappend lines [pwl clk 0 $events $edge_ramp $source_ohms]
 
-    # The key starts at the last key, so search 0 sees every search line switch
+    # The key starts at key 3, so search 0 sees every search line switch
     lappend lines "" "* KEY"
     set times {}
     foreach edge $edges {
         lappend times [expr {$edge + $key_delay}]
     }
     set events [Columns $keys $times]
-    set initial [lindex $keys end]
+    set initial [lindex $keys $held_key]
     for {set column 0} {$column < 16} {incr column} {
         lappend lines [pwl key$column [tcam::bit $initial $column] \
             [dict get $events $column] $edge_ramp $source_ohms]

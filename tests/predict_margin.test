@@ -8,7 +8,7 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
 file mkdir $scratch
 configure -tmpdir $scratch
 
-set table [stim::slice_table]
+set table [stim::leading_searches [stim::slice_table] 4]
 set vdd 1.8
 
 proc write_columns {path names times signals} {
@@ -46,7 +46,9 @@ proc pwl_value {points time} {
 # a wrong edge gives a wrong level. MATCH switches 0.6 ns after CLK falls.
 # TRIP is set high 0.2 ns after each edge and falls, in a search that its
 # line matches, at the time given by row: there M is 0.2 V, W 0.1 V and F
-# 0.05 V below its level at PREDICT.
+# 0.05 V below its level at PREDICT. PREDICT is below 0.1 vdd at 0.17 ns,
+# RST falls through vdd/2 at 0.35 ns, the replica's TRIP falls at 1.1 ns and
+# SAE rises through vdd/2 at 2.65 ns, with VREF at 0.9 V.
 
 set levels {
     {0 7} 0.30 {0 8} 1.00 {0 15} 0.10
@@ -60,8 +62,9 @@ set trip_falls {7 1.0e-9 8 1.225e-9 15 1.3375e-9}
 proc predict_data {directory args} {
     global vdd table levels trip_falls
     set options [dict merge [list levels $levels flip {} predict_edges {0 1 2 3} \
-                                 trip_falls $trip_falls] $args]
-    set names {time v(clk) v(predict) v(sae) v(ml7) v(ml8) v(ml15) v(trip7) v(trip8) v(trip15)}
+                                 trip_falls $trip_falls runt {} replica_trips {}] $args]
+    set names {time v(clk) v(predict) v(sae) v(rst) v(trip_rep) v(vref) v(ml7) v(ml8) v(ml15)
+        v(trip7) v(trip8) v(trip15)}
     for {set r 0} {$r < 16} {incr r} {
         lappend names v(match$r)
     }
@@ -69,14 +72,31 @@ proc predict_data {directory args} {
     foreach name [lrange $names 1 end] {
         dict set signals $name {0 0}
     }
+    dict set signals v(vref) [list 0 [expr {$vdd / 2}]]
+    dict set signals v(predict) [list 0 $vdd 39.9e-9 $vdd]
     for {set k 0} {$k < 4} {incr k} {
         set edge [expr {40e-9 + $k * 5e-9}]
         set key [lindex [dict get $table keys] $k]
         dict lappend signals v(clk) [expr {$edge - 50e-12}] 0 [expr {$edge + 50e-12}] $vdd \
             [expr {$edge + 2.45e-9}] $vdd [expr {$edge + 2.55e-9}] 0
         if {$k in [dict get $options predict_edges]} {
-            dict lappend signals v(predict) [expr {$edge + 0.2e-9}] 0 [expr {$edge + 1.4e-9}] 0 \
+            dict lappend signals v(predict) [expr {$edge + 0.2e-9}] 0
+            if {[dict exists $options runt $k]} {
+                lassign [dict get $options runt $k] time height
+                dict lappend signals v(predict) [expr {$edge + $time - 50e-12}] 0 \
+                    [expr {$edge + $time}] $height [expr {$edge + $time + 50e-12}] 0
+            }
+            dict lappend signals v(predict) [expr {$edge + 1.4e-9}] 0 \
                 [expr {$edge + 1.5e-9}] $vdd [expr {$edge + 4.9e-9}] $vdd
+        }
+        dict lappend signals v(rst) [expr {$edge}] 0 [expr {$edge + 0.1e-9}] $vdd \
+            [expr {$edge + 0.3e-9}] $vdd [expr {$edge + 0.4e-9}] 0
+        set replica [expr {[dict exists $options replica_trips $k] ? [dict get $options replica_trips $k] : 1.1e-9}]
+        dict lappend signals v(trip_rep) [expr {$edge}] [lindex [dict get $signals v(trip_rep)] end] \
+            [expr {$edge + 0.1e-9}] $vdd
+        if {$replica ne "never"} {
+            dict lappend signals v(trip_rep) [expr {$edge + $replica - 0.05e-9}] $vdd \
+                [expr {$edge + $replica + 0.05e-9}] 0
         }
         dict lappend signals v(sae) [expr {$edge + 2.6e-9}] 0 [expr {$edge + 2.7e-9}] $vdd \
             [expr {$edge + 4.8e-9}] $vdd [expr {$edge + 4.9e-9}] 0
@@ -202,6 +222,43 @@ test predict-6 {a matched line below its trip point gives a negative margin} -bo
     dict get [run_case below levels $low] match_margin_mv
 } -result -200.00
 
+test predict-6a {lines matched at SAE minus VREF, F lowest in search 3} -body {
+    dict get [run_case known] match_minus_vref_mv
+} -result 150.00
+
+test predict-6b {lines matched at SAE minus VREF, M lowest in search 1} -body {
+    dict get [run_case m_sae levels [dict replace $levels {1 7} 0.80]] match_minus_vref_mv
+} -result 100.00
+
+# PREDICT RUNT
+# Runts are 0.1 ns triangles, 0.9 V being 50% of vdd
+
+test predict-6c {no runt} -body {
+    dict get [run_case known] predict_runt_pct
+} -result 0.0
+
+test predict-6d {a runt through vdd/2 before the replica trips counts, and is not the strobe} -body {
+    set figures [run_case runt runt {2 {0.6e-9 0.9}}]
+    list [dict get $figures predict_runt_pct] [dict get $figures match_margin_mv] \
+        [dict get $figures miss_margin_mv]
+} -result {50.0 200.00 230.00}
+
+test predict-6e {runts in searches 0 and 3, larger in search 3} -body {
+    dict get [run_case runts runt {0 {0.6e-9 0.36} 3 {0.7e-9 0.54}}] predict_runt_pct
+} -result 30.0
+
+test predict-6f {runts in searches 0 and 3, larger in search 0} -body {
+    dict get [run_case runts_other runt {0 {0.7e-9 0.54} 3 {0.6e-9 0.36}}] predict_runt_pct
+} -result 30.0
+
+test predict-6g {a rise after the replica trips is not a runt} -body {
+    dict get [run_case after_trip runt {1 {1.25e-9 0.9}}] predict_runt_pct
+} -result 0.0
+
+test predict-6h {the replica's TRIP never falls in search 1} -body {
+    run_case no_replica replica_trips {1 never}
+} -returnCodes error -match glob -result {search 1: *v(trip_rep) does not fall*}
+
 # WORST IN BOTH ORDERS
 
 test predict-7 {M lower than F, then F lower than M} -body {
@@ -240,7 +297,7 @@ test predict-11 {garbled predict file} -body {
 
 test predict-12 {PREDICT missing in one search} -body {
     run_case no_predict predict_edges {0 1 3}
-} -returnCodes error -match glob -result {search 2: *v(predict) does not rise*}
+} -returnCodes error -match glob -result {search 2: *v(predict) does not *}
 
 test predict-13 {trip inverter that never falls} -body {
     run_case never trips {7 0.55 8 never 15 0.65}
@@ -266,9 +323,10 @@ proc sample_run {name corner values args} {
         }
         foreach figure {match_margin_m_mv match_margin_w_mv match_margin_f_mv miss_margin_w_mv
             match_margin_mv miss_margin_mv dynamic_margin_mv dynamic_margin_m_mv
-            dynamic_margin_w_mv dynamic_margin_f_mv} {
+            dynamic_margin_w_mv dynamic_margin_f_mv match_minus_vref_mv} {
             puts $channel "$figure = $value"
         }
+        puts $channel "predict_runt_pct = [expr {$n * 1.5}]"
         puts $channel "wrong_decisions = [expr {$n in $args ? 1 : 0}]"
         close $channel
         incr n
@@ -304,6 +362,13 @@ test predict-table-4 {table row with mean minus five sigma} -body {
     lindex [split $text "\n"] 2
 } -result {| ff_hot | match_margin_mv | 100.0 | 10.0 | 90.0 (1) | 50.0 |}
 
+test predict-table-4a {the highest runt is the worst} -body {
+    set directory [sample_run runt ss_hot {100 200 300}]
+    set text [margin_table::table [dict create ss_hot \
+        [margin_table::summary [margin_table::read_samples $directory ss_hot 3]]]]
+    lsearch -inline [split $text "\n"] "*predict_runt_pct*"
+} -result {| ss_hot | predict_runt_pct | 3.0 | 1.5 | 4.5 (3) |  |}
+
 test predict-table-5 {a missing sample fails} -body {
     set directory [sample_run short ss_cold {100 200}]
     margin_table::read_samples $directory ss_cold 3
@@ -325,7 +390,6 @@ test predict-table-8 {a sample without a figure fails} -body {
 # STIMULUS
 
 source [file join $root tcl predict_stim.tcl]
-source [file join $root tcl duty_stim.tcl]
 
 # Times in ns of the clock source's points at vdd, from a deck
 proc clock_high {deck} {
@@ -367,28 +431,6 @@ test predict-stim-4 {stored planes of line M, column 15 and column 0} -body {
 test predict-stim-5 {line W stores a 0 on column 15} -body {
     lsearch -inline [split [predict::ic $table] "\n"] "*xrow8.xcell15.qx)*"
 } -result {.ic v(xrow8.xcell15.qx)=0 v(xrow8.xcell15.qxb)={vdd} v(xrow8.xcell15.qy)={vdd} v(xrow8.xcell15.qyb)=0}
-
-# DUTY VARIANT
-
-test duty-1 {45% duty moves the falling edges 0.25 ns earlier} -body {
-    clock_high [duty::deck $table 0.45]
-} -result {40.05 42.2 45.05 47.2 50.05 52.2 55.05 57.2 60.05}
-
-test duty-2 {50% duty gives the slice bench's clock} -body {
-    expr {[clock_high [duty::deck $table 0.5]] eq [clock_high [stim::slice_deck $table]]}
-} -result 1
-
-test duty-3 {a duty outside the range fails} -body {
-    duty::deck $table 45
-} -returnCodes error -result {bad clock duty "45": need a share between 0.2 and 0.8}
-
-test duty-4 {the deck variant points at the new stimulus} -body {
-    duty::bench "x\n.include \$ROOT/build/stim/slice_stim.spice\ny" slice_stim_duty45.spice
-} -result "x\n.include \$ROOT/build/stim/slice_stim_duty45.spice\ny"
-
-test duty-5 {a slice bench without its stimulus include fails} -body {
-    duty::bench "x\ny" slice_stim_duty45.spice
-} -returnCodes error -result {slice bench has no stimulus include to replace}
 
 # ENERGY
 

@@ -43,9 +43,9 @@ test slice-table-4 {W misses key 1 on column 15 alone and matches keys 0 and 2} 
         [tcam::mismatches $w [string replace [lindex $keys 1] 0 0 0]] [regexp -all {[xn]} $w]
 } -result {{1 0 1 0} 1 0 0}
 
-test slice-table-5 {F misses keys 0 and 2 on every bit and matches key 3} -body {
+test slice-table-5 {F misses keys 0 and 2 on every bit and matches key 3 alone} -body {
     lmap key $keys {tcam::mismatches [lindex $entries $line_f] $key}
-} -result {16 15 16 0}
+} -result {16 15 16 0 16 15 16 15}
 
 test slice-table-6 {decisions of the whole table} -body {
     lmap k {0 1 2 3} {
@@ -59,15 +59,31 @@ test slice-table-6 {decisions of the whole table} -body {
     }
 } -result {{0 3 6 8 10 13 14} {0 5 7 10 13 14} {0 3 6 8 10 13 14} {2 5 11 14 15}}
 
+test slice-table-7 {searches 4 to 7 repeat keys 0 and 1 at 45% and 55% duty} -body {
+    lassign $keys k0 k1
+    set duties [dict get $table duties]
+    list [lmap k {4 5 6 7} {expr {[lindex $keys $k] eq $k0 ? 0 : [lindex $keys $k] eq $k1 ? 1 : "other"}}] \
+        [lrange $duties 0 3] [lrange $duties 4 end] [dict get $table held_key]
+} -result {{0 1 0 1} {0.5 0.5 0.5 0.5} {0.45 0.45 0.55 0.55} 3}
+
+test slice-table-8 {W goes from a match to a miss in each timed search, once at each duty} -body {
+    lmap k [dict get $table timed] {
+        list [matches $line_w [expr {$k - 1}]] [matches $line_w $k] [matches $line_m $k] \
+            [lindex [dict get $table duties] $k]
+    }
+} -result {{1 0 1 0.5} {1 0 1 0.45} {1 0 1 0.55}}
+
 # SYNTHETIC RUN
-# Searches start at 40, 45, 50 and 55 ns, and the clock rises once more at
-# 60 ns. Within a search, at offsets from its rising edge: PREDICT falls from
-# the previous strobe at 0.2 ns (below 0.1 vdd at 0.24 ns), RST falls at
-# 0.35 ns, reset ends at 0.4 ns, a miss line peaks at 0.8 ns and settles at
-# 0.25 V, the replica line ramps from 0 at 0.4 ns to vdd at 2.4 ns (through the
-# 0.55 V trip point at 1.011 ns), PREDICT rises at 1.4 ns, CLK falls at 2.5 ns,
-# SAE rises at 2.6 ns and MATCH switches 0.6 ns after CLK falls (0.8 ns for
-# line W in search 1).
+# Searches start every 5 ns from 40 ns, and the clock rises once more after
+# the last. Within a search, at offsets from its rising edge: PREDICT falls
+# from the previous strobe at 0.2 ns (below 0.1 vdd at 0.24 ns), the replica
+# line is empty at 0.2 ns (below 0.1 vdd at 0.18 ns), RST falls at 0.35 ns,
+# reset ends at 0.4 ns, a miss line peaks at 0.8 ns and settles at 0.25 V,
+# the replica line ramps from 0 at 0.4 ns to vdd at 2.4 ns (through the
+# 0.55 V trip point at 1.011 ns), a matched line's TRIP falls at 1.2 ns
+# (line at 0.64 V), PREDICT rises at 1.4 ns, CLK falls at the search's duty,
+# SAE rises 0.1 ns later and MATCH switches 0.6 ns after CLK falls. Line W
+# takes 0.8, 0.9 and 0.7 ns in searches 1, 5 and 7.
 
 set vdd 1.8
 
@@ -103,8 +119,9 @@ proc slice_data {directory args} {
     global vdd line_w table
     set base [dict get $table first_edge]
     set options [dict merge {peak {} predict {} sense {} flip {} no_reset {} drop {} no_sae -1
-        delay 0.8e-9 vbp {-30e-3 20e-3} duty 0.5 capture 1 predict_fall {} predict_dip {}
-        predict_stuck -1 rst_fall {} predict_runt {} rep_high {}} $args]
+        delay 0.8e-9 delays {5 0.9e-9 7 0.7e-9} vbp {-30e-3 20e-3} duty {} capture 1
+        predict_fall {} predict_dip {} predict_stuck -1 rst_fall {} predict_runt {} rep_high {}
+        rep_low {} trip_fall {}} $args]
     set names {v(clk) v(xmacro.rst) v(xmacro.sae) v(xmacro.predict)}
     for {set r 0} {$r < 16} {incr r} {
         lappend names v(xmacro.ml$r)
@@ -114,6 +131,9 @@ proc slice_data {directory args} {
         lappend names v(match$r)
     }
     lappend names v(vref) v(xmacro.vbp) v(vdd)
+    for {set r 0} {$r < 16} {incr r} {
+        lappend names v(xmacro.trip$r)
+    }
 
     set signals [dict create]
     foreach name $names {
@@ -122,6 +142,7 @@ proc slice_data {directory args} {
     dict set signals v(vref) [list 0 [expr {$vdd / 2}]]
     dict set signals v(vdd) [list 0 $vdd]
     dict set signals v(xmacro.predict) [list 0 $vdd]
+    dict set signals v(xmacro.ml_rep) [list 0 $vdd]
 
     # Bias kicks: one before edge 0 that the measurement must skip, then one
     # in search 1 and one in search 2
@@ -132,9 +153,15 @@ proc slice_data {directory args} {
             [expr {$time + 0.1e-9}] 0.7
     }
 
-    set fall [expr {5e-9 * [dict get $options duty]}]
-    for {set k 0} {$k < 4} {incr k} {
+    set count [llength [dict get $table keys]]
+    set duties [dict get $table duties]
+    if {[dict get $options duty] ne ""} {
+        set duties [lrepeat $count [dict get $options duty]]
+    }
+    for {set k 0} {$k < $count} {incr k} {
         set edge [expr {$base + $k * 5e-9}]
+        set fall [expr {5e-9 * [lindex $duties $k]}]
+        set sae [expr {$fall + 0.1e-9}]
         step v(clk) $edge $vdd
         step v(clk) [expr {$edge + $fall}] 0
         step v(xmacro.rst) [expr {$edge + 0.05e-9}] $vdd
@@ -155,12 +182,13 @@ proc slice_data {directory args} {
             step v(xmacro.predict) [expr {$edge + 1.4e-9}] $vdd
         }
         if {$k != [dict get $options no_sae]} {
-            step v(xmacro.sae) [expr {$edge + 2.6e-9}] $vdd
+            step v(xmacro.sae) [expr {$edge + $sae}] $vdd
         }
         set start [lindex [dict get $signals v(xmacro.ml_rep)] end]
+        set empty [expr {[dict exists $options rep_low $k] ? [dict get $options rep_low $k] : 0.2e-9}]
         set top [expr {[dict exists $options rep_high $k] ? [dict get $options rep_high $k] : $vdd}]
-        dict lappend signals v(xmacro.ml_rep) $edge $start [expr {$edge + 0.4e-9}] 0 \
-            [expr {$edge + 2.4e-9}] $top
+        dict lappend signals v(xmacro.ml_rep) $edge $start [expr {$edge + $empty}] 0 \
+            [expr {$edge + 0.4e-9}] 0 [expr {$edge + 2.4e-9}] $top
 
         for {set r 0} {$r < 16} {incr r} {
             set name v(xmacro.ml$r)
@@ -172,26 +200,36 @@ proc slice_data {directory args} {
             }
             if {[matches $r $k]} {
                 set shape [list 1.4e-9 [option $options predict $k $r 0.8] \
-                               2.6e-9 [option $options sense $k $r 1.7]]
+                               $sae [option $options sense $k $r 1.7]]
             } else {
                 set shape [list 0.8e-9 [option $options peak $k $r 0.4] 1.2e-9 0.25 \
-                               1.4e-9 [option $options predict $k $r 0.25] 2.6e-9 0.1]
+                               1.4e-9 [option $options predict $k $r 0.25] $sae 0.1]
             }
             dict lappend signals $name $edge $start [expr {$edge + 0.4e-9}] $reset
             foreach {offset level} $shape {
                 dict lappend signals $name [expr {$edge + $offset}] [expr {max($level, $reset)}]
             }
 
+            step v(xmacro.trip$r) [expr {$edge + 0.3e-9}] $vdd
+            if {[matches $r $k]} {
+                step v(xmacro.trip$r) [expr {$edge + [option $options trip_fall $k $r 1.2e-9]}] 0
+            }
+
             set decision [expr {[matches $r $k] != ("$k $r" in [dict get $options flip])}]
-            set delay [expr {$k == 1 && $r == $line_w ? [dict get $options delay] : 0.6e-9}]
+            set delay 0.6e-9
+            if {$r == $line_w && $k == 1} {
+                set delay [dict get $options delay]
+            } elseif {$r == $line_w && [dict exists $options delays $k]} {
+                set delay [dict get $options delays $k]
+            }
             step v(match$r) [expr {$edge + $fall + $delay}] [expr {$decision * $vdd}]
         }
     }
     if {[dict get $options capture]} {
-        step v(clk) [expr {$base + 20e-9}] $vdd
+        step v(clk) [expr {$base + $count * 5e-9}] $vdd
     }
 
-    set stop [expr {$base + 22e-9}]
+    set stop [expr {$base + $count * 5e-9 + 2e-9}]
     set times {}
     for {set i 0} {$i * 0.25e-9 <= $stop} {incr i} {
         lappend times [expr {$i * 0.25e-9}]
@@ -283,16 +321,20 @@ proc slice_run {args} {
 test slice-post-1 {known answers} -body {
     slice_run
 } -result {0 {eval_delay_ns = 0.8000
+eval_delay_45_ns = 0.9000
+eval_delay_55_ns = 0.7000
 margin_mv = 1600.00
 miss_peak_v = 0.4000
 trip_v = 0.5500
 predict_miss_margin_mv = 300.00
 predict_match_margin_mv = 250.00
+dynamic_margin_mv = 160.00
 match_minus_vref_mv = 800.00
 vbp_excursion_mv = 30.00
-decisions_correct = 64
+decisions_correct = 128
 predict_clear_ps = 110.0
 predict_runt_pct = 0.0
+replica_reset_ps = 170.0
 cpu_s = 130.00} {}}
 
 test slice-post-2 {delay runs from the falling clock edge} -body {
@@ -357,11 +399,11 @@ test slice-post-15 {bias excursion, larger drop first} -body {
 
 test slice-post-16 {one wrong decision} -body {
     figure [slice_run flip {{3 4}}] decisions_correct
-} -result 63
+} -result 127
 
 test slice-post-17 {decisions are read after the falling edge of their own search} -body {
     figure [slice_run flip {{0 0} {0 1} {2 7}}] decisions_correct
-} -result 61
+} -result 125
 
 # With the setup time s, W's MATCH switching at 2.5 ns - 1.5 s after CLK falls
 # is in time and at 2.5 ns - 0.75 s is late. Judging at the falling edge, the
@@ -371,23 +413,104 @@ set setup [dict get $table capture_setup]
 
 test slice-post-17a {W in time for the capture edge} -body {
     figure [slice_run delay [expr {2.5e-9 - 1.5 * $setup}]] decisions_correct
-} -result 64
+} -result 128
 
 test slice-post-17b {W too late for the capture edge} -body {
     figure [slice_run delay [expr {2.5e-9 - 0.75 * $setup}]] decisions_correct
-} -result 63
+} -result 127
 
 test slice-post-17c {at 45% duty the capture edge is 2.75 ns after CLK falls} -body {
     figure [slice_run duty 0.45 delay [expr {2.75e-9 - 1.5 * $setup}]] decisions_correct
-} -result 64
+} -result 128
 
 test slice-post-17d {at 45% duty W too late for the capture edge} -body {
     figure [slice_run duty 0.45 delay [expr {2.75e-9 - 0.75 * $setup}]] decisions_correct
-} -result 63
+} -result 127
 
-test slice-post-17e {no capture edge after search 3} -body {
+test slice-post-17e {no capture edge after search 7} -body {
     slice_run capture 0
-} -match glob -result {1 {} {slice_post: search 3: *v(clk) does not rise*}}
+} -match glob -result {1 {} {slice_post: search 7: *v(clk) does not rise*}}
+
+# DUTY SEARCHES
+
+test slice-post-2b {delay at 45% runs from its own falling edge} -body {
+    set result [slice_run delays {5 1.3e-9 7 0.7e-9}]
+    list [figure $result eval_delay_45_ns] [figure $result eval_delay_55_ns] [figure $result eval_delay_ns]
+} -result {1.3000 0.7000 0.8000}
+
+test slice-post-2c {delay at 55% runs from its own falling edge} -body {
+    set result [slice_run delays {5 0.7e-9 7 1.3e-9}]
+    list [figure $result eval_delay_45_ns] [figure $result eval_delay_55_ns]
+} -result {0.7000 1.3000}
+
+test slice-post-2d {a slow decision in the last search is measured up to a period} -body {
+    figure [slice_run delays {5 0.9e-9 7 3.2e-9} capture 1] eval_delay_55_ns
+} -result 3.2000
+
+test slice-post-2e {W never falls in search 5} -body {
+    slice_run flip [list "5 $line_w"]
+} -match glob -result {1 {} {slice_post: search 5: *v(match8) does not fall*}}
+
+test slice-post-3a {margin smaller in search 5 than in 1 and 7} -body {
+    figure [slice_run sense [list "5 $line_m" 0.95 "7 $line_m" 1.2]] margin_mv
+} -result 850.00
+
+test slice-post-3b {margin smaller in search 7 than in 1 and 5} -body {
+    figure [slice_run sense [list "5 $line_m" 1.2 "7 $line_m" 0.95]] margin_mv
+} -result 850.00
+
+test slice-post-9a {predict miss margin, W highest in search 7} -body {
+    figure [slice_run predict [list "5 $line_w" 0.5 "7 $line_w" 0.6]] predict_miss_margin_mv
+} -result -50.00
+
+test slice-post-9b {predict miss margin, W highest in search 5} -body {
+    figure [slice_run predict [list "5 $line_w" 0.6 "7 $line_w" 0.5]] predict_miss_margin_mv
+} -result -50.00
+
+# DYNAMIC MARGIN
+# A matched line is at 0.8 V at 1.4 ns, on a ramp from 0 V at 0.4 ns, so its
+# TRIP falling at 1.3 and 1.35 ns leaves 80 and 40 mV. After PREDICT the line
+# rises 0.75 V/ns at 50% duty, so TRIP at 1.5 ns is 75 mV late.
+
+test slice-post-10a {dynamic margin, smaller in search 0} -body {
+    figure [slice_run trip_fall [list "3 $line_f" 1.3e-9 {0 14} 1.35e-9]] dynamic_margin_mv
+} -result 40.00
+
+test slice-post-10b {dynamic margin, smaller in search 3} -body {
+    figure [slice_run trip_fall [list "3 $line_f" 1.35e-9 {0 14} 1.3e-9]] dynamic_margin_mv
+} -result 40.00
+
+test slice-post-10c {TRIP falling after PREDICT gives a negative margin} -body {
+    figure [slice_run trip_fall {{2 0} 1.5e-9}] dynamic_margin_mv
+} -result -75.00
+
+test slice-post-10d {TRIP of a matched line never falls} -body {
+    slice_run trip_fall [list "1 $line_m" 20e-9]
+} -match glob -result {1 {} {slice_post: search 1, line 7: *v(xmacro.trip7) does not fall*}}
+
+test slice-post-10e {TRIP not saved} -body {
+    slice_run drop v(xmacro.trip14)
+} -match glob -result {1 {} {slice_post: search 0, line 14: *missing vector v(xmacro.trip14)}}
+
+# REPLICA RESET
+# The replica line is empty at 0.2 ns and below 0.1 vdd at 0.9 of that time,
+# so 0.25 and 0.3 ns leave 125 and 80 ps before RST falls at 0.35 ns.
+
+test slice-post-17v {replica reset, later in search 6} -body {
+    figure [slice_run rep_low {2 0.25e-9 6 0.3e-9}] replica_reset_ps
+} -result 80.0
+
+test slice-post-17w {replica reset, later in search 2} -body {
+    figure [slice_run rep_low {2 0.3e-9 6 0.25e-9}] replica_reset_ps
+} -result 80.0
+
+test slice-post-17x {replica empty only after RST falls} -body {
+    figure [slice_run rep_low {3 0.5e-9}] replica_reset_ps
+} -result -100.0
+
+test slice-post-17y {RST falling later leaves more time} -body {
+    figure [slice_run rst_fall {0 0.45e-9 1 0.45e-9 2 0.45e-9 3 0.45e-9 4 0.45e-9 5 0.45e-9 6 0.45e-9 7 0.45e-9}] replica_reset_ps
+} -result 270.0
 
 # SETUP FROM THE KIT'S LIBERTY
 
@@ -565,7 +688,7 @@ test slice-post-25 {garbled slice.dat} -setup {
     close $channel
 } -body {
     run_post slice_post.tcl $directory
-} -match glob -result {1 {} {slice_post: *2 values, expected 41}}
+} -match glob -result {1 {} {slice_post: *2 values, expected 57}}
 
 test slice-post-25a {missing cpu.txt} -setup {
     set directory [fresh]
