@@ -132,4 +132,8 @@ cpre pre VSS 18f
 cpredict predict VSS 18f
 csae sae VSS 18f
 cvbp vbp VSS 18f
+
+* The replica slice ends the east stack beside timing_gen, so its TRIP runs
+* about 15 um at 0.2 fF/um from the slice's east edge into timing_gen.
+ctrip trip_rep VSS 3f
 .ends tcam16x16
