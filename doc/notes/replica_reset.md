@@ -1,0 +1,54 @@
+# Replica reset margin
+
+RST comes from timing_gen as a pulse from the rising edge of CLK. The pulse is CLK NANDed with itself delayed through five inverters at L = 0.25 um, and an 8/4 um inverter drives RST into its 17 slices and 18 fF of wire. RST empties every match line and the replica line, and the replica slice's MTR holds its TRIP high while RST is high. Once the pulse has ended, the strobe arms on TRIP seen high and fires PREDICT when TRIP falls.
+
+A replica line that is still above its trip point when RST falls drops TRIP as soon as MTR lets go, so PREDICT fires at once and cuts every line while all of them are empty. We therefore hold the reset to a margin. The replica line must be below 10% of VDD at least 100 ps before RST falls through VDD/2, in every search, at every corner and at 0 and 100 C.
+
+## Measurement
+
+The margin is read from the slice bench's waveforms. In each of the four searches it is the time from the replica line falling through 0.1 VDD after the rising edge to RST falling through VDD/2, and the smallest of the four is kept. The runs below are `signoff sim` of the slice bench from a scratch configuration whose deck is the slice bench with RST, PRE, the replica line, its TRIP and timing_gen's inner nodes saved. Every slice, the replica's included, is the drawn slice extracted with its wiring capacitance, and every other cell is its schematic.
+
+The replica's TRIP carries its own wire estimate in the macro netlist, 3 fF for about 15 um from the east edge of the replica slice into timing_gen. This takes the replica slice to stand at the end of the east stack, beside timing_gen.
+
+## Margin of the present circuit
+
+| Corner | 0 C (ps) | 100 C (ps) |
+| --- | --- | --- |
+| tt | 63.7 | 65.7 |
+| ss_cold | 119.5 | 122.6 |
+| ff_hot | 38.0 | 41.2 |
+| sf_hot | 107.4 | 95.4 |
+| fs_hot | 55.0 | 58.1 |
+
+With 45% CLK duty at ss_cold and 0 C the margin is 119.5 ps. The margin is missed at tt, ff_hot and fs_hot, and at sf_hot and 100 C.
+
+The pulse is a fixed chain of gates, while the discharge is set by how fast RST rises on its load. RST never reaches VDD within the pulse. It peaks at 1.66 V of 1.98 V at ff_hot and 100 C, and at 1.44 V of 1.62 V at ss_cold and 0 C, so the replica line is still falling when RST lets go. It stands at 102 to 112 mV when RST falls at ff_hot and 100 C.
+
+## Self-timed reset
+
+We tried twice to end RST from the replica's own state, that is, from its TRIP rising while MTR holds it up. A latch cleared while CLK is low was set once TRIP was seen high, and ended the pulse, so that the reset cannot start again when the replica line rises. The strobe then took TRIP through one inverter, since the pulse could no longer end before TRIP was high. Both tries met the margin everywhere they were run, and both lost eval_delay at ss_cold with 45% duty. The causes are in the notes on the reset pulse ended through a slow chain from TRIP and on the reset detector loaded by the pulse gate.
+
+| Figure | Present circuit | First try | Second try |
+| --- | --- | --- | --- |
+| Margin, ff_hot 100 C (ps) | 41.2 | 564.2 | not run |
+| Margin, fs_hot 100 C (ps) | 58.1 | 630.0 | 267.5 |
+| Margin, sf_hot 100 C (ps) | 95.4 | 944.3 | not run |
+| Margin, ss_cold 0 C, 45% duty (ps) | 119.5 | 1148.6 | 573.2 |
+| RST pulse, ss_cold 0 C, 45% duty (ns) | 0.49 | 1.43 | 0.86 |
+| eval_delay, ss_cold 0 C, 45% duty (ns) | 1.781 | 2.687 | 2.244 |
+| decisions_correct, ss_cold 0 C, 45% duty | 64 | 45 | 64 |
+| power at tt, search bench (mW) | 2.9936 | not run | 3.0636 |
+
+Three things set the limits of this approach.
+
+- The RST driver sets the discharge. With its PMOS at 16 um instead of 8 um (first try), the replica line reached 10% of VDD 0.39 ns after CLK rose at ff_hot and 100 C (0.49 ns today), and 0.62 ns after at ss_cold and 0 C (0.80 ns today).
+- TRIP is a late witness at the slow corners. It climbs only through MTR and the trip inverter's weak PMOS. In the first try's runs TRIP reached 0.4 V 41 ps before the replica line reached 10% of VDD at fs_hot and 16 ps before at ff_hot, but 52 ps after at sf_hot and 70 ps after at ss_cold. A gate chain that covers the lead at fs_hot and 100 ps more is about 1.7 times as long at ss_cold, where it adds to a late start.
+- A deeper reset costs power in the lines. Today the lines stand at 15 to 23 mV on average when RST falls at tt, while the tries took them to -3 to -10 mV (ff_hot and ss_cold), so every line draws more charge in precharge. The second try drew 70 uW more at tt than the present circuit, 13.2 uW of it in timing_gen, against 6.4 uW left under the 3 mW row.
+
+Neither try is in the sources, and the present timing_gen is unchanged.
+
+## Open points
+
+- A stronger RST driver with the present pulse would bring the replica line down sooner at every corner, but it would also take the lines lower at tt and cost line power there. It has not been run on its own.
+- A detector on the replica line would see 10% of VDD directly instead of through TRIP. timing_gen has no pin for the replica line, and the benches that place timing_gen on its own use its present pins.
+- Whatever ends the pulse later at tt costs line power, so the margin and the 3 mW row have to be settled together.
