@@ -34,6 +34,7 @@ cpre pre 0 12f
 cpredict predict 0 12f
 csae sae 0 12f
 cvbp vbp 0 12f
+ctrip trip_rep 0 3f
 
 * SENSE SLICES
 * Sixteen slices load the strobes as the macro's do. Each line is held through

@@ -54,6 +54,7 @@ cpre pre 0 12f
 cpredict predict 0 12f
 csae sae 0 12f
 cvbp vbp 0 12f
+ctrip trip_rep 0 3f
 
 * SEARCH LINE DRIVERS
 xsldrv0 key0 sl0 slb0 vdd 0 sl_drv

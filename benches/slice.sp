@@ -1,4 +1,4 @@
-daematchsense slice bench: match, one-bit miss, match, then a 16-bit miss turning into a match
+daematchsense slice bench: match, one-bit miss, match, a 16-bit miss turning into a match, then match and one-bit miss at 45% and at 55% CLK duty
 .include $ROOT/spice/tcam_row.spice
 .include $ROOT/spice/replica_row.spice
 .include $ROOT/spice/tcam_array.spice

@@ -236,44 +236,55 @@ row says otherwise.
        51 mV over 30 samples of the drawn slice, 4.7 mV at mean minus five
        sigma.
      - serious
-     - Not solved. PREDICT now follows the strobe with a little more load,
-       which raised the static margin of a matched line at ss_cold and 0 C
-       from 435 to 473 mV (45% duty); the dynamic margin is not measured
-       yet.
-     - Not covered. ``make predict-margin-drawn`` records the static
-       margins on the drawn slice (doc/predict_margin.md); the row
-       ``predict_match_margin`` holds the static margin.
+     - Not solved. The mismatch run now reads the margins at the strobe
+       that follows the replica's trip, at ss 0 C, ss 100 C, sf_hot and
+       ff_hot. Mean minus five sigma is 23.5, 31.4, 82.5 and 105.2 mV
+       (doc/predict_margin.md), so both ss points miss 50 mV. A later
+       PREDICT meets it and costs line power over the 3 mW row in every
+       attempt (doc/notes/strobe_margin.md).
+     - Row ``dynamic_margin`` (``slice.dynamic_margin_mv``, at least
+       288 mV, five sigma of the run's largest spread plus 50 mV) at every
+       corner and at 0 and 100 C, in signoff/pending.
    * - G2
      - The sense amplifier compares a matched line with VREF, and the
        heaviest matched line stood only 265 mV above VREF at SAE at ss and
        100 C, while mismatch moves the strobe.
      - serious
-     - Not solved. SAE now rises with PREDICT at ss_cold instead of after
-       it, which lowered the figure to 207 mV at ss and 100 C.
-     - Not covered by a row. The slice bench prints
-       ``match_minus_vref_mv`` at every corner.
+     - The SAE NAND's pull-down went from 3 to 1 um, so SAE rises about
+       0.1 ns later at the slow corner, where it follows the strobe. The
+       matched line stands 298 mV above VREF at ss and 100 C (209 mV
+       before), and power at tt fell by 8 uW (doc/notes/strobe_margin.md).
+     - Row ``match_minus_vref`` (at least 263 mV, five sigma of the
+       mismatch run's largest spread plus five sigma of the offset) at
+       every corner and at 0 and 100 C.
    * - G3
      - MTR forces TRIP high during RST, so the strobe's arming could not see
        a replica line that RST left high.
      - serious
-     - Not solved. The arm latch still sets once TRIP is seen high after
-       the pulse (about 1.1 V at ss_cold), and the replica line reaches 10%
-       of VDD only 42 ps before RST falls at ff_hot.
-     - Not covered.
+     - Not solved. Two self-timed resets ended RST from the replica's TRIP
+       and lost eval_delay or power. An RST driver twice as wide met the
+       margin (175 ps at ff_hot) and added 0.18 ns to eval_delay at ss 0 C
+       and 45% duty, 2.137 ns (doc/notes/replica_reset.md). The replica's TRIP carries its 3 fF
+       wire estimate.
+     - Row ``replica_reset`` (``slice.replica_reset_ps``, at least 100 ps)
+       at every corner and at 0 and 100 C, in signoff/pending: 41 ps at
+       ff_hot and 0 C.
    * - G4
      - The datasheet promised 47% to 55% duty while CI ran 50% only. With
        45% duty at ss_cold and 0 C eval_delay was 2.035 ns.
      - serious
      - The PRE driver was widened, which turns the sources on as RST lets
        go, and SAE comes from the strobe in two stages instead of four.
-       45% duty gives 1.782 ns at ss_cold and 0 C, and 1.958 ns with the
-       replica's source and trip devices three sigma weak. The duty range
-       is 45% to 55%. With the slice extracted with wire resistance the
-       45% case gives 1.882 ns and the weak-replica case 2.080 ns, over
-       the row, because the sense path still has joins on li. The MATCH
-       and TRIP wires of the floorplan are not yet in the estimate.
-     - Recorded runs (doc/notes/eval_delay_duty.md) and
-       ``make crossings-drawn`` (doc/crossings.md). Not yet in CI.
+       The slice bench searches at 45% and 55% duty beside its 50%
+       searches, and MATCH of the west stack carries 18 fF more for its
+       run across the array. At ss_cold and 0 C the 45% case gives
+       1.958 ns in the slice bench. With the replica's devices three sigma
+       weak and with wire resistance it goes over 2.0 ns (recorded runs,
+       doc/notes/eval_delay_duty.md). Metal joins on the sense path were
+       drawn and measured slower than li (doc/notes/offset_mean.md).
+     - Rows ``eval_delay_45`` and ``eval_delay_55`` (at most 2.0 ns) at
+       every corner and at 0 and 100 C; every slice row is judged over the
+       eight searches. ``make crossings`` holds both at the crossings.
    * - G5
      - The power row leaves out the encoder, about 0.18 to 0.26 mW.
      - serious
@@ -283,8 +294,12 @@ row says otherwise.
      - The input pair is routed asymmetrically and the drawn slice's mean
        offset is +9.7 mV.
      - moderate
-     - Open.
-     - The offset bench prints the mean; no row.
+     - Not solved. Most of the mean is kickback in the circuit (+8.9 mV on
+       the schematic). Three mirrored drawings with larger compensation
+       devices met the mean and raised the sigma to 7.7 to 7.9 mV, so none
+       was kept (doc/notes/offset_mean.md).
+     - Row ``offset_mean`` (mean of the 30 samples within 3 mV of zero),
+       in signoff/pending: +9.71 mV.
    * - G7
      - The model is compared with the transistors at tt only, where SAE
        follows CLK, and its cut test leaves out the trip lag.
@@ -306,4 +321,6 @@ row says otherwise.
      - The pulse clears the arm latch and the strobe s1 directly inside
        timing_gen (doc/notes/predict_runt.md).
      - Row ``predict_runt`` (``slice.predict_runt_pct``, at most 10% of
-       VDD) at every corner and at 0 and 100 C.
+       VDD) at every corner and at 0 and 100 C, and row ``predict_runt``
+       of the mismatch run (``make predict-margin-drawn``), which reads
+       the margins at the strobe that follows the replica's trip.

@@ -244,48 +244,42 @@ proc decisions {wave table searches vdd} {
     return $count
 }
 
-# RST must outlast the clearing of PREDICT, the one strobe net of the 16 line
-# slices. Each search gives the time from PREDICT below 0.1 vdd to RST
-# falling, and the smallest is kept.
-proc predict_clear {wave table searches vdd} {
+# Time from PREDICT, or the replica line, falling below 0.1 vdd to RST
+# falling through vdd/2, the smallest over the searches. PREDICT is looked
+# for from half a period before the rising edge, as in clear_times, and the
+# replica line from the edge.
+proc reset_lead {wave table searches vdd {replica 0}} {
     set worst {}
     set k 0
     foreach search $searches {
         try {
             lassign [clear_times $wave $table $search $vdd v(xmacro.predict) v(xmacro.rst)] low reset
+            if {$replica} {
+                set low [wave::cross $wave v(xmacro.ml_rep) [expr {0.1 * $vdd}] fall \
+                             [dict get $search rise] [dict get $search fall]]
+            }
         } on error message {
             return -code error "search $k: $message"
         }
-        set clear [expr {$reset - $low}]
-        if {$worst eq "" || $clear < $worst} {
-            set worst $clear
+        set lead [expr {$reset - $low}]
+        if {$worst eq "" || $lead < $worst} {
+            set worst $lead
         }
         incr k
     }
     return $worst
 }
 
+# RST must outlast the clearing of PREDICT, the one strobe net of the 16 line
+# slices
+proc predict_clear {wave table searches vdd} {
+    reset_lead $wave $table $searches $vdd
+}
+
 # The replica line must be empty well before RST lets go, or the strobe
-# fires early. Each search gives the time from the replica line falling
-# below 0.1 vdd to RST falling through vdd/2, and the smallest is kept.
+# fires early
 proc replica_reset {wave table searches vdd} {
-    set worst {}
-    set k 0
-    foreach search $searches {
-        try {
-            set reset [lindex [clear_times $wave $table $search $vdd v(xmacro.predict) v(xmacro.rst)] 1]
-            set low [wave::cross $wave v(xmacro.ml_rep) [expr {0.1 * $vdd}] fall \
-                         [dict get $search rise] [dict get $search fall]]
-        } on error message {
-            return -code error "search $k: $message"
-        }
-        set margin [expr {$reset - $low}]
-        if {$worst eq "" || $margin < $worst} {
-            set worst $margin
-        }
-        incr k
-    }
-    return $worst
+    reset_lead $wave $table $searches $vdd 1
 }
 
 # Highest PREDICT while every line is still empty, from its clear until the

@@ -29,9 +29,14 @@ proc bench_offset {label samples args} {
         return $::measured($label)
     }
     set folder [file join $::scratch $label]
-    exec signoff sim [file join $::root signoff daematchsense.toml] offset \
-        --corner tt --samples $samples -j 1 --out $folder {*}$args 2>@1
-    set logs [lsort -dictionary [glob -directory [file join $folder spec offset] */post.log]]
+    # A row missed by a few samples makes signoff exit non-zero, so the
+    # status is kept only to report when the runs themselves are missing.
+    set status [catch {exec signoff sim [file join $::root signoff daematchsense.toml] offset \
+        --corner tt --samples $samples -j 1 --out $folder {*}$args 2>@1} output]
+    set logs [lsort -dictionary [glob -nocomplain -directory [file join $folder spec offset] */post.log]]
+    if {$logs eq ""} {
+        error "no offset runs in $folder (signoff status $status): $output"
+    }
     set values {}
     foreach log $logs {
         set channel [open $log r]

@@ -237,7 +237,7 @@ C {lab_pin.sym} 1980 1220 0 0 {name=ln16g lab=prb}
 C {lab_pin.sym} 2020 1190 0 0 {name=ln16d lab=PREDICT}
 C {lab_pin.sym} 2020 1250 0 0 {name=ln16s lab=VSS}
 C {lab_pin.sym} 2020 1220 0 0 {name=ln16b lab=VSS}
-T {SAE is CLK low and the strobe, in two stages like PREDICT, so at the slow corner it fires with PREDICT rather than after it. A miss line sits at its miss level whether or not it is cut yet} 0 1600 0 0 0.4 0.4 {}
+T {SAE is CLK low and the strobe, in two stages like PREDICT, so at the slow corner it fires with PREDICT rather than after it. A miss line sits at its miss level whether or not it is cut yet. The NAND pull-down is narrow on purpose: it holds SAE back by about 0.1 ns at the slow corner, where a matched line is slowest to clear VREF} 0 1600 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1700 0 0 {name=MSPA L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 1700 0 0 {name=lSPAg lab=s1}
 C {lab_pin.sym} 120 1670 0 0 {name=lSPAt lab=VDD}
@@ -248,12 +248,12 @@ C {lab_pin.sym} 280 1700 0 0 {name=lSPBg lab=ckb}
 C {lab_pin.sym} 320 1670 0 0 {name=lSPBt lab=VDD}
 C {lab_pin.sym} 320 1730 0 0 {name=lSPBu lab=sen}
 C {lab_pin.sym} 320 1700 0 0 {name=lSPBb lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1820 0 0 {name=MSNA L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1820 0 0 {name=MSNA L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 1820 0 0 {name=lSNAg lab=s1}
 C {lab_pin.sym} 120 1790 0 0 {name=lSNAt lab=sen}
 C {lab_pin.sym} 120 1850 0 0 {name=lSNAu lab=S_x}
 C {lab_pin.sym} 120 1820 0 0 {name=lSNAb lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1940 0 0 {name=MSNB L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1940 0 0 {name=MSNB L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 1940 0 0 {name=lSNBg lab=ckb}
 C {lab_pin.sym} 120 1910 0 0 {name=lSNBt lab=S_x}
 C {lab_pin.sym} 120 1970 0 0 {name=lSNBu lab=VSS}

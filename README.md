@@ -35,7 +35,7 @@ The datasheet ([doc/datasheet.md](doc/datasheet.md)) gives the ports, the cycles
 
 The rising edge of CLK starts a search and the falling edge evaluates. A reset pulse from the rising edge drives RST (about 0.34 ns at tt), which empties the lines, and clears PREDICT one stage ahead of RST. Each predict latch is cleared while PREDICT is low, so no latch can still be set when RST lets go. The same pulse clears the strobe's arm latch and the strobe itself inside timing_gen, so PREDICT cannot rise again until the replica line has been seen empty and has then crossed its trip point. PRE follows the pulse and turns the sources on 0.69 ns after CLK rises at tt, as RST lets go. When the replica line passes its trip inverter, PREDICT follows about 0.3 ns later (tt) and every line still below its own trip point is cut. SAE rises when CLK is low and the strobe has fired, each StrongARM latch compares its line with VREF, and MATCH holds the result until the next evaluation. The encoder registers MATCH on the next rising edge. Writes use 2.5 ns slots with CLK held low.
 
-CLK may be high for 45% to 55% of its 5 ns period. At tt SAE follows CLK falling. At ss_cold the strobe comes after CLK falls, and SAE rises with PREDICT, so a shorter high phase adds to the delay from CLK falling. With the drawn slice at ss_cold and 0 C, eval_delay is 1.311 ns at 55%, 1.538 ns at 50% and 1.782 ns at 45%, and 1.958 ns at 45% with the replica's source and trip devices three sigma weak (slice bench, recorded runs, doc/notes/eval_delay_duty.md). At tt and 27 C it is 0.78 ns at 50% and 0.79 ns at 45%.
+CLK may be high for 45% to 55% of its 5 ns period, and the slice bench searches at 45%, 50% and 55%. At tt SAE follows CLK falling. At ss_cold the strobe comes after CLK falls and SAE rises shortly after PREDICT, so a shorter high phase adds to the delay from CLK falling. With the drawn slice at ss_cold and 0 C, eval_delay is 1.473 ns at 55%, 1.686 ns at 50% and 1.958 ns at 45%. With the replica's source and trip devices three sigma weak, or with the slice extracted with wire resistance, the 45% case goes over 2.0 ns (recorded runs, doc/notes/eval_delay_duty.md). At tt and 27 C it is 0.90 ns at 50% and 0.89 ns at 45%.
 
 | Stored value | X | Y | Matches key bit |
 | --- | --- | --- | --- |
@@ -122,7 +122,7 @@ From `make predict-margin-drawn` (doc/predict_margin.md), 30 fixed-seed samples 
 
 Mean minus five sigma stays above zero for every margin at each corner. The dynamic margin is thinnest at ss_cold, 60 mV at five sigma over the three lines measured and 16 mV for the one-bit-miss line W in the searches that it matches. The predict_match_margin row's limit of 280 mV is five times the largest sigma of the same run on the schematic (55 mV, `make predict-margin`).
 
-The slice bench also ran once at each corner crossing (ss at 0 and 100 C, ff at 1.62 V and 100 C, ff at 0 C, ff with high passives, 45% duty at tt and ss_cold), on the schematic (`make crossings`) and with the drawn slice (`make crossings-drawn`). With the drawn slice and the present timing_gen every figure held its row at every crossing, 45% duty at ss_cold included (1.782 ns), and the least sense margin was 749 mV (ss_hot) (doc/crossings.md).
+The slice bench also ran once at each corner crossing (ss at 0 and 100 C, ff at 1.62 V and 100 C, ff at 0 C, ff with high passives), on the schematic (`make crossings`) and with the drawn slice (`make crossings-drawn`). With the drawn slice and the timing_gen of commit d7caa4f every figure held its row at every crossing, 45% duty at ss_cold included (1.782 ns), and the least sense margin was 749 mV (ss_hot) (doc/crossings.md). The crossings now judge the slice bench's own 45% and 55% searches as well; they have not been run again with the present circuit.
 
 ## Building and testing
 
@@ -140,10 +140,10 @@ Longer runs are make targets outside CI, and their results are recorded in doc/.
 
 | Target | Run | Record |
 | --- | --- | --- |
-| `make predict-margin` | Reduced macro with every device drawn, 30 fixed-seed samples at ss_cold, sf_hot and ff_hot | doc/predict_margin.md |
+| `make predict-margin` | Reduced macro with every device drawn, 30 fixed-seed samples at ss_cold, ss_hot, sf_hot and ff_hot | doc/predict_margin.md |
 | `make energy` | Reduced macro with its parts on separate supplies, tt | doc/energy.md |
 | `make predict-margin-drawn` | The same with the drawn slice, extracted | doc/predict_margin.md |
-| `make crossings` | Slice bench at the corner crossings and at 45% CLK duty | doc/crossings.md |
+| `make crossings` | Slice bench, with its 45% and 55% duty searches, at the corner crossings | doc/crossings.md |
 | `make crossings-drawn` | The same with the drawn slice, extracted | doc/crossings.md |
 | `make latch-referral` | Offset bench with 10 mV in series with one latch gate | doc/notes/sense_amplifier.md |
 | `make layout-png` | Picture of the drawn slice | doc/ml_slice_layout.png |

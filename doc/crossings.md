@@ -92,3 +92,7 @@ timing_gen was then changed: the reset pulse clears the strobe directly (doc/not
 - eval_delay at ss_cold with 45% duty fell from 2.035 to 1.782 ns, and the slowest crossing at 50% duty, ss_cold_low, from 1.804 to 1.537 ns. The README's duty range is 45% to 55% again.
 - The heaviest matched line now stands less far above VREF at SAE, because SAE no longer waits for PREDICT's own edge: 207 mV at ss_hot against 265 mV before. The sense margin at ss_hot fell from 819 to 749 mV for the same reason.
 - PREDICT now stays below 1.2% of VDD from its clear until the replica crosses its trip point at every crossing.
+
+## Duty in the slice bench
+
+The 45% duty runs above used a copy of the slice bench's stimulus with every search at 45%, written by a script that has since been removed. The slice bench now searches at 45% and 55% itself, after its four 50% searches, so `make crossings` and `make crossings-drawn` judge `eval_delay_45` and `eval_delay_55` at every crossing and no longer make separate duty runs. Neither target has been run on the present circuit.

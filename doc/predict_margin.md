@@ -22,7 +22,7 @@ The 13 idle slices are real instances rather than lumped capacitors because thei
 | W | 8 | 0110100111000101 | One-bit miss on column 15 in key 1, matches keys 0 and 2 |
 | F | 15 | 1001011000111010 | 16-bit miss in key 2, matches key 3 with KEY 0.3 ns after CLK |
 
-The stimulus is the slice bench's, written by `tcl/predict_stim.tcl` from `benches/slice_table.tcl` with the word-line selects of the absent rows left out. CLK and KEY come through 200 Ohm with 100 ps edges, and the four searches use keys 0, 1, 0 and 3 from 40 ns on. Line M is also a one-bit miss on column 15 in searches 0 and 2.
+The stimulus is the slice bench's four 50% searches, written by `tcl/predict_stim.tcl` from `benches/slice_table.tcl` with the word-line selects of the absent rows left out. CLK and KEY come through 200 Ohm with 100 ps edges, and the four searches use keys 0, 1, 0 and 3 from 40 ns on. The slice bench's searches at 45% and 55% duty are left out, because the duty moves only CLK's falling edge and not the strobe. Line M is also a one-bit miss on column 15 in searches 0 and 2.
 
 ## Trip points
 
@@ -34,7 +34,7 @@ We checked that `reset` keeps the sample's mismatch in signoff's ngspice set-up.
 
 ## Figures
 
-`tcl/predict_margin_post.tcl` reads `predict.dat` and `trip.dat`. PREDICT is taken where v(predict) crosses VDD/2 on its way up, in each search.
+`tcl/predict_margin_post.tcl` reads `predict.dat` and `trip.dat`. PREDICT is taken where v(predict) crosses VDD/2 on its way up after the replica's TRIP has fallen, in each search, so that a runt before the replica's trip is never taken for the strobe. The runt is a figure of its own.
 
 | Figure | Meaning |
 | --- | --- |
@@ -45,11 +45,13 @@ We checked that `reset` keeps the sample's mismatch in signoff's ngspice set-up.
 | match_margin_mv | Lowest of the matched margins |
 | miss_margin_mv | Lowest of the one-bit miss margins (W in search 1, M in searches 0 and 2) |
 | dynamic_margin_mv | Lowest of the dynamic margins |
+| match_minus_vref_mv | Each line that matches, minus VREF at SAE, lowest over the searches |
+| predict_runt_pct | Highest PREDICT from its clear until the replica's TRIP falls through VDD/2, as a share of VDD, highest over the searches |
 | wrong_decisions | MATCH of the 16 slices 4 ns after CLK falls that differs from the table, over the four searches (64 decisions) |
 
 ## Running
 
-`make predict-margin` runs `signoff sim -j 2 --samples 30 benches/predict_margin.toml predict`, which draws samples with seeds 1 to 30 at ss_cold, sf_hot and ff_hot, the corners of the configuration's three rows. The rows ask that every sample has both static margins above zero and no wrong decision. The dynamic margin is printed and tabulated but has no row. `tcl/predict_margin_table.tcl` then writes the mean, the sample sigma and the worst sample of each figure to `build/mismatch/predict_margin.md`. The target is not part of `all` or CI. A sample takes about 50 s of one core and holds about 2 GB, and `MISMATCH_JOBS=1` runs one sample at a time.
+`make predict-margin` runs `signoff sim -j 2 --samples 30 benches/predict_margin.toml predict`, which draws samples with seeds 1 to 30 at ss_cold, ss_hot (ss, 1.62 V, 100 C, high passives), sf_hot and ff_hot, the corners of the configuration's rows. The rows ask that every sample has both static margins above zero, no wrong decision and no runt on PREDICT above 10% of VDD. The dynamic margin and the matched line above VREF have no row here. Their spread sets the limits of the slice bench's rows `dynamic_margin` and `match_minus_vref`. `tcl/predict_margin_table.tcl` then writes the mean, the sample sigma and the worst sample of each figure to `build/mismatch/predict_margin.md`. The target is not part of `all` or CI. A sample takes about 50 s of one core and holds about 2 GB, and `MISMATCH_JOBS=1` runs one sample at a time.
 
 ## Results
 

@@ -45,3 +45,18 @@ The faster strobe has a price. The matched lines are read earlier, so the heavie
 ## With wire resistance
 
 The slice is extracted with capacitance only in every bench. We ran the 45% duty case once more with `parasitics = "rc"` on the slice (scratch configuration, `signoff sim` at ss_cold and 0 C, present timing_gen). eval_delay rose from 1.782 to 1.882 ns, and the weak-replica case from 1.958 to 2.080 ns, over the 2.0 ns row. In the weak-replica run the replica's own slice is the capacitance-only copy with the gate shifts, and the 16 line slices carry their resistance. Every run decided 64 of 64. Most of the 0.1 ns is in SAE to MATCH, whose joins run on li, so moving the sense path's joins to metal is the next step for the slice's drawing.
+
+## In the slice bench
+
+The slice bench now searches keys 0 and 1 once more with CLK high for 45% and once more for 55% of the period, after its four 50% searches, and the rows `eval_delay_45` and `eval_delay_55` hold those delays to 2.0 ns at every corner and at 0 and 100 C. Every other slice row is judged over the eight searches. MATCH of the west stack (rows 8 to 15, line W among them) carries 18 fF more, for about 90 um across the array to the encoder, and the replica's TRIP carries 3 fF. The SAE NAND's pull-down went from 3 to 1 um (doc/notes/strobe_margin.md).
+
+Slice bench at ss_cold and 0 C, drawn slice, `signoff sim` of the committed configuration and of scratch copies for the weak replica and for wire resistance:
+
+| Case | 50% | 45% | 55% |
+| --- | --- | --- | --- |
+| Capacitance-only extraction | 1.686 ns | 1.958 ns | 1.473 ns |
+| Replica's source gates 11 mV weak, its trip NMOS gate 10 mV and PMOS gate 33 mV late | 1.827 ns | 2.075 ns | 1.579 ns |
+| Slice extracted with `parasitics = "rc"` | 1.770 ns | 2.024 ns | 1.548 ns |
+| Both | 1.932 ns | 2.188 ns | 1.698 ns |
+
+Every case decided 128 of 128. The MATCH wire added about 60 ps against the runs above, and the later SAE 83 ps at 45%. With the SAE NAND's pull-down at 1.5 um the four cases gave 1.896, 2.030, 1.962 and 2.134 ns at 45%. The 45% case stays under its row with the capacitance-only slice, and goes over it with the replica three sigma weak or with the slice's resistance. Drawing the sense path's joins in metal1 instead of li made the slice slower, not faster, and resistance added the same 0.12 ns to SAE to MATCH either way (doc/notes/offset_mean.md), so the resistance that matters is not in those joins.

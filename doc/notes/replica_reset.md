@@ -6,7 +6,7 @@ A replica line that is still above its trip point when RST falls drops TRIP as s
 
 ## Measurement
 
-The margin is read from the slice bench's waveforms. In each of the four searches it is the time from the replica line falling through 0.1 VDD after the rising edge to RST falling through VDD/2, and the smallest of the four is kept. The runs below are `signoff sim` of the slice bench from a scratch configuration whose deck is the slice bench with RST, PRE, the replica line, its TRIP and timing_gen's inner nodes saved. Every slice, the replica's included, is the drawn slice extracted with its wiring capacitance, and every other cell is its schematic.
+The margin is read from the slice bench's waveforms. In each search it is the time from the replica line falling through 0.1 VDD after the rising edge to RST falling through VDD/2, and the smallest is kept. The runs below are `signoff sim` of the slice bench from a scratch configuration whose deck is the slice bench with RST, PRE, the replica line, its TRIP and timing_gen's inner nodes saved. Every slice, the replica's included, is the drawn slice extracted with its wiring capacitance, and every other cell is its schematic.
 
 The replica's TRIP carries its own wire estimate in the macro netlist, 3 fF for about 15 um from the east edge of the replica slice into timing_gen. This takes the replica slice to stand at the end of the east stack, beside timing_gen.
 
@@ -46,6 +46,18 @@ Three things set the limits of this approach.
 - A deeper reset costs power in the lines. Today the lines stand at 15 to 23 mV on average when RST falls at tt, while the tries took them to -3 to -10 mV (ff_hot and ss_cold), so every line draws more charge in precharge. The second try drew 70 uW more at tt than the present circuit, 13.2 uW of it in timing_gen, against 6.4 uW left under the 3 mW row.
 
 Neither try is in the sources, and the present timing_gen is unchanged.
+
+## A wider RST driver
+
+The third attempt kept the clock-timed pulse and widened the RST driver's PMOS from 8 um to 16 um. It was run together with the strobe's series PMOS at 2.5 um (attempt 2 of the note on strobe timing against the predict and sense margins), by `signoff sim` of the slice bench on a copy of the netlists. The wider PMOS loads pn, so the pulse ends later at every corner, more so at the slow corner.
+
+| Figure | Strobe PMOS at 2.5 um | The same with RST PMOS at 16 um |
+| --- | --- | --- |
+| Margin, ff_hot 100 C (ps) | not run (40.8 with the present strobe) | 175.5 |
+| Margin, tt (ps) | not run (62.9 with the present strobe) | 224.0 |
+| eval_delay, ss_cold 0 C, 45% duty (ns) | 1.954 | 2.137 |
+
+The margin is met, and eval_delay at 45% duty goes 0.14 ns over its row. The row `replica_reset` is unmet and stands in signoff/pending.
 
 ## Open points
 
