@@ -164,16 +164,27 @@ proc predict_match_margin {wave table searches trip} {
 
 # Line voltage where TRIP of line r falls through vdd/2 in a search. TRIP is
 # still low from a previous match at the rising edge, so it must first rise
-# during reset.
+# during reset. A TRIP that never falls means that the line never reached
+# that level, so the line's highest level in the search stands in, which
+# leaves the margin at or below zero.
 proc dynamic_trip {wave r search vdd} {
     set half [expr {$vdd / 2}]
     set name v(xmacro.trip$r)
     set start [dict get $search rise]
     set end [dict get $search capture]
-    if {[wave::value $wave $name $start] <= $half} {
-        set start [wave::cross $wave $name $half rise $start $end]
+    set low [expr {[wave::value $wave $name $start] <= $half}]
+    try {
+        if {$low} {
+            set start [wave::cross $wave $name $half rise $start $end]
+        }
+        set time [wave::cross $wave $name $half fall $start $end]
+    } trap {} {message} {
+        if {![string match "*does not*" $message]} {
+            return -code error $message
+        }
+        return [wave::maximum $wave [line $r] [dict get $search rise] $end]
     }
-    wave::value $wave [line $r] [wave::cross $wave $name $half fall $start $end]
+    wave::value $wave [line $r] $time
 }
 
 # Each matched line at PREDICT minus the level at which its own TRIP fell,

@@ -484,9 +484,10 @@ test slice-post-10c {TRIP falling after PREDICT gives a negative margin} -body {
     figure [slice_run trip_fall {{2 0} 1.5e-9}] dynamic_margin_mv
 } -result -75.00
 
-test slice-post-10d {TRIP of a matched line never falls} -body {
-    slice_run trip_fall [list "1 $line_m" 20e-9]
-} -match glob -result {1 {} {slice_post: search 1, line 7: *v(xmacro.trip7) does not fall*}}
+# Line M is at 0.8 V at PREDICT and 1.7 V from SAE until the next reset
+test slice-post-10d {TRIP of a matched line never falls: the line's highest level stands in} -body {
+    figure [slice_run trip_fall [list "1 $line_m" 20e-9]] dynamic_margin_mv
+} -result -900.00
 
 test slice-post-10e {TRIP not saved} -body {
     slice_run drop v(xmacro.trip14)

@@ -58,14 +58,16 @@ CLK rising starts a search. A reset pulse empties every match line and clears PR
 
 | Timing figure | tt | ss_cold | Run |
 | --- | --- | --- | --- |
-| CLK falling to MATCH, one-bit miss, 50% duty | 0.78 ns | 1.538 ns at 0 C | slice bench, CI |
-| The same, 45% duty | 0.79 ns | 1.782 ns | make crossings-drawn |
-| The same, 45% duty, replica's source and trip devices 3 sigma weak | | 1.958 ns | recorded run, drawn slice |
-| The same, 55% duty | | 1.311 ns | recorded run, drawn slice |
-| PREDICT low before RST falls | 204 ps | 347 ps at 0 C | slice bench, CI |
-| Highest PREDICT from its clear until the replica crosses its trip point | 0.9% of VDD | 0.6% of VDD at 0 C | slice bench, CI |
+| CLK falling to MATCH, one-bit miss, 50% duty | 0.90 ns | 1.686 ns at 0 C | slice bench, CI |
+| The same, 45% duty | 0.89 ns | 1.958 ns at 0 C | slice bench, CI |
+| The same, 55% duty | 0.90 ns | 1.473 ns at 0 C | slice bench, CI |
+| The same, 45% duty, replica's source and trip devices 3 sigma weak | | 2.075 ns | recorded run, drawn slice |
+| The same, 45% duty, slice extracted with wire resistance | | 2.024 ns | recorded run, drawn slice |
+| PREDICT low before RST falls | 203 ps | 347 ps at 0 C | slice bench, CI |
+| Highest PREDICT from its clear until the replica crosses its trip point | 0.9% of VDD | 0.5% of VDD at 0 C | slice bench, CI |
+| Replica line below 10% of VDD before RST falls | 64 ps | 127 ps at 0 C | slice bench, CI (row unmet, 100 ps) |
 
-At tt SAE follows CLK falling. At ss_cold the strobe comes after CLK falls and SAE rises with PREDICT, so a shorter high phase adds its shortfall to the delay from CLK falling. CLK may be high for 45% to 55% of the period. The 55% and weak-replica runs are `signoff sim` of the slice bench at ss_cold and 0 C with the stimulus of `tcl/duty_stim.tcl`, from a scratch configuration with the drawn slice; the weak replica has DC sources in series with the gates of its source units (11 mV) and trip inverter (10 mV on the NMOS, 33 mV on the PMOS) in a copy of the extracted slice that only the replica uses (doc/notes/eval_delay_duty.md).
+At tt SAE follows CLK falling. At ss_cold the strobe comes after CLK falls and SAE follows it through the SAE NAND, so a shorter high phase adds its shortfall to the delay from CLK falling. CLK may be high for 45% to 55% of the period, and the slice bench searches at both ends of that range. The weak-replica and resistance runs are `signoff sim` of the slice bench at ss_cold and 0 C from scratch configurations with the drawn slice. The weak replica has DC sources in series with the gates of its source units (11 mV) and trip inverter (10 mV on the NMOS, 33 mV on the PMOS) in a copy of the extracted slice that only the replica uses (doc/notes/eval_delay_duty.md). Both go over the 2.0 ns row.
 
 Writes use 2.5 ns slots with CLK held low. WL_SEL selects one row, and WDX and WDY drive its X and Y bit lines. The search bench writes the complement of the table first and then the table, and every one of the 512 storage nodes holds the table at every corner.
 
@@ -122,15 +124,16 @@ A cut line costs 0.99 of a matched line. A matched line holds about two thirds o
 
 ## Mismatch and crossings
 
-From `make predict-margin-drawn` (doc/predict_margin.md), 30 fixed-seed samples of a reduced macro with every device drawn, with the drawn slice extracted and the present timing_gen. The dynamic margin counts the trip inverter's lag: it is the matched line at PREDICT above the level at which its own TRIP fell.
+From `make predict-margin-drawn` on commit 06bfda6 (doc/predict_margin.md), 30 fixed-seed samples of a reduced macro with every device drawn, with the drawn slice extracted. The dynamic margin counts the trip inverter's lag: it is the matched line at PREDICT above the level at which its own TRIP fell.
 
-| Corner | Matched line above its trip at PREDICT, mean and sigma (mV) | Dynamic margin, mean and sigma (mV) | One-bit miss below its trip, mean and sigma (mV) | Wrong MATCH |
-| --- | --- | --- | --- | --- |
-| ss_cold | 447, 45 | 276, 43 | 461, 15 | 0 of 1920 |
-| sf_hot | 471, 33 | 284, 32 | 282, 14 | 0 of 1920 |
-| ff_hot | 507, 30 | 309, 25 | 198, 16 | 0 of 1920 |
+| Corner | Matched line above its trip at PREDICT, mean and sigma (mV) | Dynamic margin, mean and sigma (mV) | Matched line above VREF at SAE, mean and sigma (mV) | One-bit miss below its trip, mean and sigma (mV) | Wrong MATCH |
+| --- | --- | --- | --- | --- | --- |
+| ss_cold (0 C) | 432, 49 | 261, 48 | 349, 47 | 461, 15 | 0 of 1920 |
+| ss_hot (100 C) | 397, 41 | 226, 39 | 273, 42 | 346, 19 | 0 of 1920 |
+| sf_hot | 440, 36 | 253, 34 | 599, 34 | 283, 13 | 0 of 1920 |
+| ff_hot | 484, 36 | 288, 37 | 952, 1 | 198, 16 | 0 of 1920 |
 
-Mean minus five sigma stays above zero for every margin at each corner, and is thinnest for the dynamic margin at ss_cold (60 mV over the three lines, 16 mV for line W alone). The slice bench also ran once at each crossing of the specification's ranges (ss at 0 and 100 C, ff at 1.62 V and 100 C, ff at 0 C, ff with high passives, 45% duty at tt and ss_cold), on the schematic and with the drawn slice (doc/crossings.md). With the drawn slice and the present timing_gen every figure held its row at every crossing; the least PREDICT clear was 135 ps (ff_hot_high) and the least sense margin 749 mV (ss_hot).
+Mean minus five sigma stays above zero for every margin at each corner, and is thinnest for the dynamic margin at ss (23.5 mV at 0 C, 31.4 mV at 100 C). The slice bench also ran once at each crossing of the specification's ranges (ss at 0 and 100 C, ff at 1.62 V and 100 C, ff at 0 C, ff with high passives), on the schematic and with the drawn slice, with the timing_gen of commit d7caa4f (doc/crossings.md). Every figure held its row at every crossing; the least PREDICT clear was 135 ps (ff_hot_high) and the least sense margin 749 mV (ss_hot). The crossings have not been run on the present circuit.
 
 ## Model against transistors
 
@@ -160,11 +163,11 @@ The plot is drawn by `doc/plots/model_trace.gp` from the model bench of the CI r
 
 ## Open figures
 
-- The delay stretch of 1.5 ns is missed (1.538 ns at ss_cold and 0 C; 1.459 ns on the schematic slice with the earlier timing_gen).
-- Offset sigma misses its 5 mV stretch (5.65 mV), and the mean offset of the drawn slice is +9.7 mV.
-- Power is met with 7 uW to spare (2.993 mW at tt), and the encoder's power is not in it.
-- The heaviest matched line stands 207 mV above VREF at SAE at ss_cold and 100 C, and no row holds it against the strobe's spread under mismatch.
-- The dynamic predict margin at ss_cold is 16 mV at mean minus five sigma for line W.
-- With the slice extracted with wire resistance, 45% duty at ss_cold and 0 C gives 1.882 ns, and 2.080 ns with the replica three sigma weak, over the 2.0 ns row (recorded runs, doc/notes/eval_delay_duty.md). The rows are judged on the capacitance-only extraction.
+- The delay stretch of 1.5 ns is missed (1.686 ns at ss_cold and 0 C).
+- Offset sigma misses its 5 mV stretch (5.65 mV). The mean offset of the drawn slice is +9.7 mV, against 3 mV in the row `offset_mean`, which is pending (doc/notes/offset_mean.md).
+- Power is met with POWERSPARE uW to spare (POWERTT mW at tt), and the encoder's power is not in it.
+- The dynamic predict margin misses its row `dynamic_margin` (288 mV) at most corners, and under mismatch it is 23.5 mV at mean minus five sigma at ss and 0 C (doc/notes/strobe_margin.md).
+- The replica line reaches 10% of VDD only 39 ps before RST falls at ff_hot, against 100 ps in the row `replica_reset` (doc/notes/replica_reset.md).
+- With the replica three sigma weak (2.075 ns) or with the slice's wire resistance (2.024 ns), 45% duty at ss_cold and 0 C goes over the 2.0 ns row (recorded runs, doc/notes/eval_delay_duty.md). The rows are judged on the capacitance-only extraction.
 - The energy table is of the schematic slice and has not been repeated with the drawn one.
 - A cut line costs 0.99 of a matched line, so the cut saves little energy.

@@ -142,3 +142,37 @@ The table keeps the combined figures of every corner and the per-line dynamic ma
 - The dynamic margin at ss_cold is 60.4 mV at mean minus five sigma over the three lines, but 16.1 mV for line W alone, whose sigma is the largest (59 mV). A margin of 50 mV at five sigma for every line is not reached.
 - The one-bit miss margin is thinnest at ff_hot (118 mV at mean minus five sigma), 19 mV lower than on the schematic.
 - No sample shows a runt on PREDICT. Every margin was read at the strobe that follows the replica's crossing.
+
+## Results with the present circuit
+
+The run below was made on 2026-12-24 by `make predict-margin-drawn` on commit 06bfda6, with the drawn slice extracted, the SAE NAND's narrower pull-down and the replica's 3 fF TRIP wire (doc/notes/strobe_margin.md). It adds ss at 100 C, the matched lines above VREF at SAE and the runt on PREDICT, and reads every margin at the strobe that follows the replica's trip. The 120 samples took 47 minutes on three cores while slice runs shared the machine. All four rows of the configuration were met: both static margins above zero, no wrong decision and no runt above 1.6% of VDD.
+
+| Corner | Figure | Mean | Sigma | Worst (sample) | Mean - 5 sigma |
+| --- | --- | --- | --- | --- | --- |
+| ss_cold | match_margin_mv | 432.0 | 49.0 | 339.2 (15) | 187.2 |
+| ss_cold | miss_margin_mv | 461.4 | 14.8 | 437.2 (24) | 387.3 |
+| ss_cold | dynamic_margin_mv | 260.7 | 47.5 | 166.4 (15) | 23.5 |
+| ss_cold | match_minus_vref_mv | 348.7 | 46.8 | 268.1 (16) | 114.8 |
+| ss_cold | predict_runt_pct | 0.7 | 0.1 | 0.9 (10) | |
+| ss_hot | match_margin_mv | 396.6 | 40.8 | 329.5 (17) | 192.6 |
+| ss_hot | miss_margin_mv | 346.4 | 18.5 | 317.0 (24) | 254.2 |
+| ss_hot | dynamic_margin_mv | 225.9 | 38.9 | 163.9 (15) | 31.4 |
+| ss_hot | match_minus_vref_mv | 273.3 | 41.6 | 194.5 (22) | 65.3 |
+| ss_hot | predict_runt_pct | 0.8 | 0.1 | 0.9 (1) | |
+| sf_hot | match_margin_mv | 439.9 | 35.8 | 379.4 (16) | 260.8 |
+| sf_hot | miss_margin_mv | 282.7 | 13.4 | 261.0 (18) | 215.9 |
+| sf_hot | dynamic_margin_mv | 252.9 | 34.1 | 194.6 (16) | 82.5 |
+| sf_hot | match_minus_vref_mv | 598.6 | 33.8 | 508.7 (22) | 429.6 |
+| sf_hot | predict_runt_pct | 1.0 | 0.1 | 1.1 (10) | |
+| ff_hot | match_margin_mv | 484.3 | 36.1 | 399.2 (22) | 303.9 |
+| ff_hot | miss_margin_mv | 198.1 | 16.1 | 172.1 (24) | 117.5 |
+| ff_hot | dynamic_margin_mv | 287.6 | 36.5 | 202.8 (22) | 105.2 |
+| ff_hot | match_minus_vref_mv | 951.9 | 1.2 | 948.4 (17) | 946.1 |
+| ff_hot | predict_runt_pct | 1.4 | 0.1 | 1.6 (10) | |
+
+No sample made a wrong decision at any corner. The per-line figures are in `build/mismatch/predict_margin_drawn.md`. The dynamic margin of line W alone has the largest sigma (61.6 mV at ss 0 C, -12.6 mV at mean minus five sigma).
+
+- The dynamic margin misses 50 mV at mean minus five sigma at both ss points (23.5 and 31.4 mV). Its largest sigma, 47.5 mV, sets the slice bench's row `dynamic_margin` at 288 mV, which most corners miss with the present strobe (slice bench, doc/notes/strobe_margin.md).
+- The matched line above VREF stays 65 mV clear at mean minus five sigma at ss and 100 C. Its largest sigma, 46.8 mV, with five sigma of the offset, sets the row `match_minus_vref` at 263 mV.
+- The mismatch run of commit 61af1d2, before the narrower NAND and the TRIP wire, gave 60.4 and 33.2 mV for the dynamic margin and 67.9 and -3.3 mV for the line above VREF at ss 0 C and ss 100 C.
+
