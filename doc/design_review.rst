@@ -212,7 +212,10 @@ the corner named) unless a row says otherwise.
        bench now runs its transistor search beside its block runs, and the
        array fault is aimed at slice_decisions_typical, one slice run at
        tt. The clean-clone CI run of commit d7caa4f took 28 minutes, and
-       its ngspice runs used 85 minutes of CPU by their ``cpu_s``.
+       its ngspice runs used 85 minutes of CPU by their ``cpu_s``. With
+       the slice bench's eight searches the run of commit 87561ee took
+       37 minutes and 107 minutes of ngspice CPU, back over 35 minutes of
+       wall time.
      - The CI time and the summed ngspice CPU time in the README, from the
        clean-clone run.
 

@@ -59,36 +59,41 @@ CLK may be high for 45% to 55% of its 5 ns period, and the slice bench searches 
 
 ## Results
 
-Every bench of signoff/daematchsense.toml runs the drawn slice, extracted with its wiring capacitance (its layout key), with the schematic array and its wire estimate as load. The table holds the figures of the clean-clone CI run of commit d7caa4f (`.ci/run`): every figure taken from transistors has the extracted slice in it, and the other cells (array, drivers, ml_bias, timing_gen) are schematics. signoff labels such rows "met on the schematic", because not every cell of the bench is extracted. Each CI run leaves its whole table in `build/signoff/daematchsense/spec/table.md`.
+Every bench of signoff/daematchsense.toml runs the drawn slice, extracted with its wiring capacitance (its layout key), with the schematic array and its wire estimate as load. The table holds the figures of the clean-clone CI run of commit 87561ee (`.ci/run`): every figure taken from transistors has the extracted slice in it, and the other cells (array, drivers, ml_bias, timing_gen) are schematics. signoff labels such rows "met on the schematic", because not every cell of the bench is extracted. Each CI run leaves its whole table in `build/signoff/daematchsense/spec/table.md`.
 
 | Row | Limit | Worst result | Where | Bench |
 | --- | --- | --- | --- | --- |
 | search_typical, search_corners: keys answered right | 16 keys | 16 at every corner | all five corners | search |
 | write_all_bits (project row): storage nodes holding the table after an overwrite | 512 | 512 at every corner | all five corners | search |
-| power at 200 MHz searches, keys toggling 8.6 bits a search | at most 3 mW | 2.993 mW, of which timing_gen 0.463 mW | tt | search |
-| eval_delay: CLK falling to MATCH for a one-bit miss | at most 2.0 ns | 1.538 ns | ss_cold at 0 C | slice |
-| eval_delay_stretch | at most 1.5 ns (stretch) | 1.538 ns, missed | ss_cold at 0 C | slice |
-| sense_margin: full match minus one-bit miss at SAE | at least 200 mV | 912 mV | ss_cold | slice |
-| miss_peak: highest mismatched line in precharge | at most 0.9 V | 0.508 V | ff_hot | slice |
-| predict_match_margin (project row): matched line above trip at PREDICT | at least 280 mV | 424 mV | ss_cold at 100 C | slice |
-| predict_clear (project row): PREDICT below 10% of VDD before RST falls | at least 100 ps | 134 ps | ff_hot at 100 C | slice |
+| power at 200 MHz searches, keys toggling 8.6 bits a search | at most 3 mW | 2.986 mW, of which timing_gen 0.457 mW | tt | search |
+| eval_delay: CLK falling to MATCH for a one-bit miss, 50% duty | at most 2.0 ns | 1.686 ns | ss_cold at 0 C | slice |
+| eval_delay_stretch | at most 1.5 ns (stretch) | 1.686 ns, missed | ss_cold at 0 C | slice |
+| eval_delay_45, eval_delay_55 (project rows): the same at 45% and 55% duty | at most 2.0 ns | 1.958 ns, 1.473 ns | ss_cold at 0 C | slice |
+| sense_margin: full match minus one-bit miss at SAE | at least 200 mV | 972 mV | ss_cold | slice |
+| miss_peak: highest mismatched line in precharge | at most 0.9 V | 0.507 V | ff_hot | slice |
+| predict_match_margin (project row): matched line above trip at PREDICT | at least 280 mV | 420 mV | ss_cold at 100 C | slice |
+| dynamic_margin (project row): matched line at PREDICT above the level where its own TRIP fell | at least 288 mV | 232 mV, missed (pending) | fs_hot at 100 C | slice |
+| match_minus_vref (project row): matched line above VREF at SAE | at least 263 mV | 298 mV | ss_cold at 100 C | slice |
+| predict_clear (project row): PREDICT below 10% of VDD before RST falls | at least 100 ps | 133 ps | ff_hot at 100 C | slice |
 | predict_runt (project row): highest PREDICT from its clear until the replica crosses its trip point | at most 10% of VDD | 1.2% | ff_hot at 100 C | slice |
-| slice_decisions, slice_decisions_typical (project rows), judged at the encoder's capture edge less 0.36 ns | 64 | 64 | every run | slice |
-| offset_sigma: sense amplifier, 30 fixed-seed samples | at most 8 mV | 5.65 mV (mean +9.7 mV) | tt | offset |
+| replica_reset (project row): replica line below 10% of VDD before RST falls | at least 100 ps | 39 ps, missed (pending) | ff_hot at 0 C | slice |
+| slice_decisions, slice_decisions_typical (project rows), judged at the encoder's capture edge less 0.36 ns | 128 | 128 | every run | slice |
+| offset_sigma: sense amplifier, 30 fixed-seed samples | at most 8 mV | 5.65 mV | tt | offset |
 | offset_sigma_stretch | at most 5 mV (stretch) | 5.65 mV, missed | tt | offset |
+| offset_mean (project row): mean of the same samples | within 3 mV of zero | +9.71 mV, missed (pending) | tt | offset |
 | slice_alone_decisions (project row of signoff/ml_slice.toml), extracted slice alone | 8 | 8 | all five corners | slice_alone |
-| model_delay, model_addresses | at most 15%, 16 keys | 2.80% (0.7677 ns model, 0.7899 ns transistors), 16 | tt | model |
+| model_delay, model_addresses | at most 15%, 16 keys | 3.17% (0.8203 ns model, 0.8472 ns transistors), 16 | tt | model |
 | model_missed_hits, model_false_hits (project rows), 10,000 random searches | 0, 0 | 0, 0 | tt | model_random |
 | logic_bench, logic_vectors: encoder against its reference, all match vectors with reset in the middle | 0 mismatches, 65,536 vectors | 0, 65,536 | Icarus | logic |
 | logic_reset: encoder output bits unknown after reset | 0 | 0 | Icarus | reset |
 | flow_violations: router markers and antenna nets of the routed encoder | 0 | 0 | sky130hd | flow |
 | flow_setup_slack, flow_hold_slack, 5% derate | at least 0 ns | 1.009 ns setup, 0.741 ns hold, both at slow | ss_100C_1v60, ff_n40C_1v95 | flow |
 
-The slice bench also prints the one-bit miss below the trip point at PREDICT (at least 201 mV, ff_hot at 100 C) and the heaviest matched line above VREF at SAE (at least 207 mV, ss_cold at 100 C). The search bench draws 2.37 to 3.82 mW at the other corners (3.82 mW at ff_hot, 1.98 V and 100 C); the specification states power at tt only.
+The three missed project rows stand in signoff/pending, so the configuration ends SIGNOFF OPEN rather than SIGNOFF PASS. Their causes and the attempts made are in doc/notes/strobe_margin.md, doc/notes/replica_reset.md and doc/notes/offset_mean.md. The slice bench also prints the one-bit miss below the trip point at PREDICT (at least 202 mV, ff_hot at 100 C). The search bench draws 2.36 to 3.82 mW at the other corners (3.82 mW at ff_hot, 1.98 V and 100 C); the specification states power at tt only.
 
-Power with the drawn slice first came to 3.06 mW. The sense amplifier's reset devices went to the minimum width and its SAE buffer shrank with them, which took 0.10 mW off and left eval_delay where it was (doc/notes/power_drawn.md records the supply split and the variants tried, among them an SR latch at half width that raised the offset sigma to 6.6 mV and was not kept). The revised timing_gen then added 37 uW, 8 uW of it in its wider PRE driver, and leaves 7 uW under the row.
+Power with the drawn slice first came to 3.06 mW. The sense amplifier's reset devices went to the minimum width and its SAE buffer shrank with them, which took 0.10 mW off and left eval_delay where it was (doc/notes/power_drawn.md records the supply split and the variants tried, among them an SR latch at half width that raised the offset sigma to 6.6 mV and was not kept). The revised timing_gen then added 37 uW, and the narrower SAE NAND took 8 uW off again, which leaves 14 uW under the row.
 
-The clean-clone CI run of commit d7caa4f (`.ci/run` with an empty HOME) took 28 minutes of wall time on 8 cores: 25 minutes for the specification rows of signoff/daematchsense.toml, 1.5 for its three planted faults, and about 1.5 for the tests, netlists, layout and signoff/ml_slice.toml. Its 52 ngspice runs that print `cpu_s` (5 searches, 15 slice runs, 30 offset samples, the model bench's search and the array fault's slice run) used 85 minutes of CPU, and every process of the run together 94 minutes, so the ngspice CPU time stays within 120 minutes. With the extracted slices a search run takes 570 to 655 CPU seconds (about 5,500 time points), a slice run 90 to 110 s and an offset sample about 5 s. Only four ngspice runs go at a time, because a macro run holds 4.6 GB, most of it taken while the kit's models are set up for each device. signoff starts the command benches only once the deck benches are done; the model bench runs its transistor search beside its block runs, so it takes about 6 minutes. The array fault is aimed at slice_decisions_typical, which the patch fails through entry 11 matching keys 0 and 2 of the slice bench, so it reruns one slice run. The earlier run of commit fb5c863 took 48 minutes, with the model bench's block runs and search in turn and the array fault on a row of five slice runs.
+The clean-clone CI run of commit 87561ee (`.ci/run` with an empty HOME) took 37 minutes of wall time on 8 cores: 32 minutes for the specification rows of signoff/daematchsense.toml, 2.7 for its three planted faults, and about 2 for the tests, netlists, layout and signoff/ml_slice.toml. Its 52 ngspice runs that print `cpu_s` (5 searches, 15 slice runs, 30 offset samples, the model bench's search and the array fault's slice run) used 107 minutes of CPU. The wall time is over the 35 minutes that the run kept before the slice bench gained its 45% and 55% searches and its 16 TRIP nodes, and the CPU time stays within 120 minutes: a slice run now takes 130 to 160 CPU seconds instead of 90 to 110 s. A search run takes 570 to 720 CPU seconds (about 5,500 time points) and an offset sample about 5 s. Only four ngspice runs go at a time, because a macro run holds 4.6 GB, most of it taken while the kit's models are set up for each device. signoff starts the command benches only once the deck benches are done; the model bench runs its transistor search beside its block runs, so it takes about 6 minutes. The array fault is aimed at slice_decisions_typical, which the patch fails through entry 11 matching keys 0 and 2 of the slice bench, so it reruns one slice run. Four of the 15 slice runs repeat another at the same temperature, because the locked rows without a temperature list run at each corner's own temperature.
 
 ### Drawn slice
 

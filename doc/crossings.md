@@ -4,7 +4,7 @@ The locked corners pair slow devices with low supply and cold, and fast devices 
 
 ## Runs
 
-`make crossings` runs `signoff sim benches/crossings.toml slice --corner CORNER` for each of the first five corners, one whole-macro run at a time, and then the 45% duty variant at tt and ss_cold. The duty variant is `build/mismatch/slice_duty45.sp`, written by `tcl/duty_stim.tcl` from `benches/slice.sp` with its stimulus include pointed at `build/stim/slice_stim_duty45.spice`. That stimulus is the slice bench's with `clock_duty` set to 0.45, so CLK falls 2.25 ns after each rising edge instead of 2.5 ns. Every run is on the schematic with nominal devices.
+The runs below were made by `make crossings` as it then stood. It ran `signoff sim benches/crossings.toml slice --corner CORNER` for each of the first five corners, one whole-macro run at a time, and then a 45% duty variant at tt and ss_cold, a copy of the slice bench whose stimulus had CLK falling 2.25 ns after each rising edge instead of 2.5 ns. The slice bench then had four searches. Every run is on the schematic with nominal devices.
 
 | Corner | Process | VDD (V) | Temperature (C) | Passives | CLK duty |
 | --- | --- | --- | --- | --- | --- |

@@ -73,34 +73,35 @@ Writes use 2.5 ns slots with CLK held low. WL_SEL selects one row, and WDX and W
 
 ## Electrical figures
 
-From the clean-clone CI run of commit d7caa4f (`.ci/run`, signoff/daematchsense.toml), with the extracted slice. Delay and margins come from the slice bench, which searches a preset table four times (match, one-bit miss on the weakest column beside the heaviest matched line, match, and a line that comes from a 16-bit miss with KEY 0.3 ns late).
+From the clean-clone CI run of commit 87561ee (`.ci/run`, signoff/daematchsense.toml), with the extracted slice. Delay and margins come from the slice bench, which searches a preset table eight times (match, one-bit miss on the weakest column beside the heaviest matched line, match, a line that comes from a 16-bit miss with KEY 0.3 ns late, then the first two again with CLK high for 45% and for 55% of the period).
 
 | Corner | Process, VDD, passives | Delay 0 C (ns) | Delay 100 C (ns) | Sense margin (mV) | Miss peak (V) | Power (mW) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | tt, 1.80 V, 27 C | 0.786 | 0.812 | 1657 | 0.361 | 2.993 |
-| ss_cold | ss, 1.62 V, 0 C, high | 1.538 | 1.397 | 912 | 0.243 | 2.371 |
-| ff_hot | ff, 1.98 V, 100 C, low | 0.563 | 0.598 | 1954 | 0.508 | 3.823 |
-| sf_hot | sf, 1.62 V, 100 C | 0.986 | 0.948 | 1166 | 0.321 | 2.377 |
-| fs_hot | fs, 1.98 V, 100 C | 0.685 | 0.711 | 1790 | 0.504 | 3.787 |
+| tt | tt, 1.80 V, 27 C | 0.888 | 0.909 | 1548 | 0.360 | 2.986 |
+| ss_cold | ss, 1.62 V, 0 C, high | 1.686 | 1.546 | 972 | 0.243 | 2.364 |
+| ff_hot | ff, 1.98 V, 100 C, low | 0.644 | 0.688 | 1930 | 0.507 | 3.819 |
+| sf_hot | sf, 1.62 V, 100 C | 1.098 | 1.048 | 1007 | 0.322 | 2.369 |
+| fs_hot | fs, 1.98 V, 100 C | 0.749 | 0.800 | 1664 | 0.504 | 3.782 |
 | Limit | | at most 2.0 | at most 2.0 | at least 200 | at most 0.9 | at most 3 at tt |
 
-Every one of these runs decided 64 of 64 in the slice bench and answered 16 of 16 keys in the search bench. The specification states power at tt only; the other corners are printed by the same bench. With the schematic slice (CI run of commit 7cc79e3) the delay was 1.459 ns at ss_cold and 0 C and the power 2.37 mW at tt. With the drawn slice and the earlier timing_gen (CI run of commit fb5c863) they were 1.817 ns and 2.957 mW.
+Every one of these runs decided 128 of 128 in the slice bench and answered 16 of 16 keys in the search bench. The delay is at 50% duty; at 45% it is at most 1.958 ns (ss_cold, 0 C) and at 55% at most 1.473 ns. The specification states power at tt only; the other corners are printed by the same bench. With the schematic slice (CI run of commit 7cc79e3) the delay was 1.459 ns at ss_cold and 0 C and the power 2.37 mW at tt. With the drawn slice and the timing_gen of commit d7caa4f they were 1.538 ns and 2.993 mW, before the MATCH wire of the west stack and the narrower SAE NAND.
 
-Delay is CLK falling to MATCH of the one-bit miss. The sense margin is the full-match line minus the one-bit-miss line at SAE, with the leakiest matched pattern, at the corner's own temperature (ss_cold at 100 C gives 749 mV). The miss peak is the highest voltage of a mismatched line during precharge.
+Delay is CLK falling to MATCH of the one-bit miss. The sense margin is the full-match line minus the one-bit-miss line at SAE, with the leakiest matched pattern, at the corner's own temperature (ss_cold at 100 C gives 827 mV). The miss peak is the highest voltage of a mismatched line during precharge.
 
 | Figure | Value | Run |
 | --- | --- | --- |
 | Search keys answered right | 16 of 16 at every corner, 512 of 512 storage nodes | search bench, CI |
-| Power, 200 MHz searches, keys toggling 8.6 bits a search | 2.993 mW at tt (limit 3 mW), timing_gen 0.463 mW | search bench, CI |
-| Sense amplifier offset sigma, 30 fixed seeds | 5.65 mV at tt, mean +9.7 mV (limit 8 mV, stretch 5 mV missed) | offset bench, CI |
-| Matched line above its trip at PREDICT | at least 424 mV (ss_cold at 100 C) | slice bench, CI |
-| One-bit miss below its trip at PREDICT | at least 201 mV (ff_hot at 100 C) | slice bench, CI |
-| Heaviest matched line above VREF at SAE | at least 207 mV (ss_cold at 100 C) | slice bench, CI |
+| Power, 200 MHz searches, keys toggling 8.6 bits a search | 2.986 mW at tt (limit 3 mW), timing_gen 0.457 mW | search bench, CI |
+| Sense amplifier offset, 30 fixed seeds | sigma 5.65 mV at tt (limit 8 mV, stretch 5 mV missed), mean +9.71 mV (project row, 3 mV, missed) | offset bench, CI |
+| Matched line above its trip at PREDICT | at least 420 mV (ss_cold at 100 C) | slice bench, CI |
+| Matched line above the level where its own TRIP fell, at PREDICT | at least 232 mV (fs_hot at 100 C), project row 288 mV missed | slice bench, CI |
+| One-bit miss below its trip at PREDICT | at least 202 mV (ff_hot at 100 C) | slice bench, CI |
+| Heaviest matched line above VREF at SAE | at least 298 mV (ss_cold at 100 C), project row 263 mV | slice bench, CI |
 | Drawn slice | 46.34 x 9.93 um, 459.9 um2, 85 fF of wiring | signoff/ml_slice.toml, extracted layout |
 
 ![Delay and margins against corner](corners.png)
 
-The corner plot and the offset histogram are drawn by `doc/plots/datasheet_data.tcl` with `corners.gp` and `offset.gp` from the CI run of commit d7caa4f (extracted slice), and the slice waveforms by `slice_waveforms.gp` from the same run's slice bench at tt.
+The corner plot and the offset histogram are drawn by `doc/plots/datasheet_data.tcl` with `corners.gp` and `offset.gp` from the CI run of commit d7caa4f (extracted slice), and the slice waveforms by `slice_waveforms.gp` from the same run's slice bench at tt. They have not been drawn again from the present circuit, whose delays are 0.05 to 0.15 ns longer.
 
 ![Offset of 30 samples](offset_tt.png)
 
@@ -165,7 +166,7 @@ The plot is drawn by `doc/plots/model_trace.gp` from the model bench of the CI r
 
 - The delay stretch of 1.5 ns is missed (1.686 ns at ss_cold and 0 C).
 - Offset sigma misses its 5 mV stretch (5.65 mV). The mean offset of the drawn slice is +9.7 mV, against 3 mV in the row `offset_mean`, which is pending (doc/notes/offset_mean.md).
-- Power is met with POWERSPARE uW to spare (POWERTT mW at tt), and the encoder's power is not in it.
+- Power is met with 14 uW to spare (2.986 mW at tt), and the encoder's power is not in it.
 - The dynamic predict margin misses its row `dynamic_margin` (288 mV) at most corners, and under mismatch it is 23.5 mV at mean minus five sigma at ss and 0 C (doc/notes/strobe_margin.md).
 - The replica line reaches 10% of VDD only 39 ps before RST falls at ff_hot, against 100 ps in the row `replica_reset` (doc/notes/replica_reset.md).
 - With the replica three sigma weak (2.075 ns) or with the slice's wire resistance (2.024 ns), 45% duty at ss_cold and 0 C goes over the 2.0 ns row (recorded runs, doc/notes/eval_delay_duty.md). The rows are judged on the capacitance-only extraction.
