@@ -42,7 +42,7 @@ We tried twice to end RST from the replica's own state, that is, from its TRIP r
 Three things set the limits of this approach.
 
 - The RST driver sets the discharge. With its PMOS at 16 um instead of 8 um (first try), the replica line reached 10% of VDD 0.39 ns after CLK rose at ff_hot and 100 C (0.49 ns today), and 0.62 ns after at ss_cold and 0 C (0.80 ns today).
-- TRIP is a late witness at the slow corners. It climbs only through MTR and the trip inverter's weak PMOS. In the first try's runs TRIP reached 0.4 V 41 ps before the replica line reached 10% of VDD at fs_hot and 16 ps before at ff_hot, but 52 ps after at sf_hot and 70 ps after at ss_cold. A gate chain that covers the lead at fs_hot and 100 ps more is about 1.7 times as long at ss_cold, where it adds to a late start.
+- TRIP is a late witness at the slow corners. It climbs only through MTR and the trip inverter's weak PMOS. In the first try's runs TRIP reached 0.4 V 41 ps before the replica line reached 10% of VDD at fs_hot and 16 ps before at ff_hot, but 52 ps after at sf_hot and 70 ps after at ss_cold. A gate chain that covers that head start at fs_hot and 100 ps more is about 1.7 times as long at ss_cold, where it adds to a late start.
 - A deeper reset costs power in the lines. Today the lines stand at 15 to 23 mV on average when RST falls at tt, while the tries took them to -3 to -10 mV (ff_hot and ss_cold), so every line draws more charge in precharge. The second try drew 70 uW more at tt than the present circuit, 13.2 uW of it in timing_gen, against 6.4 uW left under the 3 mW row.
 
 Neither try is in the sources, and the present timing_gen is unchanged.
