@@ -476,12 +476,12 @@ xrow15 wl15 ml15
 + vdd 0 tcam_row
 
 * SLICES, SPLIT
-xctrl7 ml7 vbp rst pre predict trip7 vdd_ctrl7 0 ml_ctrl
-xsa7 ml7 vref sae match7 vdd_sa7 0 ml_sa
-xctrl8 ml8 vbp rst pre predict trip8 vdd_ctrl8 0 ml_ctrl
-xsa8 ml8 vref sae match8 vdd_sa8 0 ml_sa
-xctrl15 ml15 vbp rst pre predict trip15 vdd_ctrl15 0 ml_ctrl
-xsa15 ml15 vref sae match15 vdd_sa15 0 ml_sa
+xctrl7 ml7 vbp rst pre predict trip7 cut7 cutb7 vdd_ctrl7 0 ml_ctrl
+xsa7 ml7 vref sae cut7 cutb7 match7 vdd_sa7 0 ml_sa
+xctrl8 ml8 vbp rst pre predict trip8 cut8 cutb8 vdd_ctrl8 0 ml_ctrl
+xsa8 ml8 vref sae cut8 cutb8 match8 vdd_sa8 0 ml_sa
+xctrl15 ml15 vbp rst pre predict trip15 cut15 cutb15 vdd_ctrl15 0 ml_ctrl
+xsa15 ml15 vref sae cut15 cutb15 match15 vdd_sa15 0 ml_sa
 
 * IDLE SLICES
 xslice0 ml0 vref vbp rst pre predict sae match0 trip0 vdd 0 ml_slice

@@ -1,5 +1,6 @@
 set flow_dir [file dirname [file normalize [info script]]]
 set root [file dirname $flow_dir]
+source [file join $root tcl stim.tcl]
 
 # READERS
 
@@ -104,6 +105,68 @@ proc worst_slack {check logs} {
     return [tcl::mathfunc::min {*}$values]
 }
 
+# ACTIVITY
+
+# Transitions per clock period and duty of each MATCH bit when the search
+# table's keys repeat in order, one search a period. The last search wraps
+# round to the first, as in a steady stream of the same keys.
+proc match_activity {entries keys} {
+    set count [llength $keys]
+    if {$count < 2} {
+        error "need at least two keys, got $count"
+    }
+    set vectors {}
+    foreach key $keys {
+        lappend vectors [lmap pattern $entries {tcam::matches $pattern $key}]
+    }
+    set activity {}
+    for {set bit 0} {$bit < [llength $entries]} {incr bit} {
+        set toggles 0
+        set ones 0
+        for {set search 0} {$search < $count} {incr search} {
+            set now [lindex $vectors $search $bit]
+            set before [lindex $vectors [expr {($search + $count - 1) % $count}] $bit]
+            incr ones $now
+            incr toggles [expr {$now != $before}]
+        }
+        lappend activity [list $bit [expr {double($toggles) / $count}] \
+                              [expr {double($ones) / $count}]]
+    }
+    return $activity
+}
+
+# OpenSTA commands that set the activity of every input port
+proc activity_script {activity} {
+    set lines {}
+    lappend lines "set_power_activity -input_ports \[get_ports rst_n\] -activity 0 -duty 1 -clock clk"
+    foreach item $activity {
+        lassign $item bit transitions duty
+        lappend lines [format "set_power_activity -input_ports \[get_ports {match\[%d\]}\] -activity %.6f -duty %.6f -clock clk" \
+                           $bit $transitions $duty]
+    }
+    return "[join $lines \n]\n"
+}
+
+# Encoder power in mW, which must agree with the Total line of report_power
+proc encoder_power {path} {
+    set value [figure_line $path encoder_power_mw]
+    set totals [regexp -all -inline -line {^Total\s+\S+\s+\S+\s+\S+\s+(\S+)} [read_text $path]]
+    if {[llength $totals] != 2} {
+        error "$path holds [expr {[llength $totals] / 2}] Total lines, expected 1"
+    }
+    set reported [lindex $totals 1]
+    if {![string is double -strict $reported] || $reported <= 0} {
+        error "$path: bad Total \"$reported\""
+    }
+    if {abs($reported * 1e3 - $value) > 0.001 + 0.01 * $value} {
+        error "$path: encoder_power_mw $value against a Total of $reported W"
+    }
+    if {$value <= 0} {
+        error "$path: encoder power $value is not positive"
+    }
+    return $value
+}
+
 # FLOW
 
 proc openroad_session {script log args} {
@@ -181,6 +244,23 @@ proc run_flow {} {
         dict set figures ${check}_slack_ns [worst_slack $check $corner_logs]
     }
 
+    # POWER
+    # Typical library and wires, with the search table's MATCH sequence at 200 MHz
+    set table [stim::search_table]
+    set activity [match_activity [dict get $table entries] [dict get $table keys]]
+    set activity_file [file join $work activity.tcl]
+    set channel [open $activity_file w]
+    puts -nonewline $channel [activity_script $activity]
+    close $channel
+    set power_log [file join $work power_tt.log]
+    openroad_session [file join $flow_dir power.tcl] $power_log \
+        FLOW_LIBERTY $libraries/sky130_fd_sc_hd__tt_025C_1v80.lib \
+        FLOW_RC_RULES $rules/rules.openrcx.sky130A.nom.calibre \
+        FLOW_ODB $odb \
+        FLOW_SDC [file join $flow_dir tcam_prienc constraint.sdc] \
+        FLOW_ACTIVITY $activity_file
+    dict set figures encoder_power_mw [encoder_power $power_log]
+
     return $figures
 }
 
@@ -192,7 +272,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 1
     }
     foreach name {violations setup_slack_ns hold_slack_ns
-                  setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns} {
+                  setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns
+                  encoder_power_mw} {
         puts "$name = [dict get $figures $name]"
     }
 }

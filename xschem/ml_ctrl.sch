@@ -14,6 +14,8 @@ C {ipin.sym} -300 -20 0 0 {name=p3 lab=RST}
 C {ipin.sym} -300 20 0 0 {name=p4 lab=PRE}
 C {ipin.sym} -300 60 0 0 {name=p5 lab=PREDICT}
 C {opin.sym} -300 100 0 0 {name=p6 lab=TRIP}
+C {opin.sym} -200 100 0 0 {name=p9 lab=cut}
+C {opin.sym} -200 140 0 0 {name=p10 lab=cutb}
 C {iopin.sym} -300 140 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -300 180 0 0 {name=p8 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MRST L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

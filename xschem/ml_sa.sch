@@ -7,6 +7,8 @@ E {}
 C {ipin.sym} -600 -900 0 0 {name=p1 lab=INP}
 C {ipin.sym} -600 -870 0 0 {name=p2 lab=INN}
 C {ipin.sym} -600 -840 0 0 {name=p3 lab=SAE}
+C {ipin.sym} -500 -840 0 0 {name=p7 lab=CUT}
+C {ipin.sym} -500 -800 0 0 {name=p8 lab=CUTB}
 C {opin.sym} -600 -800 0 0 {name=p4 lab=OUT}
 C {iopin.sym} -600 -760 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -600 -730 0 0 {name=p6 lab=VSS}
@@ -32,7 +34,7 @@ C {lab_pin.sym} -580 -470 0 1 {name=l9 sig_type=std_logic lab=SAE_B}
 C {lab_pin.sym} -580 -500 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -600 -350 0 0 {name=M22
 L=0.15
-W=0.5
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -46,7 +48,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} -580 -380 0 1 {name=l11 sig_type=std_logic lab=SAE_B}
 C {lab_pin.sym} -620 -350 0 0 {name=l12 sig_type=std_logic lab=SAE}
-C {lab_pin.sym} -580 -320 0 1 {name=l13 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -580 -320 0 1 {name=l13 sig_type=std_logic lab=sae_n}
 C {lab_pin.sym} -580 -350 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -500 0 0 {name=M23
 L=0.15
@@ -500,7 +502,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2020 -380 0 1 {name=l111 sig_type=std_logic lab=RESETB_LOW}
 C {lab_pin.sym} 1980 -350 0 0 {name=l112 sig_type=std_logic lab=RESETB}
-C {lab_pin.sym} 2020 -320 0 1 {name=l113 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 -320 0 1 {name=l113 sig_type=std_logic lab=qb_n}
 C {lab_pin.sym} 2020 -350 0 1 {name=l114 sig_type=std_logic lab=VSS}
 T {12 fF load} 2340 -800 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -700 0 0 {name=M19
@@ -539,3 +541,149 @@ C {lab_pin.sym} 2420 -530 0 1 {name=l119 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 2380 -500 0 0 {name=l120 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 2420 -470 0 1 {name=l121 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 -500 0 1 {name=l122 sig_type=std_logic lab=VSS}
+T {SAE held off while the line is cut: the line stays below its trip point, so the latch would only confirm the miss} -660 -260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} -600 -200 0 0 {name=M27
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -580 -230 0 1 {name=l901 sig_type=std_logic lab=sae_n}
+C {lab_pin.sym} -620 -200 0 0 {name=l902 sig_type=std_logic lab=CUTB}
+C {lab_pin.sym} -580 -170 0 1 {name=l903 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -580 -200 0 1 {name=l904 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -200 0 0 {name=M28
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -380 -230 0 1 {name=l905 sig_type=std_logic lab=SAE_B}
+C {lab_pin.sym} -420 -200 0 0 {name=l906 sig_type=std_logic lab=CUTB}
+C {lab_pin.sym} -380 -170 0 1 {name=l907 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -380 -200 0 1 {name=l908 sig_type=std_logic lab=VDD}
+T {a cut line is written as a miss at SAE} 1800 -260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -100 0 0 {name=M29
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 -130 0 1 {name=l909 sig_type=std_logic lab=FORCEB}
+C {lab_pin.sym} 1780 -100 0 0 {name=l910 sig_type=std_logic lab=SAE}
+C {lab_pin.sym} 1820 -70 0 1 {name=l911 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1820 -100 0 1 {name=l912 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -100 0 0 {name=M30
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 -130 0 1 {name=l913 sig_type=std_logic lab=FORCEB}
+C {lab_pin.sym} 1980 -100 0 0 {name=l914 sig_type=std_logic lab=CUT}
+C {lab_pin.sym} 2020 -70 0 1 {name=l915 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 -100 0 1 {name=l916 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 50 0 0 {name=M31
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 20 0 1 {name=l917 sig_type=std_logic lab=FORCEB}
+C {lab_pin.sym} 1780 50 0 0 {name=l918 sig_type=std_logic lab=SAE}
+C {lab_pin.sym} 1820 80 0 1 {name=l919 sig_type=std_logic lab=frc_n}
+C {lab_pin.sym} 1820 50 0 1 {name=l920 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 50 0 0 {name=M32
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 20 0 1 {name=l921 sig_type=std_logic lab=frc_n}
+C {lab_pin.sym} 1980 50 0 0 {name=l922 sig_type=std_logic lab=CUT}
+C {lab_pin.sym} 2020 80 0 1 {name=l923 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 50 0 1 {name=l924 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -350 0 0 {name=M33
+L=0.15
+W=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 -380 0 1 {name=l925 sig_type=std_logic lab=qb_n}
+C {lab_pin.sym} 2180 -350 0 0 {name=l926 sig_type=std_logic lab=FORCEB}
+C {lab_pin.sym} 2220 -320 0 1 {name=l927 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 -350 0 1 {name=l928 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -100 0 0 {name=M34
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 -130 0 1 {name=l929 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 2180 -100 0 0 {name=l930 sig_type=std_logic lab=FORCEB}
+C {lab_pin.sym} 2220 -70 0 1 {name=l931 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2220 -100 0 1 {name=l932 sig_type=std_logic lab=VDD}

@@ -24,6 +24,10 @@ C {lab_pin.sym} 100 0 0 0 {name=l5 lab=PREDICT}
 C {lab_pin.sym} 100 20 0 0 {name=l6 lab=TRIP}
 C {lab_pin.sym} 100 40 0 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 100 60 0 0 {name=l8 lab=VSS}
+C {lab_pin.sym} 300 0 0 1 {name=l15 lab=cut}
+C {lab_pin.sym} 300 20 0 1 {name=l16 lab=cutb}
+C {lab_pin.sym} 170 350 0 0 {name=l17 lab=cut}
+C {lab_pin.sym} 230 350 0 0 {name=l18 lab=cutb}
 C {ml_sa.sym} 200 300 0 0 {name=x2}
 C {lab_pin.sym} 120 270 0 0 {name=l9 lab=ML}
 C {lab_pin.sym} 120 290 0 0 {name=l10 lab=VREF}
