@@ -155,7 +155,7 @@ proc encoder_power {path} {
         error "$path holds [expr {[llength $totals] / 2}] Total lines, expected 1"
     }
     set reported [lindex $totals 1]
-    if {![string is double -strict $reported] || $reported <= 0} {
+    if {![regexp {^[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$} $reported] || $reported <= 0} {
         error "$path: bad Total \"$reported\""
     }
     if {abs($reported * 1e3 - $value) > 0.001 + 0.01 * $value} {
@@ -165,6 +165,17 @@ proc encoder_power {path} {
         error "$path: encoder power $value is not positive"
     }
     return $value
+}
+
+# Power of the whole IP: the search bench's macro at tt plus the encoder.
+# Under signoff the search bench has run before this command, in the run
+# folder beside this one.
+proc ip_power {search_log encoder_mw} {
+    set macro [figure_line $search_log power_mw]
+    if {$macro <= 0} {
+        error "$search_log: macro power $macro is not positive"
+    }
+    expr {$macro + $encoder_mw}
 }
 
 # FLOW
@@ -261,6 +272,11 @@ proc run_flow {} {
         FLOW_ACTIVITY $activity_file
     dict set figures encoder_power_mw [encoder_power $power_log]
 
+    if {[info exists env(SIGNOFF_DIR)]} {
+        set search_log [file join $env(SIGNOFF_DIR) .. .. search tt post.log]
+        dict set figures ip_power_mw [ip_power $search_log [dict get $figures encoder_power_mw]]
+    }
+
     return $figures
 }
 
@@ -273,7 +289,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     foreach name {violations setup_slack_ns hold_slack_ns
                   setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns
-                  encoder_power_mw} {
-        puts "$name = [dict get $figures $name]"
+                  encoder_power_mw ip_power_mw} {
+        if {[dict exists $figures $name]} {
+            puts "$name = [dict get $figures $name]"
+        }
     }
 }

@@ -128,10 +128,13 @@ proc storage_correct {levels entries vdd} {
 
 # MAIN
 
-proc main {} {
+proc main {arguments} {
+    if {[llength $arguments] > 1} {
+        return -code error "usage: tclsh tcl/search_post.tcl ?TABLE_FILE?"
+    }
     set directory [setting SIGNOFF_DIR]
     set vdd [supply]
-    set table [stim::search_table]
+    set table [stim::search_table {*}$arguments]
 
     set wave [wave::read [file join $directory search.dat]]
     if {[dict get $wave scale] ne "time"} {
@@ -167,7 +170,7 @@ proc main {} {
     puts [format "cpu_s = %.2f" $cpu]
 }
 
-if {[catch main message]} {
+if {[catch {main $argv} message]} {
     puts stderr "search_post: $message"
     exit 1
 }

@@ -112,4 +112,68 @@ test flow-23 {one corner log missing its figure} -body {
     worst_slack hold [list [case flow_timing_slow.txt] [case flow_timing_no_hold.txt]]
 } -returnCodes error -match glob -result {*holds 0 lines of hold_slack_ns, expected 1}
 
+# MATCH ACTIVITY
+
+test flow-24 {toggles per period and duty of each bit, the last search wrapping to the first} -body {
+    lmap item [match_activity {1x x1} {10 10 01}] {
+        lassign $item bit transitions duty
+        format "%d %.4f %.4f" $bit $transitions $duty
+    }
+} -result {{0 0.6667 0.6667} {1 0.6667 0.3333}}
+
+test flow-25 {a key held for every search gives no toggles} -body {
+    lmap item [match_activity {1x x1 00} {11 11 11 11}] {
+        lassign $item bit transitions duty
+        format "%d %.2f %.2f" $bit $transitions $duty
+    }
+} -result {{0 0.00 1.00} {1 0.00 1.00} {2 0.00 0.00}}
+
+test flow-26 {one key is no sequence} -body {
+    match_activity {1x x1} {10}
+} -returnCodes error -result {need at least two keys, got 1}
+
+test flow-27 {activity commands name each MATCH bit and hold the reset} -body {
+    split [string trim [activity_script {{0 0.5 0.25} {3 0.125 1}}]] \n
+} -result {{set_power_activity -input_ports [get_ports rst_n] -activity 0 -duty 1 -clock clk} {set_power_activity -input_ports [get_ports {match[0]}] -activity 0.500000 -duty 0.250000 -clock clk} {set_power_activity -input_ports [get_ports {match[3]}] -activity 0.125000 -duty 1.000000 -clock clk}}
+
+# ENCODER POWER
+
+test flow-28 {power in mW agreeing with the Total line} -body {
+    encoder_power [case flow_power_known.txt]
+} -result 0.2932
+
+test flow-29 {figure printed in W units disagrees with the Total line} -body {
+    encoder_power [case flow_power_watts.txt]
+} -returnCodes error -match glob -result {*encoder_power_mw 293.2000 against a Total of 2.93e-04 W}
+
+test flow-30 {report without its Total line} -body {
+    encoder_power [case flow_power_no_total.txt]
+} -returnCodes error -match glob -result {*holds 0 Total lines, expected 1}
+
+test flow-31 {session that never printed the figure} -body {
+    encoder_power [case flow_power_no_figure.txt]
+} -returnCodes error -match glob -result {*holds 0 lines of encoder_power_mw, expected 1}
+
+test flow-32 {Total that is not a number} -body {
+    encoder_power [case flow_power_garbled.txt]
+} -returnCodes error -match glob -result {*bad Total "-nan"}
+
+test flow-33 {missing session log} -body {
+    encoder_power [case flow_power_absent.txt]
+} -returnCodes error -match glob -result {cannot read *flow_power_absent.txt}
+
+# IP POWER
+
+test flow-34 {macro and encoder add up} -body {
+    format %.4f [ip_power [case flow_search_post.txt] 0.2932]
+} -result 2.7444
+
+test flow-35 {a search run that drew nothing} -body {
+    ip_power [case flow_search_post_zero.txt] 0.2932
+} -returnCodes error -match glob -result {*macro power 0.0000 is not positive}
+
+test flow-36 {no search run beside the flow} -body {
+    ip_power [case flow_search_absent.txt] 0.2932
+} -returnCodes error -match glob -result {cannot read *flow_search_absent.txt}
+
 cleanupTests
