@@ -26,7 +26,7 @@ set size(MBP2)  {0.84 0.15 1}
 set size(MBN1)  {0.84 0.15 1}
 set size(MBN2)  {0.84 0.15 1}
 set size(M21)   {1    0.15 1}
-set size(M22)   {0.5  0.15 1}
+set size(M22)   {1    0.15 1}
 set size(M23)   {2.5  0.15 2}
 set size(M24)   {1.25 0.15 1}
 set size(M7)    {0.42 0.15 1}
@@ -54,6 +54,14 @@ set size(M17)   {1.5  0.15 1}
 set size(M18)   {1.5  0.15 1}
 set size(M19)   {3    0.15 2}
 set size(M20)   {1.5  0.15 1}
+set size(M27)   {1    0.15 1}
+set size(M28)   {0.42 0.15 1}
+set size(M29)   {0.42 0.15 1}
+set size(M30)   {0.42 0.15 1}
+set size(M31)   {0.5  0.15 1}
+set size(M32)   {0.5  0.15 1}
+set size(M33)   {1.5  0.15 1}
+set size(M34)   {1    0.15 1}
 set size(DUMMYL) $size(M1A)
 set size(DUMMYR) $size(M1A)
 
@@ -86,7 +94,9 @@ array set device {
     MBN1  {nfet cutb PREDICT nd}
     MBN2  {nfet nd cut VSS}
     M21   {pfet SAE_B SAE VDD}
-    M22   {nfet SAE_B SAE VSS}
+    M22   {nfet SAE_B SAE sae_n}
+    M27   {nfet sae_n cutb VSS}
+    M28   {pfet SAE_B cutb VDD}
     M23   {pfet SAE_LOCAL SAE_B VDD}
     M24   {nfet SAE_LOCAL SAE_B VSS}
     M7    {pfet DP SAE_LOCAL VDD}
@@ -111,9 +121,15 @@ array set device {
     M15   {pfet QB RESETB VDD}
     M16   {pfet QB Q VDD}
     M17   {nfet QB Q RESETB_LOW}
-    M18   {nfet RESETB_LOW RESETB VSS}
+    M18   {nfet RESETB_LOW RESETB qb_n}
+    M33   {nfet qb_n FORCEB VSS}
+    M34   {pfet QB FORCEB VDD}
     M19   {pfet MATCH QB VDD}
     M20   {nfet MATCH QB VSS}
+    M29   {pfet FORCEB SAE VDD}
+    M30   {pfet FORCEB cut VDD}
+    M31   {nfet FORCEB SAE frc_n}
+    M32   {nfet frc_n cut VSS}
     DUMMYL {lvt VSS VSS VSS}
     DUMMYR {lvt VSS VSS VSS}
 }
@@ -138,17 +154,21 @@ set clusters {
         {MSN2* MSN1* MCN1 MCN2 MBN2* MBN1* MWN2* MWN1*}
         {MSP2* MSP1 MCP1* MCP2 MBP2* MBP1 MWP2* MWP1}
     }
+    force {
+        {M32* M31*}
+        {M30* M29}
+    }
     input {
-        {M22* M24* M25 M0_1* DUMMYL M1A* M2A M2B* M1B DUMMYR M0_2 M26}
-        {M21* M23_1* M23_2 .   .      .    M8  M7*  .   .      .    .}
+        {M27* M22* M24* M25 M0_1* DUMMYL M1A* M2A M2B* M1B DUMMYR M0_2 M26}
+        {M28* M21  M23_1* M23_2 .   .      .    M8  M7*  .   .      .    .}
     }
     latch {
         {M4_1 M3_1* M3_2 M4_2*}
         {M6 M5* M9 M10*}
     }
     output {
-        {M13 M14 M18* M17*}
-        {M12* M11 M15* M16}
+        {M13 M14 M33* M18* M17*}
+        {M12* M11 M34* M15 M16*}
     }
     buffer {
         {M20* .}
@@ -162,14 +182,12 @@ set rows {lower upper}
 array set track {
     RST        0
     cut        0
-    PRE        0
     SAE_B      0
     VREF       0
     RESETB     0
     MATCH      0
     TRIP       1
     cutb       1
-    SAE        1
     DN         1
     Q          1
     ML         2
@@ -177,14 +195,21 @@ array set track {
     src        3
     clrb       3
     setb       3
+    PRE        3
     DP         3
     QB         3
     VBP        4
     PREDICT    4
+    SAE        4
     TAIL       4
     swb        5
     SAE_LOCAL  5
+    FORCEB     5
 }
+
+# Nets lifted to metal3 over their own track between two groups of stubs. FORCEB runs from the
+# SAE buffer to the output NANDs, past the input pair where every track is taken.
+set lifted {FORCEB}
 
 # Ports in the schematic's order, and the nets that run straight across the slice on metal4 at x.
 set ports {ML VREF VBP RST PRE PREDICT SAE MATCH TRIP VDD VSS}
@@ -195,8 +220,8 @@ array set bus_x {
     PREDICT 13.8
     PRE     18.0
     SAE     19.4
-    VREF    27.575
-    VDD     35.0
+    VREF    30.99
+    VDD     38.415
 }
 
 # GRID
@@ -786,11 +811,34 @@ foreach net [array names bus_x] {
 }
 dict lappend extent ML 0.2
 dict lappend extent MATCH [expr {$cell_right - 0.2}]
+
+# A lifted net is split at the widest gap between its stubs, and each group gets a via2 0.5 um
+# inwards of its last stub.
+set lifts {}
+set groups [dict create]
+foreach net $lifted {
+    set xs [lsort -real [dict get $extent $net]]
+    set split 1
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        if {[lindex $xs $i] - [lindex $xs [expr {$i - 1}]] > [lindex $xs $split] - [lindex $xs [expr {$split - 1}]]} {
+            set split $i
+        }
+    }
+    set west [expr {[lindex $xs [expr {$split - 1}]] + 0.5}]
+    set east [expr {[lindex $xs $split] - 0.5}]
+    lappend lifts [list $net $west $east]
+    dict lappend extent $net $west $east
+    dict set groups $net [list [list {*}[lrange $xs 0 [expr {$split - 1}]] $west] [list $east {*}[lrange $xs $split end]]]
+}
+
 set spans {}
 dict for {net xs} $extent {
-    set x1 [expr {max(0, [tcl::mathfunc::min {*}$xs] - 0.2)}]
-    set x2 [expr {min($cell_right, [tcl::mathfunc::max {*}$xs] + 0.2)}]
-    lappend spans [list $net $track($net) $x1 $x2]
+    set runs [expr {[dict exists $groups $net] ? [dict get $groups $net] : [list $xs]}]
+    foreach run $runs {
+        set x1 [expr {max(0, [tcl::mathfunc::min {*}$run] - 0.2)}]
+        set x2 [expr {min($cell_right, [tcl::mathfunc::max {*}$run] + 0.2)}]
+        lappend spans [list $net $track($net) $x1 $x2]
+    }
 }
 foreach a $spans {
     foreach b $spans {
@@ -798,6 +846,22 @@ foreach a $spans {
         lassign $b net_b track_b b1 b2
         if {$net_a < $net_b && $track_a == $track_b && $a1 < $b2 + 0.2 && $b1 < $a2 + 0.2} {
             lappend conflicts "tracks of $net_a and $net_b"
+        }
+    }
+}
+
+# A lifted net's metal3 clears the metal3 pads of the bus lines.
+foreach lift $lifts {
+    lassign $lift net west east
+    set y [track_y $net]
+    foreach {bus x} [array get bus_x] {
+        if {$bus in {VSS VDD}} {
+            continue
+        }
+        lassign [gap [list [expr {$west - 0.2}] [expr {$y - 0.2}] [expr {$east + 0.2}] [expr {$y + 0.2}]] \
+            [list [expr {$x - 0.25}] [expr {[track_y $bus] - 0.25}] [expr {$x + 0.25}] [expr {[track_y $bus] + 0.25}]]] dx dy
+        if {$dx < 0.3 && $dy < 0.3} {
+            lappend conflicts "metal3 of $net and bus line $bus"
         }
     }
 }
@@ -903,11 +967,28 @@ foreach span $spans {
     lassign $span net t x1 x2
     set y [track_y $net]
     paint_box metal2 $x1 [expr {$y - 0.07}] $x2 [expr {$y + 0.07}]
-    set xs [lsort -real [dict get $extent $net]]
+    set xs {}
+    foreach x [lsort -real [dict get $extent $net]] {
+        if {$x > $x1 && $x < $x2} {
+            lappend xs $x
+        }
+    }
     foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
         if {$b - $a < 0.6} {
             paint_box metal2 $a [expr {$y - 0.13}] $b [expr {$y + 0.13}]
         }
+    }
+}
+
+# METAL3
+foreach lift $lifts {
+    lassign $lift net west east
+    set y [track_y $net]
+    paint_box metal3 $west [expr {$y - 0.15}] $east [expr {$y + 0.15}]
+    foreach x [list $west $east] {
+        paint_box metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+        paint_box via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+        paint_box metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     }
 }
 
