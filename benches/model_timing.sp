@@ -1,6 +1,7 @@
 daematchsense model block run: timing_gen strobes, replica line and sense delay against line level
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include $ROOT/spice/tcam_row.spice
 .include $ROOT/spice/replica_row.spice
 
 * SOLVER
@@ -15,10 +16,12 @@ xcvref vref 0 sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=1 m=1
 
 * CLOCK
 * Rising edges at 5, 10, 15 and 20 ns. The third search is high for 1 ns
-* alone, so that CLK falls before PREDICT and SAE waits for the strobe.
+* alone, so that CLK falls before PREDICT and SAE waits for the strobe. The
+* last is high for 4 ns, so that CLK falls after PREDICT even at ss_cold and
+* SAE follows CLK.
 vclk clk_src 0 PWL(0 0 4.95n 0 5.05n {vdd} 7.45n {vdd} 7.55n 0 9.95n 0 10.05n {vdd}
 + 12.45n {vdd} 12.55n 0 14.95n 0 15.05n {vdd} 15.95n {vdd} 16.05n 0 19.95n 0
-+ 20.05n {vdd} 22.45n {vdd} 22.55n 0)
++ 20.05n {vdd} 23.95n {vdd} 24.05n 0)
 rclk clk_src clk 200
 
 * TIMING, BIAS AND REPLICA
@@ -35,6 +38,89 @@ cpredict predict 0 12f
 csae sae 0 12f
 cvbp vbp 0 12f
 ctrip trip_rep 0 3f
+
+* RISING LINE
+* A matched row (line M of the slice table under its own key) charges from
+* its own slice, so that the level at which a rising line's TRIP falls can
+* be read. RST, PRE and VBP reach it through unity-gain copies, which keep
+* its load off the strobe and bias nets, and its PREDICT and SAE are tied low.
+erstrise rst_rise 0 rst 0 1
+eprerise pre_rise 0 pre 0 1
+evbprise vbp_rise 0 vbp 0 1
+xslicerise ml_rise vref vbp_rise rst_rise pre_rise 0 0 match_rise trip_rise vdd 0 ml_slice
+xrise 0 ml_rise
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd 0 vdd 0 0 0 vdd vdd vdd 0 0 vdd 0 vdd vdd vdd
++ 0 vdd 0 vdd vdd vdd 0 0 0 vdd vdd 0 vdd 0 0 0
++ vdd 0 tcam_row
+* The storage nodes are held, as in the line run
+vrisehold1 xrise.xcell0.qx 0 {vdd}
+vrisehold2 xrise.xcell0.qxb 0 0
+vrisehold3 xrise.xcell0.qy 0 0
+vrisehold4 xrise.xcell0.qyb 0 {vdd}
+vrisehold5 xrise.xcell1.qx 0 0
+vrisehold6 xrise.xcell1.qxb 0 {vdd}
+vrisehold7 xrise.xcell1.qy 0 {vdd}
+vrisehold8 xrise.xcell1.qyb 0 0
+vrisehold9 xrise.xcell2.qx 0 {vdd}
+vrisehold10 xrise.xcell2.qxb 0 0
+vrisehold11 xrise.xcell2.qy 0 0
+vrisehold12 xrise.xcell2.qyb 0 {vdd}
+vrisehold13 xrise.xcell3.qx 0 0
+vrisehold14 xrise.xcell3.qxb 0 {vdd}
+vrisehold15 xrise.xcell3.qy 0 {vdd}
+vrisehold16 xrise.xcell3.qyb 0 0
+vrisehold17 xrise.xcell4.qx 0 0
+vrisehold18 xrise.xcell4.qxb 0 {vdd}
+vrisehold19 xrise.xcell4.qy 0 {vdd}
+vrisehold20 xrise.xcell4.qyb 0 0
+vrisehold21 xrise.xcell5.qx 0 0
+vrisehold22 xrise.xcell5.qxb 0 {vdd}
+vrisehold23 xrise.xcell5.qy 0 {vdd}
+vrisehold24 xrise.xcell5.qyb 0 0
+vrisehold25 xrise.xcell6.qx 0 {vdd}
+vrisehold26 xrise.xcell6.qxb 0 0
+vrisehold27 xrise.xcell6.qy 0 0
+vrisehold28 xrise.xcell6.qyb 0 {vdd}
+vrisehold29 xrise.xcell7.qx 0 {vdd}
+vrisehold30 xrise.xcell7.qxb 0 0
+vrisehold31 xrise.xcell7.qy 0 0
+vrisehold32 xrise.xcell7.qyb 0 {vdd}
+vrisehold33 xrise.xcell8.qx 0 {vdd}
+vrisehold34 xrise.xcell8.qxb 0 0
+vrisehold35 xrise.xcell8.qy 0 0
+vrisehold36 xrise.xcell8.qyb 0 {vdd}
+vrisehold37 xrise.xcell9.qx 0 0
+vrisehold38 xrise.xcell9.qxb 0 {vdd}
+vrisehold39 xrise.xcell9.qy 0 {vdd}
+vrisehold40 xrise.xcell9.qyb 0 0
+vrisehold41 xrise.xcell10.qx 0 0
+vrisehold42 xrise.xcell10.qxb 0 {vdd}
+vrisehold43 xrise.xcell10.qy 0 {vdd}
+vrisehold44 xrise.xcell10.qyb 0 0
+vrisehold45 xrise.xcell11.qx 0 {vdd}
+vrisehold46 xrise.xcell11.qxb 0 0
+vrisehold47 xrise.xcell11.qy 0 0
+vrisehold48 xrise.xcell11.qyb 0 {vdd}
+vrisehold49 xrise.xcell12.qx 0 0
+vrisehold50 xrise.xcell12.qxb 0 {vdd}
+vrisehold51 xrise.xcell12.qy 0 {vdd}
+vrisehold52 xrise.xcell12.qyb 0 0
+vrisehold53 xrise.xcell13.qx 0 {vdd}
+vrisehold54 xrise.xcell13.qxb 0 0
+vrisehold55 xrise.xcell13.qy 0 0
+vrisehold56 xrise.xcell13.qyb 0 {vdd}
+vrisehold57 xrise.xcell14.qx 0 {vdd}
+vrisehold58 xrise.xcell14.qxb 0 0
+vrisehold59 xrise.xcell14.qy 0 0
+vrisehold60 xrise.xcell14.qyb 0 {vdd}
+vrisehold61 xrise.xcell15.qx 0 {vdd}
+vrisehold62 xrise.xcell15.qxb 0 0
+vrisehold63 xrise.xcell15.qy 0 0
+vrisehold64 xrise.xcell15.qyb 0 {vdd}
 
 * SENSE SLICES
 * Sixteen slices load the strobes as the macro's do. Each line is held through
@@ -108,16 +194,18 @@ cmatch15 match15 0 11.7f
 
 * The operating point is solved, so VBP starts settled. Search 0 clears
 * every latch and only searches 1 to 3 are measured.
-.tran 10p 25n
+.tran 10p 27n
 
 .control
 set num_threads=1
 save v(clk) v(rst) v(pre) v(predict) v(sae) v(ml_rep) v(trip_rep) v(vref) v(xslicerep.$SWITCH) v(xslice7.$SWITCH)
+save v(ml_rise) v(trip_rise)
+save v(trip0) v(trip1) v(trip2) v(trip3) v(trip4) v(trip5) v(trip6) v(trip7) v(trip8) v(trip9) v(trip10) v(trip11) v(trip12) v(trip13) v(trip14) v(trip15)
 save v(ml0) v(ml1) v(ml2) v(ml3) v(ml4) v(ml5) v(ml6) v(ml7) v(ml8) v(ml9) v(ml10) v(ml11) v(ml12) v(ml13) v(ml14) v(ml15)
 save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata timing.dat v(clk) v(rst) v(pre) v(predict) v(sae) v(ml_rep) v(trip_rep) v(vref) v(xslicerep.$SWITCH) v(xslice7.$SWITCH) v(ml0) v(ml1) v(ml2) v(ml3) v(ml4) v(ml5) v(ml6) v(ml7) v(ml8) v(ml9) v(ml10) v(ml11) v(ml12) v(ml13) v(ml14) v(ml15) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
+wrdata timing.dat v(clk) v(rst) v(pre) v(predict) v(sae) v(ml_rep) v(trip_rep) v(vref) v(xslicerep.$SWITCH) v(xslice7.$SWITCH) v(ml0) v(ml1) v(ml2) v(ml3) v(ml4) v(ml5) v(ml6) v(ml7) v(ml8) v(ml9) v(ml10) v(ml11) v(ml12) v(ml13) v(ml14) v(ml15) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(ml_rise) v(trip_rise) v(trip0) v(trip1) v(trip2) v(trip3) v(trip4) v(trip5) v(trip6) v(trip7) v(trip8) v(trip9) v(trip10) v(trip11) v(trip12) v(trip13) v(trip14) v(trip15)
 .endc
 .end

@@ -36,6 +36,7 @@ module tcam_model (
     real clock_period;
     real clock_duty;
     real trip_v;           // trip inverter threshold, V
+    real trip_fall_v;      // level at which a rising line's TRIP falls, V
     real t_reset_rise;
     real reset_tau;        // line discharge through the reset device
     real t_source_on;
@@ -43,12 +44,14 @@ module tcam_model (
     real d_cut;            // PREDICT to the source switch off
     real d_sae_clock;      // CLK falling to SAE
     real d_sae_predict;    // PREDICT to SAE, when CLK fell first
+    real d_miss_sae;       // SAE to MATCH falling on a cut line
+    real d_miss_cut;       // cut to MATCH falling, when SAE came first
     real sense_rise_a, sense_rise_b;  // SAE to MATCH: a + b ln(1 V / |dV|)
     real sense_fall_a, sense_fall_b;
 
     // MISMATCH OF EACH LINE AND OF THE REPLICA
     real offset [16];      // sense offset added to VREF, V
-    real trip [16];        // V
+    real trip [16];        // level of the cut test, V
     real source_scale [16];
     real replica_trip;
     real replica_scale;
@@ -78,7 +81,7 @@ module tcam_model (
 
     // PARAMETER FILE
 
-    localparam int SCALARS = 16;
+    localparam int SCALARS = 19;
     localparam int TABLES = 7;
     logic [SCALARS-1:0] scalar_seen;
     logic [MAX_POINTS-1:0] table_seen [TABLES];
@@ -125,7 +128,7 @@ module tcam_model (
         check();
         step = vdd / (points - 1);
         for (int r = 0; r < 16; r++)
-            trip[r] = trip_v;
+            trip[r] = trip_fall_v;
         replica_trip = trip_v;
     endtask
 
@@ -162,6 +165,9 @@ module tcam_model (
         else if (name == "sense_rise_b") begin k = 13; sense_rise_b = value; end
         else if (name == "sense_fall_a") begin k = 14; sense_fall_a = value; end
         else if (name == "sense_fall_b") begin k = 15; sense_fall_b = value; end
+        else if (name == "trip_fall_v") begin k = 16; trip_fall_v = value; end
+        else if (name == "d_miss_sae") begin k = 17; d_miss_sae = value; end
+        else if (name == "d_miss_cut") begin k = 18; d_miss_cut = value; end
         else $fatal(1, "tcam_model: unknown parameter %s", name);
         scalar_seen[k] = 1'b1;
     endtask
@@ -172,7 +178,7 @@ module tcam_model (
             $fatal(1, "tcam_model: tables need at least 3 points, got %0d", points);
         for (int k = 0; k < SCALARS; k++)
             if (!scalar_seen[k])
-                $fatal(1, "tcam_model: scalar parameter %0d of 16 is missing", k);
+                $fatal(1, "tcam_model: scalar parameter %0d of %0d is missing", k, SCALARS);
         for (int k = 0; k < TABLES; k++)
             for (int p = 0; p < points; p++)
                 if (!table_seen[k][p])
@@ -283,6 +289,15 @@ module tcam_model (
         crossing = (v >= replica_trip) ? used : -1.0;
     endtask
 
+    // A cut line's sense amplifier never fires. Its latch is written low once
+    // both SAE and the cut have come, each through its own path.
+    function automatic real forced_miss_time(input real sae);
+        real by_sae, by_cut;
+        by_sae = sae + d_miss_sae;
+        by_cut = last_predict + d_cut + d_miss_cut;
+        return (by_sae > by_cut) ? by_sae : by_cut;
+    endfunction
+
     function automatic real sense_delay(input real difference);
         real size;
         size = $abs(difference);
@@ -366,17 +381,20 @@ module tcam_model (
             now = t_source_on;
             cut[r] = 1'b0;
 
-            // Predict cut
+            // Predict cut, against the level at which TRIP falls behind a rising line
             move(r, v, now, last_predict);
             cut[r] = v < trip[r];
 
-            // Sense decision
+            // Sense decision, or the forced miss of a cut line
             move(r, v, now, sae);
             difference = v - (vref + offset[r]);
-            decision = difference > 0.0;
+            decision = !cut[r] && difference > 0.0;
             fall_delay[r] = -1.0;
             if (decision != match[r]) begin
-                delay = sae + sense_delay(difference);
+                if (cut[r])
+                    delay = forced_miss_time(sae);
+                else
+                    delay = sae + sense_delay(difference);
                 if (!decision)
                     fall_delay[r] = delay - clock_duty * clock_period;
                 match[r] <= #(delay * 1.0e12) decision;

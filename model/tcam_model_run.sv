@@ -25,6 +25,7 @@ module tcam_model_run;
     int    searches = 10000;
     real   offset_scale = 1.0;
     real   sigma_offset = 0.0, sigma_trip = 0.0, sigma_source = 0.0;  // V, V, relative
+    real   offset_mean = 0.0;  // V, added to every line's offset and never scaled
 
     // TERNARY REFERENCE
 
@@ -151,6 +152,7 @@ module tcam_model_run;
         void'($value$plusargs("searches=%d", searches));
         void'($value$plusargs("offset_scale=%g", offset_scale));
         void'($value$plusargs("sigma_offset=%g", sigma_offset));
+        void'($value$plusargs("offset_mean=%g", offset_mean));
         void'($value$plusargs("sigma_trip=%g", sigma_trip));
         void'($value$plusargs("sigma_source=%g", sigma_source));
 
@@ -230,8 +232,8 @@ module tcam_model_run;
 
     task automatic draw_mismatch();
         for (int r = 0; r < 16; r++) begin
-            model.offset[r] = offset_scale * sigma_offset * normal();
-            model.trip[r] = model.trip_v + offset_scale * sigma_trip * normal();
+            model.offset[r] = offset_mean + offset_scale * sigma_offset * normal();
+            model.trip[r] = model.trip_fall_v + offset_scale * sigma_trip * normal();
             model.source_scale[r] = 1.0 + offset_scale * sigma_source * normal();
         end
         model.replica_trip = model.trip_v + offset_scale * sigma_trip * normal();

@@ -197,8 +197,9 @@ proc main {part} {
     set period [dict get $model_stim::timing clock_period]
     set scalars [dict create vdd $vdd vref [expr {$vdd / 2}] clock_period $period \
                      clock_duty [dict get $model_stim::timing clock_duty] trip_v $trip]
-    foreach name {t_reset_rise reset_tau t_source_on d_predict d_cut d_sae_clock d_sae_predict
-                  sense_rise_a sense_rise_b sense_fall_a sense_fall_b} {
+    foreach name {trip_fall_v t_reset_rise reset_tau t_source_on d_predict d_cut d_sae_clock
+                  d_sae_predict d_miss_sae d_miss_cut sense_rise_a sense_rise_b sense_fall_a
+                  sense_fall_b} {
         dict set scalars $name [dict get $timing $name]
     }
     set tables [model_blocks::tables $dc $ac $vdd $table_points]
@@ -209,6 +210,7 @@ proc main {part} {
     set middle [expr {($table_points - 1) / 2}]
     set figures [list \
         trip_v [format %.4f $trip] \
+        trip_fall_v [format %.4f [dict get $scalars trip_fall_v]] \
         source_ua [format %.2f [expr {1e6 * $source}]] \
         stack_half_vdd_ua [format %.2f [expr {1e6 * [lindex [dict get $tables i_stack] $middle]}]] \
         leak_half_vdd_na [format %.4f [expr {-1e9 * [lindex [dict get $tables i_leak] $middle]}]] \
@@ -218,7 +220,12 @@ proc main {part} {
         predict_delay_ns [format %.4f [expr {1e9 * [dict get $scalars d_predict]}]] \
         cut_delay_ns [format %.4f [expr {1e9 * [dict get $scalars d_cut]}]] \
         sae_clock_ns [format %.4f [expr {1e9 * [dict get $scalars d_sae_clock]}]] \
-        sae_predict_ns [format %.4f [expr {1e9 * [dict get $scalars d_sae_predict]}]]]
+        sae_predict_ns [format %.4f [expr {1e9 * [dict get $scalars d_sae_predict]}]] \
+        miss_sae_ns [format %.4f [expr {1e9 * [dict get $scalars d_miss_sae]}]] \
+        miss_cut_ns [format %.4f [expr {1e9 * [dict get $scalars d_miss_cut]}]] \
+        sense_fall_points [dict get $timing sense_fall_points] \
+        miss_points [dict get $timing miss_points] \
+        undecided_lines [dict get $timing undecided_lines]]
 
     if {$part eq "random"} {
         # Random tables, with the parameters of this run's own block runs

@@ -1,11 +1,19 @@
 namespace eval model_blocks {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # Rising edges of benches/model_timing.sp. Search 0 only clears the
-    # latches, and search 2 is high for 1 ns so that SAE waits for PREDICT.
+    # Rising edges of benches/model_timing.sp and the end of its run. Search 0
+    # only clears the latches. Search 2 is high for 1 ns, so that SAE waits for
+    # PREDICT, and search 3 is high for 4 ns, so that SAE follows CLK.
     variable timing_edges {5e-9 10e-9 15e-9 20e-9}
+    variable timing_stop 27e-9
     variable clock_period 5e-9
     variable early_search 2
+    variable clock_search 3
+
+    # A held line whose TRIP sits between these shares of vdd at PREDICT may
+    # or may not have set its predict latch, so it is left out of every fit
+    variable trip_low 0.2
+    variable trip_high 0.8
 
     # The source switch's gate inside a slice, which an extracted slice names
     # x1_swb instead of x1.swb
@@ -167,22 +175,55 @@ proc model_blocks::Cross {wave name level direction after until what} {
     return $time
 }
 
-# Strobe delays, reset and sense delays from timing.dat, with trip the
-# replica slice's static trip point from the line run
+# Mean of a list of numbers
+proc model_blocks::Mean {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    expr {$sum / [llength $values]}
+}
+
+# Whether held line r set its predict latch, from its TRIP at PREDICT: 1 for
+# cut, 0 for kept, or an empty string where TRIP is too near the middle
+proc model_blocks::cut_state {wave r predict vdd} {
+    variable trip_low
+    variable trip_high
+    set level [expr {[wave::value $wave v(trip$r) $predict] / $vdd}]
+    if {$level >= $trip_high} {
+        return 1
+    }
+    if {$level <= $trip_low} {
+        return 0
+    }
+    return {}
+}
+
+# Strobe delays, reset, trip lag and sense delays from timing.dat, with trip
+# the replica slice's static trip point from the line run
 proc model_blocks::timing {path vdd trip} {
     variable timing_edges
+    variable timing_stop
     variable clock_period
     variable early_search
+    variable clock_search
     variable switch_node
     set wave [wave::read $path]
     set half [expr {$vdd / 2}]
     set figures [dict create]
     set rise_pairs {}
     set fall_pairs {}
+    set miss_sae {}
+    set miss_predict {}
+    set undecided 0
 
     for {set k 1} {$k < [llength $timing_edges]} {incr k} {
         set nominal [lindex $timing_edges $k]
-        set end [expr {$nominal + $clock_period}]
+        if {$k + 1 < [llength $timing_edges]} {
+            set end [lindex $timing_edges $k+1]
+        } else {
+            set end $timing_stop
+        }
         set what "search $k"
         set rise [Cross $wave v(clk) $half rise [expr {$nominal - $clock_period / 4}] \
                       [expr {$nominal + $clock_period / 4}] $what]
@@ -210,24 +251,50 @@ proc model_blocks::timing {path vdd trip} {
                 return -code error "$what: CLK falls after PREDICT"
             }
             dict lappend figures d_sae_predict [expr {$sae - $predict}]
-        } else {
+        }
+        if {$k == $clock_search} {
             if {$fall < $predict} {
                 return -code error "$what: CLK falls before PREDICT"
             }
             dict lappend figures d_sae_clock [expr {$sae - $fall}]
         }
 
-        # Slice 7 sits 700 mV below VREF in searches 1 and 3 and is cut
+        # The level at which the matched row's TRIP falls, behind its line
+        set tripped [Cross $wave v(trip_rise) $half fall $on $end "$what TRIP of the rising line"]
+        dict lappend figures trip_fall_v [wave::value $wave v(ml_rise) $tripped]
+
+        # Slice 7 sits 700 mV below VREF in searches 1 and 3
         if {$k != $early_search} {
+            if {[cut_state $wave 7 $predict $vdd] ne "1"} {
+                return -code error "$what: slice 7 is not cut"
+            }
             set cut [Cross $wave v(xslice7.$switch_node) $half rise $predict $end "$what cut of slice 7"]
             dict lappend figures d_cut [expr {$cut - $predict}]
         }
 
-        # Every MATCH whose level changes gives one point of its direction
+        # Every MATCH whose level changes gives one point. A cut line gives a
+        # point of the forced miss, and any other line one of the sense law.
         set vref [wave::value $wave v(vref) $sae]
         for {set r 0} {$r < 16} {incr r} {
+            set state [cut_state $wave $r $predict $vdd]
+            if {$state eq ""} {
+                incr undecided
+                continue
+            }
             set dv [expr {[wave::value $wave v(ml$r) $sae] - $vref}]
             set before [expr {[wave::value $wave v(match$r) $sae] > $half}]
+            if {$state} {
+                if {!$before} {
+                    continue
+                }
+                set done [Cross $wave v(match$r) $half fall $predict $end "$what MATCH of cut line $r"]
+                if {$k == $clock_search} {
+                    lappend miss_sae [expr {$done - $sae}]
+                } elseif {$k == $early_search} {
+                    lappend miss_predict [expr {$done - $predict}]
+                }
+                continue
+            }
             if {$before == ($dv > 0)} {
                 continue
             }
@@ -241,11 +308,7 @@ proc model_blocks::timing {path vdd trip} {
 
     set result [dict create]
     dict for {name values} $figures {
-        set sum 0.0
-        foreach value $values {
-            set sum [expr {$sum + $value}]
-        }
-        dict set result $name [expr {$sum / [llength $values]}]
+        dict set result $name [Mean $values]
     }
     foreach direction {rise fall} {
         set pairs [set ${direction}_pairs]
@@ -257,6 +320,18 @@ proc model_blocks::timing {path vdd trip} {
         dict set result sense_${direction}_b $b
         dict set result sense_${direction}_points [llength $pairs]
     }
+
+    # The forced miss follows SAE when the cut came long before it, and the
+    # cut itself when SAE waited for PREDICT
+    foreach {name values} [list "SAE" $miss_sae "PREDICT" $miss_predict] {
+        if {[llength $values] < 2} {
+            return -code error "$path: only [llength $values] cut lines whose MATCH falls after $name"
+        }
+    }
+    dict set result d_miss_sae [Mean $miss_sae]
+    dict set result d_miss_cut [expr {[Mean $miss_predict] - [dict get $result d_cut]}]
+    dict set result miss_points [expr {[llength $miss_sae] + [llength $miss_predict]}]
+    dict set result undecided_lines $undecided
     return $result
 }
 

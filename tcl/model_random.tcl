@@ -46,15 +46,28 @@ proc model_random::read_counts {path} {
     return $result
 }
 
-# Searches over random tables with the offsets and mismatch scaled by scale
-proc model_random::run {compiled params out log searches scale} {
+# Searches over random tables with the offsets and mismatch scaled by scale.
+# The offset's mean and sigma (V) default to those of the schematic slice, and
+# the mean is never scaled.
+proc model_random::run {compiled params out log searches scale {offset_mean 0.0} {offset_sigma {}}} {
     variable sigma_offset
     variable sigma_trip
     variable sigma_source
     variable seed
+    if {$offset_sigma eq ""} {
+        set offset_sigma $sigma_offset
+    }
+    foreach value [list $offset_mean $offset_sigma] {
+        if {![string is double -strict $value]} {
+            return -code error "offset mean and sigma must be numbers in volts, got \"$value\""
+        }
+    }
+    if {$offset_sigma < 0 || abs($offset_mean) > 0.1} {
+        return -code error "offset mean $offset_mean V or sigma $offset_sigma V out of range, give volts"
+    }
     vvp $compiled $log [list +params=$params +mode=random +searches=$searches +seed=$seed \
-        +offset_scale=$scale +sigma_offset=$sigma_offset +sigma_trip=$sigma_trip \
-        +sigma_source=$sigma_source +out=$out]
+        +offset_scale=$scale +offset_mean=$offset_mean +sigma_offset=$offset_sigma \
+        +sigma_trip=$sigma_trip +sigma_source=$sigma_source +out=$out]
     set result [read_counts $out]
     if {[dict get $result searches] != $searches} {
         return -code error "$out: [dict get $result searches] searches, not $searches"

@@ -116,7 +116,11 @@ test model-fit-4 {zero input difference} -body {
 # 0.3 to 0.5 ns, its source switch turns on at 0.74 ns, the line then rises at
 # 1 V/ns through the trip point (0.75 V) at 1.49 ns, PREDICT rises at 2.0 ns,
 # slice 7 is cut at 2.2 ns and SAE rises 0.3 ns after CLK falls, or 0.1 ns
-# after PREDICT in search 2, where CLK falls at 1.0 ns.
+# after PREDICT in search 2, where CLK falls at 1.0 ns. CLK falls at 4.0 ns in
+# search 3 and at 2.5 ns otherwise. The matched row rises like the replica and
+# its TRIP falls as it passes 0.95 V. Held lines 700 and 400 mV below VREF are
+# cut: their TRIP is high, and MATCH falls at the later of 0.25 ns after SAE
+# and 0.17 ns after the cut (PREDICT plus 0.2 ns).
 
 proc ramp {points t} {
     lassign $points t0 v0
@@ -139,23 +143,35 @@ proc edge {time from to} {
 
 set sense_magnitudes {0.005 0.01 0.02 0.05 0.1 0.2 0.4 0.7}
 set sense_law {rise {3.4e-10 3.0e-11} fall {4.3e-10 1.2e-11}}
+set miss_law {sae 0.25e-9 cut 0.17e-9}
 
-proc synthetic_timing {path} {
-    global sense_magnitudes sense_law
+# Options: cut, the magnitudes (by index) whose lines below VREF are cut;
+# middle, those whose TRIP sits at vdd/2; stuck, a line whose MATCH holds from
+# search 2 on; norise, a rising line whose TRIP never falls; drop, a vector
+# left out
+proc synthetic_timing {path {options {}}} {
+    global sense_magnitudes sense_law miss_law
+    set cut_indices [expr {[dict exists $options cut] ? [dict get $options cut] : {6 7}}]
+    set middle_indices [expr {[dict exists $options middle] ? [dict get $options middle] : {}}]
+    set stuck [expr {[dict exists $options stuck] ? [dict get $options stuck] : -1}]
+    set drop [expr {[dict exists $options drop] ? [dict get $options drop] : {}}]
+    set norise [dict exists $options norise]
     set vdd 1.8
     set edges {5e-9 10e-9 15e-9 20e-9}
-    foreach name {clk rst predict sae swb swb7 rep} {
+    foreach name {clk rst predict sae swb swb7 rep rise triprise} {
         set $name {0 0}
     }
     set rep {0 1.8}
-    set swb {0 0}
+    set rise {0 1.8}
+    set triprise {0 0}
     for {set r 0} {$r < 16} {incr r} {
         set level($r) [list 0 [expr {0.9 + ($r < 8 ? 1 : -1) * [lindex $sense_magnitudes [expr {$r % 8}]]}]]
         set out($r) [list 0 [expr {$r < 8 ? 1.8 : 0}]]
+        set trip($r) {0 0}
     }
     set k 0
     foreach e $edges {
-        set high [expr {$k == 2 ? 1.0e-9 : 2.5e-9}]
+        set high [expr {$k == 2 ? 1.0e-9 : ($k == 3 ? 4.0e-9 : 2.5e-9)}]
         set predict_at [expr {$e + 2.0e-9}]
         set sae_at [expr {$k == 2 ? $predict_at + 0.1e-9 : $e + $high + 0.3e-9}]
         lappend clk {*}[edge $e 0 $vdd] {*}[edge [expr {$e + $high}] $vdd 0]
@@ -169,42 +185,83 @@ proc synthetic_timing {path} {
         }
         lappend rep [expr {$e + 0.3e-9}] 1.8 [expr {$e + 0.5e-9}] 0 [expr {$e + 0.74e-9}] 0 \
             [expr {$e + 2.54e-9}] 1.8
+        lappend rise [expr {$e + 0.3e-9}] 1.8 [expr {$e + 0.5e-9}] 0 [expr {$e + 0.74e-9}] 0 \
+            [expr {$e + 2.54e-9}] 1.8
+        lappend triprise {*}[edge [expr {$e + 0.3e-9}] [lindex $triprise end] $vdd]
+        if {!$norise} {
+            lappend triprise {*}[edge [expr {$e + 1.69e-9}] $vdd 0]
+        }
+        set forced [expr {max($sae_at + [dict get $miss_law sae],
+                              $predict_at + 0.2e-9 + [dict get $miss_law cut])}]
         for {set r 0} {$r < 16} {incr r} {
-            set magnitude [lindex $sense_magnitudes [expr {$r % 8}]]
+            set index [expr {$r % 8}]
+            set magnitude [lindex $sense_magnitudes $index]
             set sign [expr {(($r < 8) == ($k % 2 == 0)) ? 1 : -1}]
+            set state kept
+            if {$sign < 0 && $index in $cut_indices} {
+                set state cut
+            } elseif {$sign < 0 && $index in $middle_indices} {
+                set state middle
+            }
             lappend level($r) {*}[edge [expr {$e + 0.2e-9}] [lindex $level($r) end] \
                                       [expr {0.9 + $sign * $magnitude}]]
-            if {$k > 0} {
+            set trip_level [dict get {kept 0 cut 1.8 middle 0.9} $state]
+            lappend trip($r) {*}[edge [expr {$e + 0.2e-9}] [lindex $trip($r) end] $trip_level]
+            if {$k == 0} {
+                set done [expr {$sae_at + 0.4e-9}]
+            } elseif {$state ne "kept"} {
+                set done $forced
+            } else {
                 set direction [expr {$sign > 0 ? "rise" : "fall"}]
                 lassign [dict get $sense_law $direction] a b
                 set done [expr {$sae_at + $a + $b * log(1.0 / $magnitude)}]
-                lappend out($r) {*}[edge $done [lindex $out($r) end] [expr {$sign > 0 ? $vdd : 0}]]
-            } else {
-                lappend out($r) {*}[edge [expr {$sae_at + 0.4e-9}] [lindex $out($r) end] \
-                                        [expr {$sign > 0 ? $vdd : 0}]]
             }
+            if {$r == $stuck && $k >= 2} {
+                continue
+            }
+            lappend out($r) {*}[edge $done [lindex $out($r) end] [expr {$sign > 0 ? $vdd : 0}]]
         }
         incr k
     }
 
-    set names {time v(clk) v(rst) v(pre) v(predict) v(sae) v(ml_rep) v(trip_rep) v(vref)
-               v(xslicerep.x1.swb) v(xslice7.x1.swb)}
+    set columns [list time {} v(clk) clk v(rst) rst v(pre) {} v(predict) predict v(sae) sae \
+                     v(ml_rep) rep v(trip_rep) {} v(vref) {} v(xslicerep.x1.swb) swb \
+                     v(xslice7.x1.swb) swb7 v(ml_rise) rise v(trip_rise) triprise]
     for {set r 0} {$r < 16} {incr r} {
-        lappend names v(ml$r)
+        lappend columns v(ml$r) [list level $r] v(match$r) [list out $r] v(trip$r) [list trip $r]
     }
-    for {set r 0} {$r < 16} {incr r} {
-        lappend names v(match$r)
+    set names {}
+    foreach {name source} $columns {
+        if {$name ne $drop} {
+            lappend names $name
+        }
     }
     set lines [list [join $names " "]]
-    for {set i 1} {$i <= 5000} {incr i} {
+    for {set i 1} {$i <= 5400} {incr i} {
         set t [expr {$i * 5e-12}]
-        set row [list $t [ramp $clk $t] [ramp $rst $t] 0 [ramp $predict $t] [ramp $sae $t] \
-                     [ramp $rep $t] 0 0.9 [ramp $swb $t] [ramp $swb7 $t]]
-        for {set r 0} {$r < 16} {incr r} {
-            lappend row [ramp $level($r) $t]
-        }
-        for {set r 0} {$r < 16} {incr r} {
-            lappend row [ramp $out($r) $t]
+        set row {}
+        foreach {name source} $columns {
+            if {$name eq $drop} {
+                continue
+            }
+            switch -- [llength $source] {
+                0 {
+                    if {$name eq "time"} {
+                        lappend row $t
+                    } elseif {$name eq "v(vref)"} {
+                        lappend row 0.9
+                    } else {
+                        lappend row 0
+                    }
+                }
+                1 {
+                    lappend row [ramp [set $source] $t]
+                }
+                2 {
+                    lassign $source array r
+                    lappend row [ramp [set ${array}($r)] $t]
+                }
+            }
         }
         lappend lines [join $row " "]
     }
@@ -223,12 +280,12 @@ test model-timing-1 {strobe and reset delays} -body {
     }
 } -match approx -result [list 0.28e-9 0.74e-9 0.51e-9 0.2e-9 0.3e-9 0.1e-9 [expr {0.16e-9 / log(9.0)}]]
 
-test model-timing-2 {sense delay law in both directions} -body {
+test model-timing-2 {sense delay law in both directions, from the lines that are not cut} -body {
     set timing [model_blocks::timing $synthetic 1.8 0.75]
     lmap name {sense_rise_a sense_rise_b sense_fall_a sense_fall_b sense_rise_points sense_fall_points} {
         dict get $timing $name
     }
-} -match approx -result {3.4e-10 3.0e-11 4.3e-10 1.2e-11 24 24}
+} -match approx -result {3.4e-10 3.0e-11 4.3e-10 1.2e-11 24 18}
 
 test model-timing-3 {a higher trip point moves the replica crossing later} -body {
     set timing [model_blocks::timing $synthetic 1.8 0.95]
@@ -238,6 +295,66 @@ test model-timing-3 {a higher trip point moves the replica crossing later} -body
 test model-timing-4 {missing file} -body {
     model_blocks::timing [file join $scratch absent.dat] 1.8 0.75
 } -returnCodes error -match glob -result {cannot read *}
+
+test model-timing-5 {forced miss after SAE and after the cut} -body {
+    set timing [model_blocks::timing $synthetic 1.8 0.75]
+    lmap name {d_miss_sae d_miss_cut miss_points undecided_lines} {dict get $timing $name}
+} -match approx -result {0.25e-9 0.17e-9 4 0}
+
+test model-timing-6 {level at which the rising line's TRIP falls} -body {
+    set timing [model_blocks::timing $synthetic 1.8 0.75]
+    dict get $timing trip_fall_v
+} -match approx -result 0.95
+
+# The line 200 mV below VREF is cut as well, read from its TRIP alone
+set synthetic_wide [file join $scratch timing_wide.dat]
+synthetic_timing $synthetic_wide {cut {5 6 7}}
+
+test model-timing-7 {a further cut line leaves the sense law and joins the forced miss} -body {
+    set timing [model_blocks::timing $synthetic_wide 1.8 0.75]
+    lmap name {sense_fall_a sense_fall_b sense_fall_points d_miss_sae d_miss_cut miss_points} {
+        dict get $timing $name
+    }
+} -match approx -result {4.3e-10 1.2e-11 15 0.25e-9 0.17e-9 6}
+
+test model-timing-8 {a line whose TRIP sits at vdd/2 is left out and counted} -body {
+    set path [file join $scratch timing_middle.dat]
+    synthetic_timing $path {middle 5}
+    set timing [model_blocks::timing $path 1.8 0.75]
+    lmap name {sense_fall_a sense_fall_b sense_fall_points miss_points undecided_lines} {
+        dict get $timing $name
+    }
+} -match approx -result {4.3e-10 1.2e-11 15 4 3}
+
+test model-timing-9 {slice 7 not cut} -body {
+    set path [file join $scratch timing_uncut.dat]
+    synthetic_timing $path {cut 6}
+    model_blocks::timing $path 1.8 0.75
+} -returnCodes error -match glob -result {search 1: slice 7 is not cut}
+
+test model-timing-10 {a cut line whose MATCH never falls} -body {
+    set path [file join $scratch timing_stuck.dat]
+    synthetic_timing $path {stuck 14}
+    model_blocks::timing $path 1.8 0.75
+} -returnCodes error -match glob -result {search 2 MATCH of cut line 14: *}
+
+test model-timing-11 {TRIP of the held lines missing} -body {
+    set path [file join $scratch timing_notrip.dat]
+    synthetic_timing $path {drop v(trip3)}
+    model_blocks::timing $path 1.8 0.75
+} -returnCodes error -match glob -result {*missing vector v(trip3)}
+
+test model-timing-12 {rising line whose TRIP never falls} -body {
+    set path [file join $scratch timing_norise.dat]
+    synthetic_timing $path {norise 1}
+    model_blocks::timing $path 1.8 0.75
+} -returnCodes error -match glob -result {search 1 TRIP of the rising line: *}
+
+test model-timing-13 {rising line missing} -body {
+    set path [file join $scratch timing_noline.dat]
+    synthetic_timing $path {drop v(ml_rise)}
+    model_blocks::timing $path 1.8 0.75
+} -returnCodes error -match glob -result {*missing vector v(ml_rise)}
 
 # PARAMETER FILE
 
@@ -307,13 +424,35 @@ test model-sv-3 {searches and the one-bit fall} -body {
     lassign [run_model model_params_rc.txt] status output out
     set model [model_compare::read_model $out 3]
     list $status [dict get $model keys] [dict get $model falls]
-} -match glob -result [list 0 {0 {1 0} 1 {1 0} 2 {1 0}} {{2 1} 7.7944*e-10}]
+} -match glob -result [list 0 {0 {1 0} 1 {1 0} 2 {1 0}} {{2 1} 6.2944*e-10}]
 
-test model-sv-4 {fall delay follows PREDICT} -body {
+# Line 1 misses search 2 and is cut. SAE comes 0.1 ns after PREDICT and the
+# cut 0.1 ns after it, so MATCH falls 0.25 ns after SAE, unless the path from
+# the cut (0.15 ns, or 0.35 ns in the late file) ends later.
+test model-sv-4 {cut line falls a fixed time after SAE} -body {
     lassign [run_model model_params_rc.txt] status output out
     set model [model_compare::read_model $out 3]
     dict get $model falls {2 1}
-} -match approx -result [expr {0.5e-9 + 3e-9 * log(2.0) + 0.2e-9 + 0.1e-9 + 0.4e-9 - 2.5e-9}]
+} -match approx -result [expr {0.5e-9 + 3e-9 * log(2.0) + 0.2e-9 + 0.1e-9 + 0.25e-9 - 2.5e-9}]
+
+test model-sv-4b {cut line falls a fixed time after its cut when that is later} -body {
+    lassign [run_model model_params_rc_late_cut.txt] status output out
+    set model [model_compare::read_model $out 3]
+    dict get $model falls {2 1}
+} -match approx -result [expr {0.5e-9 + 3e-9 * log(2.0) + 0.2e-9 + 0.1e-9 + 0.35e-9 - 2.5e-9}]
+
+# The matched lines are at 0.958 V at PREDICT, between the static trip point
+# (0.9 V) and the level of the cut test, 0.93 V or 1.0 V
+test model-sv-4c {the cut test uses the level at which TRIP falls} -body {
+    lassign [run_model model_params_rc_high_trip.txt] status output out
+    set model [model_compare::read_model $out 3]
+    lmap k {0 1 2} {lindex [dict get $model keys $k] 0}
+} -result {0 0 0}
+
+test model-sv-4d {a missing forced-miss delay} -body {
+    lassign [run_model model_params_no_miss.txt] status output
+    list $status [string match {*scalar parameter 17 of 19 is missing*} $output]
+} -result {1 1}
 
 test model-sv-5 {SPICE suffix in the parameter file} -body {
     lassign [run_model model_params_suffix.txt] status output
@@ -415,6 +554,43 @@ test model-counts-3 {a count that is missing} -body {
 test model-counts-4 {missing file} -body {
     model_random::read_counts [case model_counts_absent.txt]
 } -returnCodes error -match glob -result {cannot read *}
+
+# RANDOM RUN
+# On the RC case a matched line is near 0.98 V at SAE, so an offset mean of
+# +0.1 V reads every hit as a miss and none when it is zero. Trip and source
+# mismatch are off, so only the offset acts.
+
+proc random_counts {mean sigma} {
+    global compiled scratch
+    set model_random::sigma_trip 0.0
+    set model_random::sigma_source 0.0
+    set counts [model_random::run $compiled [case model_params_rc.txt] \
+                    [file join $scratch random.txt] [file join $scratch random.log] 200 1 $mean $sigma]
+    lmap name {hits missed_hits false_hits} {dict get $counts $name}
+}
+
+test model-random-1 {no offset, no wrong answer} -body {
+    lassign [random_counts 0.0 0.0] hits missed false
+    list [expr {$hits > 50}] $missed $false
+} -result {1 0 0}
+
+test model-random-2 {an offset mean above the matched lines misses every hit} -body {
+    lassign [random_counts 0.1 0.0] hits missed false
+    list [expr {$hits > 50}] [expr {$missed == $hits}] $false
+} -result {1 1 0}
+
+test model-random-3 {a negative offset mean keeps every hit, so the sign holds} -body {
+    lassign [random_counts -0.1 0.0] hits missed false
+    list [expr {$hits > 50}] $missed $false
+} -result {1 0 0}
+
+test model-random-4 {offset mean given in millivolts} -body {
+    random_counts 9.71 0.00565
+} -returnCodes error -match glob -result {offset mean 9.71 V or sigma 0.00565 V out of range*}
+
+test model-random-5 {offset mean with a unit suffix} -body {
+    random_counts 9.71m 0.00565
+} -returnCodes error -match glob -result {offset mean and sigma must be numbers*}
 
 # STIMULUS
 
