@@ -5,7 +5,7 @@ MISMATCH_JOBS ?= 2
 PREDICT_CORNERS := ss_cold ss_hot sf_hot ff_hot
 CROSSING_CORNERS := ss_cold_low ss_hot ff_low_hot ff_cold ff_hot_high
 
-.PHONY: predict-margin predict-margin-drawn energy crossings crossings-drawn latch-referral
+.PHONY: predict-margin predict-margin-drawn energy energy-compare crossings crossings-drawn latch-referral
 
 build/stim/predict_stim.spice build/stim/predict_ic.spice &: tcl/predict_stim.tcl tcl/stim.tcl benches/slice_table.tcl
 	tclsh tcl/predict_stim.tcl build/stim
@@ -25,9 +25,20 @@ $(eval $(call predict_margin_run,predict-margin-drawn,benches/predict_margin_dra
 
 energy: netlists build/stim/predict_stim.spice build/stim/predict_ic.spice
 	@mkdir -p build/mismatch
+	rm -rf $(MISMATCH_OUT)/energy build/mismatch/energy.txt
 	set -o pipefail; signoff sim --corner tt --samples 0 --out $(MISMATCH_OUT)/energy \
 		benches/predict_margin.toml energy | tee build/mismatch/energy.log
 	cp $(MISMATCH_OUT)/energy/spec/energy/tt/post.log build/mismatch/energy.txt
+
+# The same searches with a precharge-high controller on every line. The
+# target fails when a cut line costs more than 0.75 of a matched line.
+energy-compare: energy
+	rm -rf $(MISMATCH_OUT)/conventional_energy build/mismatch/conventional_energy.txt build/mismatch/energy_compare.txt
+	set -o pipefail; signoff sim --corner tt --samples 0 --out $(MISMATCH_OUT)/conventional_energy \
+		benches/predict_margin.toml conventional_energy | tee build/mismatch/conventional_energy.log
+	cp $(MISMATCH_OUT)/conventional_energy/spec/conventional_energy/tt/post.log build/mismatch/conventional_energy.txt
+	tclsh tcl/energy_compare.tcl build/mismatch/energy.txt build/mismatch/conventional_energy.txt \
+		build/mismatch/energy_compare.txt
 
 # One macro run at a time, because each holds about 4.4 GB. Every corner runs
 # even when one fails, and the target fails at the end.
