@@ -123,6 +123,8 @@ From `make energy` (doc/energy.md), a reduced macro with its parts on separate s
 
 A cut line costs 0.99 of a matched line. A matched line holds about two thirds of its charge when PREDICT fires, and each source runs at its full current until then, so the cut keeps the miss lines from swinging but saves little energy.
 
+Against a conventional precharge-high controller on the same array, search sequence and sense amplifiers (`make energy-compare` on the schematic of commit 12de2f2, tt, nominal devices), the bench's part of this macro costs 9.44 pJ a search and the conventional one 8.14 pJ (0.86 of it). A cut line costs 1.001 of a matched line with its controller alone and 1.008 with its own sense amplifier, which misses the target of 0.75 by 0.251 and 0.258.
+
 ## Mismatch and crossings
 
 From `make predict-margin-drawn` on commit 06bfda6 (doc/predict_margin.md), 30 fixed-seed samples of a reduced macro with every device drawn, with the drawn slice extracted. The dynamic margin counts the trip inverter's lag: it is the matched line at PREDICT above the level at which its own TRIP fell.
