@@ -104,7 +104,8 @@ C {lab_pin.sym} 1680 240 0 0 {name=lPNBg lab=ckdn}
 C {lab_pin.sym} 1720 210 0 0 {name=lPNBt lab=P_x}
 C {lab_pin.sym} 1720 270 0 0 {name=lPNBu lab=VSS}
 C {lab_pin.sym} 1720 240 0 0 {name=lPNBb lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=MP8 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=MP8 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {RST driver PMOS at 16 um: it empties the replica line well ahead of the end of the pulse, so TRIP cannot fall as RST lets go} 2100 -120 0 0 0.3 0.3 {}
 C {lab_pin.sym} 2180 0 0 0 {name=lp8g lab=pn}
 C {lab_pin.sym} 2220 -30 0 0 {name=lp8s lab=VDD}
 C {lab_pin.sym} 2220 30 0 0 {name=lp8d lab=RST}
