@@ -239,15 +239,17 @@ row says otherwise.
        51 mV over 30 samples of the drawn slice, 4.7 mV at mean minus five
        sigma.
      - serious
-     - Not solved. The mismatch run now reads the margins at the strobe
-       that follows the replica's trip, at ss 0 C, ss 100 C, sf_hot and
-       ff_hot. Mean minus five sigma is 23.5, 31.4, 82.5 and 105.2 mV
-       (doc/predict_margin.md), so both ss points miss 50 mV. A later
-       PREDICT meets it and costs line power over the 3 mW row in every
-       attempt (doc/notes/strobe_margin.md).
+     - The RST driver's PMOS went from 8 to 16 um (the fix of G3). The
+       replica's TRIP then peaks higher during reset and falls later, and
+       the dynamic margin is at least 332 mV at every corner and at 0 and
+       100 C (ss_cold at 100 C), against 232 mV before. The mismatch run
+       reads the margins at the strobe that follows the replica's trip, at
+       ss 0 C, ss 100 C, sf_hot and ff_hot (doc/predict_margin.md). Four
+       later strobes tried before met the row and lost the power row
+       (doc/notes/strobe_margin.md).
      - Row ``dynamic_margin`` (``slice.dynamic_margin_mv``, at least
        288 mV, five sigma of the run's largest spread plus 50 mV) at every
-       corner and at 0 and 100 C, in signoff/pending.
+       corner and at 0 and 100 C.
    * - G2
      - The sense amplifier compares a matched line with VREF, and the
        heaviest matched line stood only 265 mV above VREF at SAE at ss and
@@ -264,14 +266,15 @@ row says otherwise.
      - MTR forces TRIP high during RST, so the strobe's arming could not see
        a replica line that RST left high.
      - serious
-     - Not solved. Two self-timed resets ended RST from the replica's TRIP
-       and lost eval_delay or power. An RST driver twice as wide met the
-       margin (175 ps at ff_hot) and added 0.18 ns to eval_delay at ss 0 C
-       and 45% duty, 2.137 ns (doc/notes/replica_reset.md). The replica's TRIP carries its 3 fF
-       wire estimate.
+     - The RST driver's PMOS is 16 um instead of 8 um, so the replica line
+       empties sooner. The margin is at least 171.7 ps (ff_hot at 0 C). It
+       costs 0.17 ns of eval_delay at ss 0 C and 45% duty, which the sense
+       amplifier held off on cut lines (G5) had freed, and 88 uW at tt.
+       Two self-timed resets from the replica's TRIP lost eval_delay or
+       power (doc/notes/replica_reset.md). The replica's TRIP carries its
+       3 fF wire estimate.
      - Row ``replica_reset`` (``slice.replica_reset_ps``, at least 100 ps)
-       at every corner and at 0 and 100 C, in signoff/pending: 41 ps at
-       ff_hot and 0 C.
+       at every corner and at 0 and 100 C.
    * - G4
      - The datasheet promised 47% to 55% duty while CI ran 50% only. With
        45% duty at ss_cold and 0 C eval_delay was 2.035 ns.
@@ -291,8 +294,17 @@ row says otherwise.
    * - G5
      - The power row leaves out the encoder, about 0.18 to 0.26 mW.
      - serious
-     - Open.
-     - Not covered.
+     - Not solved. A line that the predict latch has cut no longer fires
+       its sense amplifier, and its MATCH is written low at SAE, which took
+       0.45 mW off the search bench (2.986 to 2.540 mW at tt). The wider
+       RST driver of G3 added 88 uW back. With the routed encoder
+       (0.293 mW at tt with the search table's MATCH activity) the IP draws
+       2.92 mW. A smaller bias reference and an encoder with one reset flag
+       were tried and not kept (doc/notes/power_drawn.md). With every key
+       the complement of the one before the IP draws 2.990 mW
+       (``make search-complement``, recorded there).
+     - Row ``ip_power`` (``flow.ip_power_mw``, the search bench's power
+       plus the encoder's, at most 2.7 mW), in signoff/pending.
    * - G6
      - The input pair is routed asymmetrically and the drawn slice's mean
        offset is +9.7 mV.
@@ -307,14 +319,27 @@ row says otherwise.
      - The model is compared with the transistors at tt only, where SAE
        follows CLK, and its cut test leaves out the trip lag.
      - moderate
-     - Open.
-     - Not covered.
+     - The model cuts a line against the level at which a rising line's
+       TRIP falls, and writes a cut line's MATCH low as the circuit now
+       does. ``make model-ss`` compares it with the transistors at ss_cold
+       (6.21% delay error, 16 of 16 keys, schematic) and runs 10,000
+       random searches there with the drawn slice's offset mean and sigma
+       (0 missed and 0 false hits). The model's PREDICT comes about 80 ps
+       late at both corners (doc/model.md).
+     - Rows ``model_delay``, ``model_addresses``, ``model_missed_hits``
+       and ``model_false_hits`` at tt; the ss_cold run is recorded, with no
+       row.
    * - G8
      - A cut line costs 0.99 of a matched line, and nothing compares the
        technique with a conventional precharge.
      - moderate
-     - Open.
-     - Not covered.
+     - Not solved. ``make energy-compare`` runs the same stimulus on the
+       same array and sense amplifiers with a conventional precharge-high
+       controller. A cut line costs 1.001 of a matched line in its
+       controller and 1.008 with its own sense amplifier, against 0.75, and
+       the conventional design drew 8.14 pJ a search against 9.44 pJ for
+       the part of the macro that the bench covers (doc/energy.md).
+     - Recorded run, with no row.
    * - G9
      - PREDICT rose again as a runt when the reset pulse ended, to 0.75 V at
        ss_cold and 0 C with 45% duty, while every line was empty with its

@@ -35,7 +35,7 @@ The datasheet ([doc/datasheet.md](doc/datasheet.md)) gives the ports, the cycles
 
 The rising edge of CLK starts a search and the falling edge evaluates. A reset pulse from the rising edge drives RST (about 0.34 ns at tt), which empties the lines, and clears PREDICT one stage ahead of RST. Each predict latch is cleared while PREDICT is low, so no latch can still be set when RST lets go. The same pulse clears the strobe's arm latch and the strobe itself inside timing_gen, so PREDICT cannot rise again until the replica line has been seen empty and has then crossed its trip point. PRE follows the pulse and turns the sources on 0.69 ns after CLK rises at tt, as RST lets go. When the replica line passes its trip inverter, PREDICT follows about 0.3 ns later (tt) and every line still below its own trip point is cut. SAE rises when CLK is low and the strobe has fired, each StrongARM latch compares its line with VREF, and MATCH holds the result until the next evaluation. The encoder registers MATCH on the next rising edge. Writes use 2.5 ns slots with CLK held low.
 
-CLK may be high for 45% to 55% of its 5 ns period, and the slice bench searches at 45%, 50% and 55%. At tt SAE follows CLK falling. At ss_cold the strobe comes after CLK falls and SAE rises shortly after PREDICT, so a shorter high phase adds to the delay from CLK falling. With the drawn slice at ss_cold and 0 C, eval_delay is 1.473 ns at 55%, 1.686 ns at 50% and 1.958 ns at 45%. With the replica's source and trip devices three sigma weak, or with the slice extracted with wire resistance, the 45% case goes over 2.0 ns (recorded runs, doc/notes/eval_delay_duty.md). At tt and 27 C it is 0.90 ns at 50% and 0.89 ns at 45%.
+CLK may be high for 45% to 55% of its 5 ns period, and the slice bench searches at 45%, 50% and 55%. At tt SAE follows CLK falling. At ss_cold the strobe comes after CLK falls and SAE rises shortly after PREDICT, so a shorter high phase adds to the delay from CLK falling. With the drawn slice at ss_cold and 0 C, eval_delay is 1.434 ns at 55%, 1.678 ns at 50% and 1.944 ns at 45%. At tt and 27 C it is 0.75 ns at every duty. A one-bit miss is a line that the predict latch has cut, and a cut line's sense amplifier is held off and its MATCH written low at SAE, so its MATCH falls through three gates after SAE. With the replica's source and trip devices three sigma weak, or with the slice extracted with wire resistance, the 45% case went over 2.0 ns before that change (recorded runs, doc/notes/eval_delay_duty.md); these runs have not been repeated.
 
 | Stored value | X | Y | Matches key bit |
 | --- | --- | --- | --- |
@@ -59,28 +59,29 @@ CLK may be high for 45% to 55% of its 5 ns period, and the slice bench searches 
 
 ## Results
 
-Every bench of signoff/daematchsense.toml runs the drawn slice, extracted with its wiring capacitance (its layout key), with the schematic array and its wire estimate as load. The table holds the figures of the clean-clone CI run of commit 87561ee (`.ci/run`): every figure taken from transistors has the extracted slice in it, and the other cells (array, drivers, ml_bias, timing_gen) are schematics. signoff labels such rows "met on the schematic", because not every cell of the bench is extracted. Each CI run leaves its whole table in `build/signoff/daematchsense/spec/table.md`.
+Every bench of signoff/daematchsense.toml runs the drawn slice, extracted with its wiring capacitance (its layout key), with the schematic array and its wire estimate as load. The table holds the figures of `signoff sim` runs of commit 14476a4, each bench at each corner, which the clean-clone CI run reproduces (see below): every figure taken from transistors has the extracted slice in it, and the other cells (array, drivers, ml_bias, timing_gen) are schematics. signoff labels such rows "met on the schematic", because not every cell of the bench is extracted. Each CI run leaves its whole table in `build/signoff/daematchsense/spec/table.md`.
 
 | Row | Limit | Worst result | Where | Bench |
 | --- | --- | --- | --- | --- |
 | search_typical, search_corners: keys answered right | 16 keys | 16 at every corner | all five corners | search |
 | write_all_bits (project row): storage nodes holding the table after an overwrite | 512 | 512 at every corner | all five corners | search |
-| power at 200 MHz searches, keys toggling 8.6 bits a search | at most 3 mW | 2.986 mW, of which timing_gen 0.457 mW | tt | search |
-| eval_delay: CLK falling to MATCH for a one-bit miss, 50% duty | at most 2.0 ns | 1.686 ns | ss_cold at 0 C | slice |
-| eval_delay_stretch | at most 1.5 ns (stretch) | 1.686 ns, missed | ss_cold at 0 C | slice |
-| eval_delay_45, eval_delay_55 (project rows): the same at 45% and 55% duty | at most 2.0 ns | 1.958 ns, 1.473 ns | ss_cold at 0 C | slice |
-| sense_margin: full match minus one-bit miss at SAE | at least 200 mV | 972 mV | ss_cold | slice |
-| miss_peak: highest mismatched line in precharge | at most 0.9 V | 0.507 V | ff_hot | slice |
-| predict_match_margin (project row): matched line above trip at PREDICT | at least 280 mV | 420 mV | ss_cold at 100 C | slice |
-| dynamic_margin (project row): matched line at PREDICT above the level where its own TRIP fell | at least 288 mV | 232 mV, missed (pending) | fs_hot at 100 C | slice |
-| match_minus_vref (project row): matched line above VREF at SAE | at least 263 mV | 298 mV | ss_cold at 100 C | slice |
-| predict_clear (project row): PREDICT below 10% of VDD before RST falls | at least 100 ps | 133 ps | ff_hot at 100 C | slice |
-| predict_runt (project row): highest PREDICT from its clear until the replica crosses its trip point | at most 10% of VDD | 1.2% | ff_hot at 100 C | slice |
-| replica_reset (project row): replica line below 10% of VDD before RST falls | at least 100 ps | 39 ps, missed (pending) | ff_hot at 0 C | slice |
+| power at 200 MHz searches, keys toggling 8.6 bits a search | at most 3 mW | 2.629 mW, of which timing_gen 0.487 mW | tt | search |
+| ip_power (project row): the search bench's power plus the routed encoder's (0.293 mW) | at most 2.7 mW | 2.922 mW, missed (pending) | tt | flow |
+| eval_delay: CLK falling to MATCH for a one-bit miss, 50% duty | at most 2.0 ns | 1.678 ns | ss_cold at 0 C | slice |
+| eval_delay_stretch | at most 1.5 ns (stretch) | 1.678 ns, missed | ss_cold at 0 C | slice |
+| eval_delay_45, eval_delay_55 (project rows): the same at 45% and 55% duty | at most 2.0 ns | 1.944 ns, 1.434 ns | ss_cold at 0 C | slice |
+| sense_margin: full match minus one-bit miss at SAE | at least 200 mV | 996 mV | sf_hot | slice |
+| miss_peak: highest mismatched line in precharge | at most 0.9 V | 0.508 V | ff_hot | slice |
+| predict_match_margin (project row): matched line above trip at PREDICT | at least 280 mV | 508 mV | ss_cold at 100 C | slice |
+| dynamic_margin (project row): matched line at PREDICT above the level where its own TRIP fell | at least 288 mV | 332 mV | ss_cold at 100 C | slice |
+| match_minus_vref (project row): matched line above VREF at SAE | at least 263 mV | 411 mV | ss_cold at 100 C | slice |
+| predict_clear (project row): PREDICT below 10% of VDD before RST falls | at least 100 ps | 180 ps | ff_hot at 100 C | slice |
+| predict_runt (project row): highest PREDICT from its clear until the replica crosses its trip point | at most 10% of VDD | 1.1% | ff_hot at 0 C | slice |
+| replica_reset (project row): replica line below 10% of VDD before RST falls | at least 100 ps | 172 ps | ff_hot at 0 C | slice |
 | slice_decisions, slice_decisions_typical (project rows), judged at the encoder's capture edge less 0.36 ns | 128 | 128 | every run | slice |
-| offset_sigma: sense amplifier, 30 fixed-seed samples | at most 8 mV | 5.65 mV | tt | offset |
-| offset_sigma_stretch | at most 5 mV (stretch) | 5.65 mV, missed | tt | offset |
-| offset_mean (project row): mean of the same samples | within 3 mV of zero | +9.71 mV, missed (pending) | tt | offset |
+| offset_sigma: sense amplifier, 30 fixed-seed samples | at most 8 mV | 6.04 mV | tt | offset |
+| offset_sigma_stretch | at most 5 mV (stretch) | 6.04 mV, missed | tt | offset |
+| offset_mean (project row): mean of the same samples | within 3 mV of zero | +8.14 mV, missed (pending) | tt | offset |
 | slice_alone_decisions (project row of signoff/ml_slice.toml), extracted slice alone | 8 | 8 | all five corners | slice_alone |
 | model_delay, model_addresses | at most 15%, 16 keys | 3.17% (0.8203 ns model, 0.8472 ns transistors), 16 | tt | model |
 | model_missed_hits, model_false_hits (project rows), 10,000 random searches | 0, 0 | 0, 0 | tt | model_random |
@@ -89,31 +90,28 @@ Every bench of signoff/daematchsense.toml runs the drawn slice, extracted with i
 | flow_violations: router markers and antenna nets of the routed encoder | 0 | 0 | sky130hd | flow |
 | flow_setup_slack, flow_hold_slack, 5% derate | at least 0 ns | 1.009 ns setup, 0.741 ns hold, both at slow | ss_100C_1v60, ff_n40C_1v95 | flow |
 
-The three missed project rows stand in signoff/pending, so the configuration ends SIGNOFF OPEN rather than SIGNOFF PASS. Their causes and the attempts made are in doc/notes/strobe_margin.md, doc/notes/replica_reset.md and doc/notes/offset_mean.md. The slice bench also prints the one-bit miss below the trip point at PREDICT (at least 202 mV, ff_hot at 100 C). The search bench draws 2.36 to 3.82 mW at the other corners (3.82 mW at ff_hot, 1.98 V and 100 C); the specification states power at tt only.
+The two missed project rows, ip_power and offset_mean, stand in signoff/pending, so the configuration ends SIGNOFF OPEN rather than SIGNOFF PASS. Their causes and the attempts made are in doc/notes/power_drawn.md and doc/notes/offset_mean.md. The slice bench also prints the one-bit miss below the trip point at PREDICT. The specification states power at tt only.
 
-Power with the drawn slice first came to 3.06 mW. The sense amplifier's reset devices went to the minimum width and its SAE buffer shrank with them, which took 0.10 mW off and left eval_delay where it was (doc/notes/power_drawn.md records the supply split and the variants tried, among them an SR latch at half width that raised the offset sigma to 6.6 mV and was not kept). The revised timing_gen then added 37 uW, and the narrower SAE NAND took 8 uW off again, which leaves 14 uW under the row.
+Power with the drawn slice first came to 3.06 mW, and trimming the sense amplifier's reset devices and SAE buffer brought it to 2.96 mW. A cut line's sense amplifier is now held off, since it could only confirm the miss, and its MATCH is written low at SAE, which took the search bench from 2.986 to 2.540 mW. The RST driver's PMOS then went from 8 to 16 um, so the replica line empties well before RST falls (rows replica_reset and, through the replica's TRIP, dynamic_margin), which costs 88 uW in deeper line resets. The routed encoder draws 0.293 mW at tt with the search table's MATCH activity (OpenROAD `report_power` in the flow bench), so the whole IP draws 2.92 mW against the 2.7 mW of the row ip_power. With every key the complement of the one before (`make search-complement`, a recorded run) the search bench draws 2.734 mW. doc/notes/power_drawn.md records the supply split and the variants tried.
 
 The clean-clone CI run of commit 87561ee (`.ci/run` with an empty HOME) took 37 minutes of wall time on 8 cores: 32 minutes for the specification rows of signoff/daematchsense.toml, 2.7 for its three planted faults, and about 2 for the tests, netlists, layout and signoff/ml_slice.toml. Its 52 ngspice runs that print `cpu_s` (5 searches, 15 slice runs, 30 offset samples, the model bench's search and the array fault's slice run) used 107 minutes of CPU. The wall time is over the 35 minutes that the run kept before the slice bench gained its 45% and 55% searches and its 16 TRIP nodes, and the CPU time stays within 120 minutes: a slice run now takes 130 to 160 CPU seconds instead of 90 to 110 s. A search run takes 570 to 720 CPU seconds (about 5,500 time points) and an offset sample about 5 s. Only four ngspice runs go at a time, because a macro run holds 4.6 GB, most of it taken while the kit's models are set up for each device. signoff starts the command benches only once the deck benches are done; the model bench runs its transistor search beside its block runs, so it takes about 6 minutes. The array fault is aimed at slice_decisions_typical, which the patch fails through entry 11 matching keys 0 and 2 of the slice bench, so it reruns one slice run. Four of the 15 slice runs repeat another at the same temperature, because the locked rows without a temperature list run at each corner's own temperature.
 
 ### Drawn slice
 
-`layout/ml_slice.tcl` draws ml_slice in Magic with the kit's device generators, placed by hand in seven clusters in two rows with one channel of metal2 tracks, with the input pair as four fingers in ABBA and a dummy at each end. The shared nets run the full height on metal4, so that slices stack by abutment. The slice is 46.34 x 9.93 um (459.9 um2), and its wiring carries 85 fF in all (21.7 fF of it between VDD and VSS), 9.2 fF on ML and 4.9 to 5.4 fF on each latch node (extraction of commit fb5c863; the first drawing is described in doc/notes/slice_layout_clusters.md). SAE to MATCH on the slice-alone deck is 0.94 and 0.97 ns at ss_cold (CI run of commit fb5c863), and about 1.0 ns in the macro at ss_cold and 0 C. Slices stand in two stacks, one at each end of the array, so each line has up to 13 um of fan-out, which the array's wire estimate holds. The earlier two-row drawing and the attempts to run the macro on it are recorded in doc/notes/slice_in_macro.md.
+`layout/ml_slice.tcl` draws ml_slice in Magic with the kit's device generators, placed by hand in seven clusters in two rows with one channel of metal2 tracks, with the input pair as four fingers in ABBA and a dummy at each end. The shared nets run the full height on metal4, so that slices stack by abutment. The slice is 50.75 x 9.925 um (503.7 um2) with the gates that hold off a cut line's sense amplifier, and its wiring carries 96.7 fF in all (extraction of commit 8fb90f5; the first drawing is described in doc/notes/slice_layout_clusters.md). FORCEB crosses the input pair on metal3, because all six metal2 tracks are taken there. SAE to MATCH on the slice-alone deck is 0.94 and 0.97 ns at ss_cold (CI run of commit fb5c863), and about 1.0 ns in the macro at ss_cold and 0 C. Slices stand in two stacks, one at each end of the array, so each line has up to 13 um of fan-out, which the array's wire estimate holds. The earlier two-row drawing and the attempts to run the macro on it are recorded in doc/notes/slice_in_macro.md.
 
 ### Energy per search
 
-From `make energy` (doc/energy.md), a reduced macro with its parts on separate supplies, at tt and 27 C, schematic, nominal devices. The bench puts each line's controller and sense amplifier on supplies of their own, which the flat extraction of the drawn slice does not allow, so it stays on the schematic. For the drawn slice, a split of the search bench's power by part at tt is in doc/notes/power_drawn.md (sense amplifiers 0.93 mW, line controllers 1.28 mW, timing_gen 0.46 mW, ml_bias 0.17 mW before the trim).
+From `make energy-compare` (doc/energy.md, section Against a conventional precharge), a reduced macro with its parts on separate supplies, at tt and 27 C, schematic, nominal devices, on commit 12de2f2 (the sense amplifier already held off on cut lines, the RST driver still at 8 um). The same stimulus, array and sense amplifiers run once with this macro's controllers and once with a conventional precharge-high controller whose search lines are held low during precharge.
 
-| Part | pJ per search |
-| --- | --- |
-| Search lines (16 sl_drv), mean of four searches | 1.06 |
-| One matched line (its ml_ctrl) | 0.314 |
-| One cut line, a one-bit miss (its ml_ctrl) | 0.310 |
-| One 16-bit miss (its ml_ctrl) | 0.291 |
-| One sense amplifier | 0.195 to 0.285 |
-| timing_gen | 1.58 |
-| ml_bias | 0.86 |
+| Part, pJ per search | Predict and terminate | Conventional |
+| --- | --- | --- |
+| Whole bench | 9.442 | 8.140 |
+| Search lines, 16 drivers | 1.058 | 2.112 |
+| One matched line, controller and its sense amplifier | 0.505 | 0.303 |
+| One cut or discharged line, the same | 0.509 | 0.449 |
 
-A cut line costs 0.99 of a matched line. A matched line holds about two thirds of its charge when PREDICT fires, and every source runs at its full current until then whatever its line does, so the cut saves little energy. It does keep the miss lines from swinging. Strobing earlier would eat the predict margin that mismatch needs (see below).
+A cut line costs 1.00 of a matched line in its controller and 1.01 with its own sense amplifier, against the 0.75 that the design aimed at. Every source runs at its full current from PRE until PREDICT, whatever its line does, and PREDICT comes late enough for the dynamic margin, so a cut line draws as much charge as a matched line. The conventional design drew 14% less for the part of the macro that the bench covers. The technique keeps a miss line from swinging and its sense amplifier from firing, but at this strobe time it does not save energy against a conventional precharge.
 
 ### Mismatch and crossings
 
@@ -148,6 +146,9 @@ Longer runs are make targets outside CI, and their results are recorded in doc/.
 | --- | --- | --- |
 | `make predict-margin` | Reduced macro with every device drawn, 30 fixed-seed samples at ss_cold, ss_hot, sf_hot and ff_hot | doc/predict_margin.md |
 | `make energy` | Reduced macro with its parts on separate supplies, tt | doc/energy.md |
+| `make energy-compare` | The same, then again with a conventional precharge-high controller | doc/energy.md |
+| `make search-complement` | Search bench at tt with every key the complement of the one before | doc/notes/power_drawn.md |
+| `make model-ss` | The model against the transistors and the random tables at ss_cold | doc/model.md |
 | `make predict-margin-drawn` | The same with the drawn slice, extracted | doc/predict_margin.md |
 | `make crossings` | Slice bench, with its 45% and 55% duty searches, at the corner crossings | doc/crossings.md |
 | `make crossings-drawn` | The same with the drawn slice, extracted | doc/crossings.md |

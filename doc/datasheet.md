@@ -109,19 +109,7 @@ The corner plot and the offset histogram are drawn by `doc/plots/datasheet_data.
 
 ## Energy per search
 
-From `make energy` (doc/energy.md), a reduced macro with its parts on separate supplies, at tt and 27 C, schematic slice, nominal devices. The bench needs each line's controller and sense amplifier as separate instances, so it has no drawn-slice version; the split of the drawn macro's power by part is in doc/notes/power_drawn.md.
-
-| Part | pJ per search |
-| --- | --- |
-| Search lines (16 sl_drv), mean of four searches | 1.06 |
-| One matched line (its ml_ctrl) | 0.314 |
-| One cut line, a one-bit miss (its ml_ctrl) | 0.310 |
-| One 16-bit miss (its ml_ctrl) | 0.291 |
-| One sense amplifier | 0.195 to 0.285 |
-| timing_gen | 1.58 |
-| ml_bias | 0.86 |
-
-A cut line costs 0.99 of a matched line. A matched line holds about two thirds of its charge when PREDICT fires, and each source runs at its full current until then, so the cut keeps the miss lines from swinging but saves little energy.
+A line that the predict latch has cut no longer fires its sense amplifier; its MATCH is written low at SAE. The split of the drawn macro's power by part, and the changes that brought it from 2.986 to 2.629 mW at tt, are in doc/notes/power_drawn.md.
 
 Against a conventional precharge-high controller on the same array, search sequence and sense amplifiers (`make energy-compare` on the schematic of commit 12de2f2, tt, nominal devices), the bench's part of this macro costs 9.44 pJ a search and the conventional one 8.14 pJ (0.86 of it). A cut line costs 1.001 of a matched line with its controller alone and 1.008 with its own sense amplifier, which misses the target of 0.75 by 0.251 and 0.258.
 
@@ -163,14 +151,12 @@ The plot is drawn by `doc/plots/model_trace.gp` from the model bench of the CI r
 | Output bits unknown after reset | 0 | benches/prienc_reset_tb.sv, Icarus |
 | Router markers and antenna nets | 0 | flow/run.tcl, sky130hd at 200 MHz |
 | Worst setup and hold slack, 5% derate | 1.009 ns and 0.741 ns, both at the slow corner | flow/run.tcl (doc/flow.md) |
+| Power at tt, 200 MHz, the search table's MATCH activity | 0.293 mW | flow/run.tcl, OpenROAD report_power on the typical library |
 
 ## Open figures
 
-- The delay stretch of 1.5 ns is missed (1.686 ns at ss_cold and 0 C).
-- Offset sigma misses its 5 mV stretch (5.65 mV). The mean offset of the drawn slice is +9.7 mV, against 3 mV in the row `offset_mean`, which is pending (doc/notes/offset_mean.md).
-- Power is met with 14 uW to spare (2.986 mW at tt), and the encoder's power is not in it.
-- The dynamic predict margin misses its row `dynamic_margin` (288 mV) at most corners, and under mismatch it is 23.5 mV at mean minus five sigma at ss and 0 C (doc/notes/strobe_margin.md).
-- The replica line reaches 10% of VDD only 39 ps before RST falls at ff_hot, against 100 ps in the row `replica_reset` (doc/notes/replica_reset.md).
-- With the replica three sigma weak (2.075 ns) or with the slice's wire resistance (2.024 ns), 45% duty at ss_cold and 0 C goes over the 2.0 ns row (recorded runs, doc/notes/eval_delay_duty.md). The rows are judged on the capacitance-only extraction.
-- The energy table is of the schematic slice and has not been repeated with the drawn one.
-- A cut line costs 0.99 of a matched line, so the cut saves little energy.
+- The delay stretch of 1.5 ns is missed (1.678 ns at ss_cold and 0 C).
+- Offset sigma misses its 5 mV stretch (6.04 mV). The mean offset of the drawn slice is +8.1 mV, against 3 mV in the row `offset_mean`, which is pending (doc/notes/offset_mean.md).
+- The IP draws 2.92 mW at tt, the search bench's 2.629 mW and the encoder's 0.293 mW, against 2.7 mW in the row `ip_power`, which is pending. With every key the complement of the one before it draws 2.990 mW (doc/notes/power_drawn.md).
+- The runs with the replica three sigma weak and with the slice's wire resistance were made before the sense amplifier was held off on cut lines, when they took 45% duty at ss_cold over 2.0 ns (doc/notes/eval_delay_duty.md). They have not been repeated. The rows are judged on the capacitance-only extraction.
+- A cut line costs 1.0 of a matched line, and a conventional precharge-high design of the same array drew 14% less energy in the energy bench (doc/energy.md).

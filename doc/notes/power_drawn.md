@@ -77,3 +77,42 @@ The timing_gen that clears the strobe from the reset pulse, turns the sources on
 | revised, PRE driver 10/5 um, as kept | 2.9934 | 0.4627 | 2.5307 |
 
 The wider PRE driver costs 8 uW, almost all of it in timing_gen's own supply. The other 22 uW, outside timing_gen, came with the strobe change itself. The strobe now drives the SAE gate as well, and PREDICT fires a little later against the rising lines (a matched line stands 53 mV higher above its trip point at PREDICT at tt), so every cut line runs its source a little longer. We kept it, because the later strobe is margin that the predict decision needs at ss_cold, and the 7/3.5 um PRE driver gave 2.019 ns at ss_cold with 45% duty and a weak replica, over the 2.0 ns row.
+
+## Sense amplifier held off on a cut line
+
+A cut line stays below its trip point, which is below VREF, so its sense amplifier could only confirm the miss. The SAE buffer's first stage is now NAND(SAE, cutb), so the StrongARM of a cut line never clocks, and a third input on the SR latch's QB NAND, FORCEB = NAND(SAE, cut), writes its MATCH low at SAE. When the cut comes after SAE at the slow corner, the StrongARM has started on a line below VREF and is stopped by the cut, and the forced miss finishes the decision it would have made. A line that is not cut is sensed against VREF as before.
+
+| Run at tt, search bench | Before (mW) | Sense amplifier held off (mW) |
+| --- | --- | --- |
+| Schematic slice (`signoff sim` on a netlist copy) | 2.3356 | 1.9492 |
+| Drawn slice, extracted (CI run of commit 87561ee, then `signoff sim` on the redrawn slice of commit 8fb90f5) | 2.9856 | 2.5401 |
+
+A one-bit miss is a cut line, so its MATCH now falls through three gates after SAE instead of through the StrongARM. On the drawn slice at ss_cold and 0 C eval_delay went from 1.686 to 1.521 ns at 50% duty, from 1.958 to 1.774 ns at 45% and from 1.473 to 1.273 ns at 55%, with all 128 decisions right. timing_gen drew 0.487 mW instead of 0.457 mW, because each slice now puts 2.9 um of gate on SAE instead of 1.5 um. The redrawn slice is 50.75 x 9.925 um (503.7 um2), and its offset sigma over the 30 samples is 6.04 mV (mean +8.14 mV).
+
+The wider RST driver that the replica's reset needs (doc/notes/replica_reset.md) then added 88 uW, 2.6285 mW in the search bench at tt (`signoff sim` of commit 14476a4).
+
+## Power of the whole IP
+
+The flow bench reports the routed encoder at tt with the search table's MATCH sequence as its switching activity: 0.2932 mW, of which 0.152 mW is the 16 match registers, 0.053 mW the clock tree and 0.088 mW the encoding and output buffers (OpenROAD `report_power`, typical library, commit 962e652). With the search bench's 2.6285 mW the IP draws 2.92 mW at tt against the 2.7 mW of the row `ip_power`, which stands in signoff/pending.
+
+| Attempt | Change | Result |
+| --- | --- | --- |
+| 1 | Sense amplifier held off on a cut line (kept) | macro 2.5401 mW, IP 2.833 mW before the RST driver |
+| 2 | ml_bias reference of four series stack devices instead of two, with diodes at half width, so each source keeps its current at half the reference current | not kept, see below |
+| 3 | Encoder with one reset flag gating HIT and ADDR instead of a reset gate on each match register | 0.2989 mW against 0.2932 mW, not kept |
+
+- Attempt 2 draws 68.8 uA in the reference instead of 126.6 uA at tt (104 uW less) and gives each source 120.1 uA against 120.3 uA into 0.5 V (DC operating point of ml_bias and one source device). The longer stack does not track the cells' two-device stack at the hot corners: the source current is 20% lower at fs_hot (74.3 against 93.5 uA) and 12% higher at sf_hot. It also leaves VBP still settling from VDD at the slice bench's first search at ss_cold, 26 mV/ns on the 1 pF decoupling, so that run found no PREDICT in search 0. A six-device stack (143 uW less) was 10% low at ss_cold as well.
+- Attempt 3 needs a 17th register for the flag, whose clock pin and tree cost more than the 16 reset gates that it saves.
+- Registering HIT and ADDR instead of the 16 match bits was not tried. MATCH may settle 2.0 ns after CLK falls, which at 55% duty leaves 0.25 ns before the capture edge for the encoding logic and its setup.
+
+## Complementing keys
+
+`make search-complement` runs the search bench with every key the complement of the one before (a hit of entry 12 alternating with a key that misses every entry, so all 16 search-line pairs switch in every search).
+
+| Part at tt | Search table (mW) | Complementing keys (mW) |
+| --- | --- | --- |
+| Search bench | 2.6285 | 2.7335 |
+| Routed encoder, with the table's MATCH activity | 0.2932 | 0.2561 |
+| IP | 2.922 | 2.990 |
+
+The search lines toggle 15.4 bits a search on average in this run instead of 8.6, and all 16 keys are answered right. The search-bench figures are `signoff sim` runs of commit 14476a4 (drawn slice, extracted). The encoder figure for the complementing keys is the flow bench's power session (`flow/power.tcl`) run on the same routed encoder with the activity that `match_activity` gives for `benches/complement_table.tcl`; the flow bench itself reports the search table's case only. The IP stays under 3 mW with complementing keys, by 10 uW.

@@ -59,8 +59,21 @@ The third attempt kept the clock-timed pulse and widened the RST driver's PMOS f
 
 The margin is met, and eval_delay at 45% duty goes 0.14 ns over its row. The row `replica_reset` is unmet and stands in signoff/pending.
 
+## The wider RST driver kept
+
+With the sense amplifier held off on cut lines (doc/notes/power_drawn.md), eval_delay at ss_cold, 0 C and 45% duty came down to 1.774 ns, which left room for the RST driver's PMOS at 16 um on its own, with the strobe as it was. `signoff sim -j 3` of the slice bench of signoff/daematchsense.toml at each corner, drawn slice of commit 8fb90f5 extracted, timing_gen of commit 14476a4:
+
+| Corner | Replica reset, 0 C and 100 C (ps) | eval_delay 45%, worst (ns) |
+| --- | --- | --- |
+| tt | 221.0, 210.1 | 0.765 (100 C) |
+| ss_cold | 342.7, 304.5 | 1.944 (0 C) |
+| ff_hot | 171.7, 175.5 | 0.584 (100 C) |
+| sf_hot | 309.4, 273.3 | 1.075 (0 C) |
+| fs_hot | 184.4, 179.7 | 0.680 (100 C) |
+
+Every row of the slice bench holds at every point, all 128 decisions included. The search bench at tt drew 2.6285 mW against 2.5401 mW with the 8 um driver, because every line is taken lower by the reset and draws more charge in precharge. The row `replica_reset` is met.
+
 ## Open points
 
-- A stronger RST driver with the present pulse would bring the replica line down sooner at every corner, but it would also take the lines lower at tt and cost line power there. It has not been run on its own.
 - A detector on the replica line would see 10% of VDD directly instead of through TRIP. timing_gen has no pin for the replica line, and the benches that place timing_gen on its own use its present pins.
 - Whatever ends the pulse later at tt costs line power, so the margin and the 3 mW row have to be settled together.
