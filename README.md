@@ -23,7 +23,7 @@ The datasheet ([doc/datasheet.md](doc/datasheet.md)) gives the ports, the cycles
 | tcam_cell | xschem | Two 6T cells (X, Y) on one word line, stack A (X over SLB) and stack B (Y over SL) |
 | tcam_dummy | xschem | Compare stacks of a matching bit, for the replica line |
 | ml_ctrl | xschem | Reset NMOS, mirrored source and its switch, skewed trip inverter, predict latch |
-| ml_sa | xschem | StrongARM latch with an ABBA lvt input pair, NAND SR latch, output buffer |
+| ml_sa | xschem | StrongARM latch with an ABBA lvt input pair, NAND SR latch, output buffer; held off while its line is cut, which then reads a miss at SAE |
 | ml_slice | xschem, drawn (layout/) | ml_ctrl and ml_sa |
 | ml_bias | xschem | Replica compare stack into three diode units, 1.2 pF MIM to VDD |
 | timing_gen | xschem | Clock buffer, RST pulse, PRE, predict strobe, SAE |

@@ -24,7 +24,7 @@ The macro is simulated with its drawn match-line slices, extracted with their wi
 | --- | --- |
 | tcam_cell | Two 6T cells (X and Y) on one word line, and two series compare stacks on the match line |
 | ml_ctrl | Reset NMOS, mirrored PMOS source with its switch, skewed trip inverter, predict latch |
-| ml_sa | StrongARM latch with an lvt input pair in ABBA, NAND SR latch, output buffer |
+| ml_sa | StrongARM latch with an lvt input pair in ABBA, NAND SR latch, output buffer; held off while its line is cut, which then reads a miss at SAE |
 | ml_slice | ml_ctrl and ml_sa of one line, drawn in Magic |
 | replica row | 16 dummy cells of a matching entry, extra load, and its own ml_slice |
 | ml_bias | Replica compare stack into diode units, VBP decoupled by 1.2 pF |
