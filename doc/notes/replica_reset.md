@@ -1,6 +1,6 @@
 # Replica reset margin
 
-RST comes from timing_gen as a pulse from the rising edge of CLK. The pulse is CLK NANDed with itself delayed through five inverters at L = 0.25 um, and an 8/4 um inverter drives RST into its 17 slices and 18 fF of wire. RST empties every match line and the replica line, and the replica slice's MTR holds its TRIP high while RST is high. Once the pulse has ended, the strobe arms on TRIP seen high and fires PREDICT when TRIP falls.
+RST comes from timing_gen as a pulse from the rising edge of CLK. The pulse is CLK NANDed with itself delayed through five inverters at L = 0.25 um, and an inverter drives RST into its 17 slices and 18 fF of wire, 16/4 um since the change under The wider RST driver kept and 8/4 um in the runs before it. RST empties every match line and the replica line, and the replica slice's MTR holds its TRIP high while RST is high. Once the pulse has ended, the strobe arms on TRIP seen high and fires PREDICT when TRIP falls.
 
 A replica line that is still above its trip point when RST falls drops TRIP as soon as MTR lets go, so PREDICT fires at once and cuts every line while all of them are empty. We therefore hold the reset to a margin. The replica line must be below 10% of VDD at least 100 ps before RST falls through VDD/2, in every search, at every corner and at 0 and 100 C.
 
