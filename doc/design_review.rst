@@ -244,7 +244,8 @@ row says otherwise.
        the dynamic margin is at least 332 mV at every corner and at 0 and
        100 C (ss_cold at 100 C), against 232 mV before. The mismatch run
        reads the margins at the strobe that follows the replica's trip, at
-       ss 0 C, ss 100 C, sf_hot and ff_hot (doc/predict_margin.md). Four
+       ss 0 C, ss 100 C, sf_hot and ff_hot. Mean minus five sigma is 157,
+       161, 231 and 297 mV there (doc/predict_margin.md, commit 14476a4). Four
        later strobes tried before met the row and lost the power row
        (doc/notes/strobe_margin.md).
      - Row ``dynamic_margin`` (``slice.dynamic_margin_mv``, at least

@@ -115,16 +115,16 @@ A cut line costs 1.00 of a matched line in its controller and 1.01 with its own 
 
 ### Mismatch and crossings
 
-From `make predict-margin-drawn` on commit 06bfda6 (doc/predict_margin.md), 30 fixed-seed samples of a reduced macro with every device drawn and every slice the drawn one, extracted. The dynamic margin is the matched line at PREDICT above the level at which its own TRIP fell, which counts the trip inverter's lag. Every margin is read at the strobe that follows the replica's trip.
+From `make predict-margin-drawn` on commit 14476a4 (doc/predict_margin.md), 30 fixed-seed samples of a reduced macro with every device drawn and every slice the drawn one, extracted. The dynamic margin is the matched line at PREDICT above the level at which its own TRIP fell, which counts the trip inverter's lag. Every margin is read at the strobe that follows the replica's trip.
 
 | Corner | Matched line above its trip at PREDICT, mean and sigma (mV) | Dynamic margin, mean and sigma (mV) | Matched line above VREF at SAE, mean and sigma (mV) | One-bit miss below its trip, mean and sigma (mV) | Wrong MATCH |
 | --- | --- | --- | --- | --- | --- |
-| ss_cold (0 C) | 432, 49 | 261, 48 | 349, 47 | 461, 15 | 0 of 1920 |
-| ss_hot (100 C) | 397, 41 | 226, 39 | 273, 42 | 346, 19 | 0 of 1920 |
-| sf_hot | 440, 36 | 253, 34 | 599, 34 | 283, 13 | 0 of 1920 |
-| ff_hot | 484, 36 | 288, 37 | 952, 1 | 198, 16 | 0 of 1920 |
+| ss_cold (0 C) | 504, 37 | 330, 35 | 461, 37 | 456, 18 | 0 of 1920 |
+| ss_hot (100 C) | 479, 33 | 307, 29 | 397, 34 | 338, 25 | 0 of 1920 |
+| sf_hot | 536, 26 | 348, 23 | 625, 33 | 277, 17 | 0 of 1920 |
+| ff_hot | 625, 27 | 425, 26 | 985, 2 | 194, 22 | 0 of 1920 |
 
-Mean minus five sigma stays above zero for every margin at each corner. The dynamic margin is thinnest at ss, 23.5 mV at 0 C and 31.4 mV at 100 C, short of the 50 mV that the design aims at, and its row `dynamic_margin` stands in signoff/pending. The highest PREDICT before the replica trips was 1.6% of VDD over all 120 samples. The predict_match_margin row's limit of 280 mV is five times the largest sigma of the schematic's run (55 mV, `make predict-margin`).
+Mean minus five sigma stays above zero for every margin at each corner. The dynamic margin is thinnest at ss, 157 mV at 0 C and 161 mV at 100 C, above the 50 mV that the design aims at (23.5 and 31.4 mV on commit 06bfda6, before the wider RST driver). The highest PREDICT before the replica trips was 1.2% of VDD over all 120 samples. The predict_match_margin row's limit of 280 mV is five times the largest sigma of the schematic's run (55 mV, `make predict-margin`).
 
 The slice bench also ran once at each corner crossing (ss at 0 and 100 C, ff at 1.62 V and 100 C, ff at 0 C, ff with high passives), on the schematic (`make crossings`) and with the drawn slice (`make crossings-drawn`). With the drawn slice and the timing_gen of commit d7caa4f every figure held its row at every crossing, 45% duty at ss_cold included (1.782 ns), and the least sense margin was 749 mV (ss_hot) (doc/crossings.md). The crossings now judge the slice bench's own 45% and 55% searches as well; they have not been run again with the present circuit.
 

@@ -115,16 +115,16 @@ Against a conventional precharge-high controller on the same array, search seque
 
 ## Mismatch and crossings
 
-From `make predict-margin-drawn` on commit 06bfda6 (doc/predict_margin.md), 30 fixed-seed samples of a reduced macro with every device drawn, with the drawn slice extracted. The dynamic margin counts the trip inverter's lag: it is the matched line at PREDICT above the level at which its own TRIP fell.
+From `make predict-margin-drawn` on commit 14476a4 (doc/predict_margin.md), 30 fixed-seed samples of a reduced macro with every device drawn, with the drawn slice extracted. The dynamic margin counts the trip inverter's lag: it is the matched line at PREDICT above the level at which its own TRIP fell.
 
 | Corner | Matched line above its trip at PREDICT, mean and sigma (mV) | Dynamic margin, mean and sigma (mV) | Matched line above VREF at SAE, mean and sigma (mV) | One-bit miss below its trip, mean and sigma (mV) | Wrong MATCH |
 | --- | --- | --- | --- | --- | --- |
-| ss_cold (0 C) | 432, 49 | 261, 48 | 349, 47 | 461, 15 | 0 of 1920 |
-| ss_hot (100 C) | 397, 41 | 226, 39 | 273, 42 | 346, 19 | 0 of 1920 |
-| sf_hot | 440, 36 | 253, 34 | 599, 34 | 283, 13 | 0 of 1920 |
-| ff_hot | 484, 36 | 288, 37 | 952, 1 | 198, 16 | 0 of 1920 |
+| ss_cold (0 C) | 504, 37 | 330, 35 | 461, 37 | 456, 18 | 0 of 1920 |
+| ss_hot (100 C) | 479, 33 | 307, 29 | 397, 34 | 338, 25 | 0 of 1920 |
+| sf_hot | 536, 26 | 348, 23 | 625, 33 | 277, 17 | 0 of 1920 |
+| ff_hot | 625, 27 | 425, 26 | 985, 2 | 194, 22 | 0 of 1920 |
 
-Mean minus five sigma stays above zero for every margin at each corner, and is thinnest for the dynamic margin at ss (23.5 mV at 0 C, 31.4 mV at 100 C). The slice bench also ran once at each crossing of the specification's ranges (ss at 0 and 100 C, ff at 1.62 V and 100 C, ff at 0 C, ff with high passives), on the schematic and with the drawn slice, with the timing_gen of commit d7caa4f (doc/crossings.md). Every figure held its row at every crossing; the least PREDICT clear was 135 ps (ff_hot_high) and the least sense margin 749 mV (ss_hot). The crossings have not been run on the present circuit.
+Mean minus five sigma stays above zero for every margin at each corner, and is thinnest for the dynamic margin at ss (157 mV at 0 C, 161 mV at 100 C). The slice bench also ran once at each crossing of the specification's ranges (ss at 0 and 100 C, ff at 1.62 V and 100 C, ff at 0 C, ff with high passives), on the schematic and with the drawn slice, with the timing_gen of commit d7caa4f (doc/crossings.md). Every figure held its row at every crossing; the least PREDICT clear was 135 ps (ff_hot_high) and the least sense margin 749 mV (ss_hot). The crossings have not been run on the present circuit.
 
 ## Model against transistors
 

@@ -176,3 +176,33 @@ No sample made a wrong decision at any corner. The per-line figures are in `buil
 - The matched line above VREF stays 65 mV clear at mean minus five sigma at ss and 100 C. Its largest sigma, 46.8 mV, with five sigma of the offset, sets the row `match_minus_vref` at 263 mV.
 - The mismatch run of commit 61af1d2, before the narrower NAND and the TRIP wire, gave 60.4 and 33.2 mV for the dynamic margin and 67.9 and -3.3 mV for the line above VREF at ss 0 C and ss 100 C.
 
+## Results with the held-off sense amplifier and the wider RST driver
+
+The run below was made on 2026-12-24 by `make predict-margin-drawn` on commit 14476a4, with the redrawn slice extracted (a cut line's sense amplifier held off, commit 8fb90f5) and the RST driver's PMOS at 16 um. The 120 samples took 49 minutes on three cores, with one search run sharing the machine for its first 15 minutes. All four rows of the configuration were met, and no sample made a wrong decision at any corner (0 of 1920 at each).
+
+| Corner | Figure | Mean | Sigma | Worst (sample) | Mean - 5 sigma |
+| --- | --- | --- | --- | --- | --- |
+| ss_cold | match_margin_mv | 503.7 | 37.1 | 387.4 (16) | 318.1 |
+| ss_cold | miss_margin_mv | 456.0 | 18.3 | 415.1 (15) | 364.5 |
+| ss_cold | dynamic_margin_mv | 330.3 | 34.6 | 222.8 (16) | 157.2 |
+| ss_cold | match_minus_vref_mv | 461.3 | 36.8 | 344.9 (16) | 277.4 |
+| ss_cold | predict_runt_pct | 0.9 | 0.0 | 0.9 (1) |  |
+| ss_hot | match_margin_mv | 479.1 | 32.7 | 383.6 (16) | 315.7 |
+| ss_hot | miss_margin_mv | 337.8 | 24.7 | 287.6 (15) | 214.3 |
+| ss_hot | dynamic_margin_mv | 306.8 | 29.1 | 222.3 (16) | 161.2 |
+| ss_hot | match_minus_vref_mv | 396.7 | 34.0 | 290.4 (16) | 226.9 |
+| ss_hot | predict_runt_pct | 0.9 | 0.1 | 0.9 (1) |  |
+| sf_hot | match_margin_mv | 536.1 | 25.7 | 455.6 (16) | 407.6 |
+| sf_hot | miss_margin_mv | 276.8 | 17.3 | 240.3 (15) | 190.1 |
+| sf_hot | dynamic_margin_mv | 347.7 | 23.4 | 272.5 (16) | 230.7 |
+| sf_hot | match_minus_vref_mv | 625.4 | 33.0 | 532.6 (30) | 460.3 |
+| sf_hot | predict_runt_pct | 1.0 | 0.0 | 1.1 (2) |  |
+| ff_hot | match_margin_mv | 625.3 | 26.5 | 545.7 (16) | 493.0 |
+| ff_hot | miss_margin_mv | 193.5 | 21.5 | 155.0 (15) | 85.8 |
+| ff_hot | dynamic_margin_mv | 425.4 | 25.7 | 346.4 (16) | 296.8 |
+| ff_hot | match_minus_vref_mv | 984.5 | 1.5 | 979.8 (30) | 977.0 |
+| ff_hot | predict_runt_pct | 1.1 | 0.1 | 1.2 (2) |  |
+
+- The dynamic margin is at least 157 mV at mean minus five sigma at every corner (ss 0 C), against 23.5 mV before, so the 50 mV that the design aims at is met. Its largest sigma is 34.6 mV (ss 0 C). Five sigma of it plus 50 mV would be 223 mV, and the row `dynamic_margin` keeps its 288 mV from the run above.
+- The matched line above VREF is at least 227 mV clear at mean minus five sigma (ss 100 C). Its largest sigma is 36.8 mV, and the row `match_minus_vref` keeps its 263 mV.
+- The dynamic margin of line M alone has the largest sigma, 48.4 mV at ss 0 C, and is 123.0 mV at mean minus five sigma. The per-line figures are in `build/mismatch/predict_margin_drawn.md`.
