@@ -59,7 +59,7 @@ CLK may be high for 45% to 55% of its 5 ns period, and the slice bench searches 
 
 ## Results
 
-Every bench of signoff/daematchsense.toml runs the drawn slice, extracted with its wiring capacitance (its layout key), with the schematic array and its wire estimate as load. The table holds the figures of `signoff sim` runs of commit 14476a4, each bench at each corner, which the clean-clone CI run reproduces (see below): every figure taken from transistors has the extracted slice in it, and the other cells (array, drivers, ml_bias, timing_gen) are schematics. signoff labels such rows "met on the schematic", because not every cell of the bench is extracted. Each CI run leaves its whole table in `build/signoff/daematchsense/spec/table.md`.
+Every bench of signoff/daematchsense.toml runs the drawn slice, extracted with its wiring capacitance (its layout key), with the schematic array and its wire estimate as load. The table holds the figures of the clean-clone CI run of commit 52d4432 (`.ci/run`), which are the same as those of the `signoff sim` runs of commit 14476a4 in the notes: every figure taken from transistors has the extracted slice in it, and the other cells (array, drivers, ml_bias, timing_gen) are schematics. signoff labels such rows "met on the schematic", because not every cell of the bench is extracted. Each CI run leaves its whole table in `build/signoff/daematchsense/spec/table.md`.
 
 | Row | Limit | Worst result | Where | Bench |
 | --- | --- | --- | --- | --- |
@@ -83,7 +83,7 @@ Every bench of signoff/daematchsense.toml runs the drawn slice, extracted with i
 | offset_sigma_stretch | at most 5 mV (stretch) | 6.04 mV, missed | tt | offset |
 | offset_mean (project row): mean of the same samples | within 3 mV of zero | +8.14 mV, missed (pending) | tt | offset |
 | slice_alone_decisions (project row of signoff/ml_slice.toml), extracted slice alone | 8 | 8 | all five corners | slice_alone |
-| model_delay, model_addresses | at most 15%, 16 keys | 3.17% (0.8203 ns model, 0.8472 ns transistors), 16 | tt | model |
+| model_delay, model_addresses | at most 15%, 16 keys | 0.06% (0.7047 ns model, 0.7051 ns transistors), 16 | tt | model |
 | model_missed_hits, model_false_hits (project rows), 10,000 random searches | 0, 0 | 0, 0 | tt | model_random |
 | logic_bench, logic_vectors: encoder against its reference, all match vectors with reset in the middle | 0 mismatches, 65,536 vectors | 0, 65,536 | Icarus | logic |
 | logic_reset: encoder output bits unknown after reset | 0 | 0 | Icarus | reset |
@@ -94,7 +94,7 @@ The two missed project rows, ip_power and offset_mean, stand in signoff/pending,
 
 Power with the drawn slice first came to 3.06 mW, and trimming the sense amplifier's reset devices and SAE buffer brought it to 2.96 mW. A cut line's sense amplifier is now held off, since it could only confirm the miss, and its MATCH is written low at SAE, which took the search bench from 2.986 to 2.540 mW. The RST driver's PMOS then went from 8 to 16 um, so the replica line empties well before RST falls (rows replica_reset and, through the replica's TRIP, dynamic_margin), which costs 88 uW in deeper line resets. The routed encoder draws 0.293 mW at tt with the search table's MATCH activity (OpenROAD `report_power` in the flow bench), so the whole IP draws 2.92 mW against the 2.7 mW of the row ip_power. With every key the complement of the one before (`make search-complement`, a recorded run) the search bench draws 2.734 mW. doc/notes/power_drawn.md records the supply split and the variants tried.
 
-The clean-clone CI run of commit 87561ee (`.ci/run` with an empty HOME) took 37 minutes of wall time on 8 cores: 32 minutes for the specification rows of signoff/daematchsense.toml, 2.7 for its three planted faults, and about 2 for the tests, netlists, layout and signoff/ml_slice.toml. Its 52 ngspice runs that print `cpu_s` (5 searches, 15 slice runs, 30 offset samples, the model bench's search and the array fault's slice run) used 107 minutes of CPU. The wall time is over the 35 minutes that the run kept before the slice bench gained its 45% and 55% searches and its 16 TRIP nodes, and the CPU time stays within 120 minutes: a slice run now takes 130 to 160 CPU seconds instead of 90 to 110 s. A search run takes 570 to 720 CPU seconds (about 5,500 time points) and an offset sample about 5 s. Only four ngspice runs go at a time, because a macro run holds 4.6 GB, most of it taken while the kit's models are set up for each device. signoff starts the command benches only once the deck benches are done; the model bench runs its transistor search beside its block runs, so it takes about 6 minutes. The array fault is aimed at slice_decisions_typical, which the patch fails through entry 11 matching keys 0 and 2 of the slice bench, so it reruns one slice run. Four of the 15 slice runs repeat another at the same temperature, because the locked rows without a temperature list run at each corner's own temperature.
+The clean-clone CI run of commit 52d4432 (`.ci/run` with an empty HOME) took 40 minutes of wall time on 8 cores: 35 minutes for the specification rows of signoff/daematchsense.toml, 2.5 for its three planted faults, and about 2 for the 453 tests, netlists, layout and signoff/ml_slice.toml. Its 51 ngspice runs that print `cpu_s` (5 searches, 15 slice runs, 30 offset samples and the array fault's slice run) used 118 minutes of CPU. That is within the 46 minutes measured before the slow-corner rows and over the 30 minutes aimed at. A slice run takes 130 to 160 CPU seconds, a search run 570 to 740 CPU seconds (about 5,500 time points) and an offset sample about 5 s. Only four ngspice runs go at a time, because a macro run holds 4.6 GB, most of it taken while the kit's models are set up for each device. signoff starts the command benches only once the deck benches are done; the model bench runs its transistor search beside its block runs, so it takes about 6 minutes, and the flow bench reads the search bench's power at tt for the row ip_power. The array fault is aimed at slice_decisions_typical, which the patch fails through entry 11 matching keys 0 and 2 of the slice bench, so it reruns one slice run. Four of the 15 slice runs repeat another at the same temperature, because the locked rows without a temperature list run at each corner's own temperature.
 
 ### Drawn slice
 

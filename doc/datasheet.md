@@ -73,35 +73,37 @@ Writes use 2.5 ns slots with CLK held low. WL_SEL selects one row, and WDX and W
 
 ## Electrical figures
 
-From the clean-clone CI run of commit 87561ee (`.ci/run`, signoff/daematchsense.toml), with the extracted slice. Delay and margins come from the slice bench, which searches a preset table eight times (match, one-bit miss on the weakest column beside the heaviest matched line, match, a line that comes from a 16-bit miss with KEY 0.3 ns late, then the first two again with CLK high for 45% and for 55% of the period).
+From the clean-clone CI run of commit 52d4432 (`.ci/run`, signoff/daematchsense.toml), with the extracted slice. Delay and margins come from the slice bench, which searches a preset table eight times (match, one-bit miss on the weakest column beside the heaviest matched line, match, a line that comes from a 16-bit miss with KEY 0.3 ns late, then the first two again with CLK high for 45% and for 55% of the period).
 
 | Corner | Process, VDD, passives | Delay 0 C (ns) | Delay 100 C (ns) | Sense margin (mV) | Miss peak (V) | Power (mW) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | tt, 1.80 V, 27 C | 0.888 | 0.909 | 1548 | 0.360 | 2.986 |
-| ss_cold | ss, 1.62 V, 0 C, high | 1.686 | 1.546 | 972 | 0.243 | 2.364 |
-| ff_hot | ff, 1.98 V, 100 C, low | 0.644 | 0.688 | 1930 | 0.507 | 3.819 |
-| sf_hot | sf, 1.62 V, 100 C | 1.098 | 1.048 | 1007 | 0.322 | 2.369 |
-| fs_hot | fs, 1.98 V, 100 C | 0.749 | 0.800 | 1664 | 0.504 | 3.782 |
+| tt | tt, 1.80 V, 27 C | 0.742 | 0.761 | 1452 | 0.359 | 2.629 |
+| ss_cold | ss, 1.62 V, 0 C, high | 1.678 | 1.571 | 1073 | 0.242 | 2.500 |
+| ff_hot | ff, 1.98 V, 100 C, low | 0.560 | 0.584 | 1910 | 0.508 | 3.379 |
+| sf_hot | sf, 1.62 V, 100 C | 0.933 | 0.888 | 996 | 0.321 | 2.077 |
+| fs_hot | fs, 1.98 V, 100 C | 0.637 | 0.680 | 1588 | 0.504 | 3.316 |
 | Limit | | at most 2.0 | at most 2.0 | at least 200 | at most 0.9 | at most 3 at tt |
 
-Every one of these runs decided 128 of 128 in the slice bench and answered 16 of 16 keys in the search bench. The delay is at 50% duty; at 45% it is at most 1.958 ns (ss_cold, 0 C) and at 55% at most 1.473 ns. The specification states power at tt only; the other corners are printed by the same bench. With the schematic slice (CI run of commit 7cc79e3) the delay was 1.459 ns at ss_cold and 0 C and the power 2.37 mW at tt. With the drawn slice and the timing_gen of commit d7caa4f they were 1.538 ns and 2.993 mW, before the MATCH wire of the west stack and the narrower SAE NAND.
+Every one of these runs decided 128 of 128 in the slice bench and answered 16 of 16 keys in the search bench. The delay is at 50% duty; at 45% it is at most 1.944 ns (ss_cold, 0 C) and at 55% at most 1.434 ns. The specification states power at tt only; the other corners are printed by the same bench. With the schematic slice (CI run of commit 7cc79e3) the delay was 1.459 ns at ss_cold and 0 C and the power 2.37 mW at tt. With the drawn slice and the timing_gen of commit d7caa4f they were 1.538 ns and 2.993 mW, before the MATCH wire of the west stack and the narrower SAE NAND. Before a cut line's sense amplifier was held off they were 1.686 ns and 2.986 mW (CI run of commit 87561ee).
 
-Delay is CLK falling to MATCH of the one-bit miss. The sense margin is the full-match line minus the one-bit-miss line at SAE, with the leakiest matched pattern, at the corner's own temperature (ss_cold at 100 C gives 827 mV). The miss peak is the highest voltage of a mismatched line during precharge.
+Delay is CLK falling to MATCH of the one-bit miss. The sense margin is the full-match line minus the one-bit-miss line at SAE, with the leakiest matched pattern, at the corner's own temperature (ss_cold at 100 C gives 934 mV). The miss peak is the highest voltage of a mismatched line during precharge.
 
 | Figure | Value | Run |
 | --- | --- | --- |
 | Search keys answered right | 16 of 16 at every corner, 512 of 512 storage nodes | search bench, CI |
-| Power, 200 MHz searches, keys toggling 8.6 bits a search | 2.986 mW at tt (limit 3 mW), timing_gen 0.457 mW | search bench, CI |
-| Sense amplifier offset, 30 fixed seeds | sigma 5.65 mV at tt (limit 8 mV, stretch 5 mV missed), mean +9.71 mV (project row, 3 mV, missed) | offset bench, CI |
-| Matched line above its trip at PREDICT | at least 420 mV (ss_cold at 100 C) | slice bench, CI |
-| Matched line above the level where its own TRIP fell, at PREDICT | at least 232 mV (fs_hot at 100 C), project row 288 mV missed | slice bench, CI |
-| One-bit miss below its trip at PREDICT | at least 202 mV (ff_hot at 100 C) | slice bench, CI |
-| Heaviest matched line above VREF at SAE | at least 298 mV (ss_cold at 100 C), project row 263 mV | slice bench, CI |
-| Drawn slice | 46.34 x 9.93 um, 459.9 um2, 85 fF of wiring | signoff/ml_slice.toml, extracted layout |
+| Power, 200 MHz searches, keys toggling 8.6 bits a search | 2.629 mW at tt (limit 3 mW), timing_gen 0.487 mW | search bench, CI |
+| Power of the IP, the search bench and the routed encoder (0.293 mW) | 2.922 mW at tt (project row 2.7 mW, missed) | flow bench, CI |
+| Power of the IP, every key the complement of the one before | 2.990 mW at tt | make search-complement (doc/notes/power_drawn.md) |
+| Sense amplifier offset, 30 fixed seeds | sigma 6.04 mV at tt (limit 8 mV, stretch 5 mV missed), mean +8.14 mV (project row, 3 mV, missed) | offset bench, CI |
+| Matched line above its trip at PREDICT | at least 508 mV (ss_cold at 100 C) | slice bench, CI |
+| Matched line above the level where its own TRIP fell, at PREDICT | at least 332 mV (ss_cold at 100 C), project row 288 mV | slice bench, CI |
+| One-bit miss below its trip at PREDICT | at least 204 mV (ff_hot at 100 C) | slice bench, CI |
+| Heaviest matched line above VREF at SAE | at least 411 mV (ss_cold at 100 C), project row 263 mV | slice bench, CI |
+| Drawn slice | 50.75 x 9.925 um, 503.7 um2, 96.7 fF of wiring | signoff/ml_slice.toml, extracted layout |
 
 ![Delay and margins against corner](corners.png)
 
-The corner plot and the offset histogram are drawn by `doc/plots/datasheet_data.tcl` with `corners.gp` and `offset.gp` from the CI run of commit d7caa4f (extracted slice), and the slice waveforms by `slice_waveforms.gp` from the same run's slice bench at tt. They have not been drawn again from the present circuit, whose delays are 0.05 to 0.15 ns longer.
+The corner plot and the offset histogram are drawn by `doc/plots/datasheet_data.tcl` with `corners.gp` and `offset.gp` from the CI run of commit d7caa4f (extracted slice), and the slice waveforms by `slice_waveforms.gp` from the same run's slice bench at tt. They have not been drawn again from the present circuit.
 
 ![Offset of 30 samples](offset_tt.png)
 
@@ -128,7 +130,7 @@ Mean minus five sigma stays above zero for every margin at each corner, and is t
 
 ## Model against transistors
 
-The real-number model (model/tcam_model.sv, doc/model.md) solves every line in closed form from block runs that its bench makes at the corner, and drives the RTL encoder. The model bench at tt, with the extracted slice, gave a one-bit-miss delay of 0.7677 ns against 0.7899 ns on the transistors (2.80%, limit 15%) and the same hit flag and address for 16 of 16 keys (CI run of commit d7caa4f). The model_random bench's short run of 10,000 fixed-seed searches over random tables, with the offset, trip point and source current drawn from their measured spreads, gave no missed and no false hit.
+The real-number model (model/tcam_model.sv, doc/model.md) solves every line in closed form from block runs that its bench makes at the corner, and drives the RTL encoder. The model writes a cut line's MATCH low after SAE, as the circuit does, and cuts each line against the level at which a rising line's TRIP falls. The model bench at tt, with the extracted slice, gave a one-bit-miss delay of 0.7047 ns against 0.7051 ns on the transistors (0.06%, limit 15%) and the same hit flag and address for 16 of 16 keys (CI run of commit 52d4432). At ss_cold (`make model-ss`, schematic) the error is 6.21%, with 16 of 16 keys alike, because the model's PREDICT comes about 80 ps late. The model_random bench's short run of 10,000 fixed-seed searches over random tables, with the offset, trip point and source current drawn from their measured spreads, gave no missed and no false hit.
 
 | Offset scale | Missed hits | False hits |
 | --- | --- | --- |

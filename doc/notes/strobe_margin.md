@@ -24,7 +24,7 @@ A later PREDICT is the only lever we found for the dynamic margin, and every lat
 
 Attempts 1, 2 and the 280.6 mV figure were run before the replica's TRIP got its 3 fF wire estimate. Attempts 2 to 4 lose the power row, and attempt 4 also leaves eval_delay at 45% duty at its 2.0 ns limit, because its slower PREDICT edge lets the cut lines charge longer.
 
-The TRIP wire and the narrower NAND (1.5 um) together took 8 to 22 mV off the dynamic margin (247.3 to 239.0 mV at ss and 100 C, 265.1 to 243.0 mV at tt and 100 C), and we did not run them apart. Both bring PREDICT sooner. During reset TRIP is pulled up only through MTR and the trip inverter's weak PMOS, so with 3 fF more it peaks lower and falls through the strobe's threshold sooner, and the narrower NAND takes gate off the strobe node. The row `dynamic_margin` is unmet with the kept circuit (232 mV at fs_hot and 100 C, 239 mV at tt and 100 C, 244 mV at ss and 100 C, in the CI run of commit 87561ee) and stands in signoff/pending. Under mismatch its mean minus five sigma is 23.5 mV at ss 0 C and 31.4 mV at ss 100 C, against 60.4 and 33.2 mV before the TRIP wire and the narrower NAND. The power issue of the whole IP, which takes power out of the sense amplifiers and timing_gen, has to free line power for a later PREDICT.
+The TRIP wire and the narrower NAND (1.5 um) together took 8 to 22 mV off the dynamic margin (247.3 to 239.0 mV at ss and 100 C, 265.1 to 243.0 mV at tt and 100 C), and we did not run them apart. Both bring PREDICT sooner. During reset TRIP is pulled up only through MTR and the trip inverter's weak PMOS, so with 3 fF more it peaks lower and falls through the strobe's threshold sooner, and the narrower NAND takes gate off the strobe node. With that circuit the row `dynamic_margin` was unmet (232 mV at fs_hot and 100 C, 239 mV at tt and 100 C, 244 mV at ss and 100 C, in the CI run of commit 87561ee). Under mismatch its mean minus five sigma was 23.5 mV at ss 0 C and 31.4 mV at ss 100 C, against 60.4 and 33.2 mV before the TRIP wire and the narrower NAND. The next section gives the change that met it.
 
 ## Met with the wider RST driver
 
