@@ -65,3 +65,11 @@ The first runs used the stock port buffers on every port. They were routed clean
 The script's failure paths were each run once outside the tests. With FLOW_HOME unset, and with FLOW_HOME naming a missing folder, it printed no figure and exited 1. The readers are covered by `tests/flow.test`, which checks known marker and slack counts, a clean report, the worst corner in both orders, and missing or garbled reports and logs.
 
 The flow warns that a target density of 0.60 is too low for the free area (GPL-0302) and that the core corner was snapped to the site grid (IFP-0028). Neither changes the result.
+
+## Power
+
+After the two timing corners the script opens the routed encoder once more with the typical library (tt, 25 C, 1.80 V) and the nominal extraction rules, and runs `report_power` (`flow/power.tcl`). The clock is the SDC's 200 MHz clock, RST_N is held high, and each MATCH bit gets the transitions per period and the duty that it has when the search table's 16 keys repeat in order (`match_activity`, the last search wrapping to the first). The script prints `encoder_power_mw`, checked against the report's Total line. Under signoff it also prints `ip_power_mw`, the search bench's `power_mw` at tt from the run folder beside its own plus the encoder's, which the row `ip_power` holds to 2.7 mW.
+
+| Run | Sequential (mW) | Combinational (mW) | Clock (mW) | Total (mW) |
+| --- | --- | --- | --- | --- |
+| Flow bench, search table's MATCH activity (CI run of commit 52d4432) | 0.152 | 0.089 | 0.053 | 0.293 |
