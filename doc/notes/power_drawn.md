@@ -93,7 +93,7 @@ The wider RST driver that the replica's reset needs (doc/notes/replica_reset.md)
 
 ## Power of the whole IP
 
-The flow bench reports the routed encoder at tt with the search table's MATCH sequence as its switching activity: 0.2932 mW, of which 0.152 mW is the 16 match registers, 0.053 mW the clock tree and 0.088 mW the encoding and output buffers (OpenROAD `report_power`, typical library, commit 962e652). With the search bench's 2.6285 mW the IP draws 2.92 mW at tt against the 2.7 mW of the row `ip_power`, which stands in signoff/pending.
+The flow bench reports the routed encoder at tt with the search table's MATCH sequence as its switching activity: 0.2932 mW, of which 0.152 mW is the 16 match registers, 0.053 mW the clock tree and 0.089 mW the encoding and output buffers (OpenROAD `report_power`, typical library, commit 962e652). With the search bench's 2.6285 mW the IP draws 2.92 mW at tt against the 2.7 mW of the row `ip_power`, which stands in signoff/pending.
 
 | Attempt | Change | Result |
 | --- | --- | --- |
