@@ -145,10 +145,6 @@ proc energy::summary {energies} {
 # every line of M, W and F precharged to 98% of VDD within its high phase,
 # and SAE late enough for each one-bit miss to have fallen below VREF.
 
-proc energy::line {r} {
-    return "v(ml$r)"
-}
-
 # Longest time from the rising edge to a line reaching 98% of VDD
 proc energy::precharge_time {wave table searches vdd} {
     set level [expr {0.98 * $vdd}]
@@ -157,7 +153,7 @@ proc energy::precharge_time {wave table searches vdd} {
     foreach search $searches {
         dict with search {}
         foreach role {m w f} {
-            set node [line [dict get $table line_$role]]
+            set node [predict_margin::line [dict get $table line_$role]]
             if {[wave::value $wave $node $rise] >= $level} {
                 continue
             }
@@ -173,27 +169,11 @@ proc energy::precharge_time {wave table searches vdd} {
 
 # Smallest VREF minus line at SAE over the one-bit misses of M, W and F
 proc energy::miss_below_vref {wave table searches} {
-    set worst {}
-    set keys [dict get $table keys]
-    set entries [dict get $table entries]
-    set k 0
-    foreach search $searches {
-        set sae [dict get $search sae]
-        foreach role {m w f} {
-            set r [dict get $table line_$role]
-            if {[tcam::mismatches [lindex $entries $r] [lindex $keys $k]] == 1} {
-                set margin [expr {[wave::value $wave v(vref) $sae] - [wave::value $wave [line $r] $sae]}]
-                if {$worst eq "" || $margin < $worst} {
-                    set worst $margin
-                }
-            }
-        }
-        incr k
-    }
-    if {$worst eq ""} {
+    set margins [predict_margin::minus_vref $wave $table $searches 1]
+    if {[llength $margins] == 0} {
         return -code error "no one-bit miss among lines M, W and F"
     }
-    return $worst
+    expr {-[tcl::mathfunc::max {*}$margins]}
 }
 
 proc energy::sae_delay {searches} {

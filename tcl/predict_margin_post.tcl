@@ -121,25 +121,32 @@ proc predict_margin::margins {wave table searches trips vdd} {
     return $result
 }
 
-# Each real line that matches, minus VREF, at SAE
-proc predict_margin::match_minus_vref {wave table searches} {
-    set worst {}
+# Each of lines M, W and F with the given number of mismatching bits,
+# minus VREF, at SAE
+proc predict_margin::minus_vref {wave table searches mismatches} {
+    set margins {}
     set keys [dict get $table keys]
     set entries [dict get $table entries]
     set k 0
     foreach search $searches {
         set sae [dict get $search sae]
         dict for {role r} [roles $table] {
-            if {[tcam::matches [lindex $entries $r] [lindex $keys $k]]} {
-                set margin [expr {[wave::value $wave [line $r] $sae] - [wave::value $wave v(vref) $sae]}]
-                if {$worst eq "" || $margin < $worst} {
-                    set worst $margin
-                }
+            if {[tcam::mismatches [lindex $entries $r] [lindex $keys $k]] == $mismatches} {
+                lappend margins [expr {[wave::value $wave [line $r] $sae] - [wave::value $wave v(vref) $sae]}]
             }
         }
         incr k
     }
-    return $worst
+    return $margins
+}
+
+# Smallest matched line minus VREF at SAE
+proc predict_margin::match_minus_vref {wave table searches} {
+    set margins [minus_vref $wave $table $searches 0]
+    if {[llength $margins] == 0} {
+        return {}
+    }
+    tcl::mathfunc::min {*}$margins
 }
 
 # Smallest margin of the given kind, of one role or of all
