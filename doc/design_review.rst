@@ -284,9 +284,10 @@ row says otherwise.
        go, and SAE comes from the strobe in two stages instead of four.
        The slice bench searches at 45% and 55% duty beside its 50%
        searches, and MATCH of the west stack carries 18 fF more for its
-       run across the array. At ss_cold and 0 C the 45% case gives
-       1.958 ns in the slice bench. With the replica's devices three sigma
-       weak and with wire resistance it goes over 2.0 ns (recorded runs,
+       run across the array. At ss_cold and 0 C the 45% case gave
+       1.958 ns in the slice bench then (1.944 ns now). With the replica's
+       devices three sigma weak and with wire resistance it went over
+       2.0 ns on that circuit (recorded runs,
        doc/notes/eval_delay_duty.md). Metal joins on the sense path were
        drawn and measured slower than li (doc/notes/offset_mean.md).
      - Rows ``eval_delay_45`` and ``eval_delay_55`` (at most 2.0 ns) at
@@ -315,7 +316,7 @@ row says otherwise.
        devices met the mean and raised the sigma to 7.7 to 7.9 mV, so none
        was kept (doc/notes/offset_mean.md).
      - Row ``offset_mean`` (mean of the 30 samples within 3 mV of zero),
-       in signoff/pending: +9.71 mV.
+       in signoff/pending: +8.14 mV on the redrawn slice.
    * - G7
      - The model is compared with the transistors at tt only, where SAE
        follows CLK, and its cut test leaves out the trip lag.
@@ -353,3 +354,10 @@ row says otherwise.
        VDD) at every corner and at 0 and 100 C, and row ``predict_runt``
        of the mismatch run (``make predict-margin-drawn``), which reads
        the margins at the strobe that follows the replica's trip.
+   * - G10
+     - The documents said MATCH survives a write slot, gave the offset
+       without its drive, and implied the 45% delay holds under mismatch.
+     - moderate
+     - Stated plainly in the README and datasheet, with the timing table
+       refilled.
+     - No row.

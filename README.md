@@ -33,9 +33,11 @@ The datasheet ([doc/datasheet.md](doc/datasheet.md)) gives the ports, the cycles
 
 ## Search cycle
 
-The rising edge of CLK starts a search and the falling edge evaluates. A reset pulse from the rising edge drives RST (about 0.34 ns at tt), which empties the lines, and clears PREDICT one stage ahead of RST. Each predict latch is cleared while PREDICT is low, so no latch can still be set when RST lets go. The same pulse clears the strobe's arm latch and the strobe itself inside timing_gen, so PREDICT cannot rise again until the replica line has been seen empty and has then crossed its trip point. PRE follows the pulse and turns the sources on 0.69 ns after CLK rises at tt, as RST lets go. When the replica line passes its trip inverter, PREDICT follows about 0.3 ns later (tt) and every line still below its own trip point is cut. SAE rises when CLK is low and the strobe has fired, each StrongARM latch compares its line with VREF, and MATCH holds the result until the next evaluation. The encoder registers MATCH on the next rising edge. Writes use 2.5 ns slots with CLK held low.
+The rising edge of CLK starts a search and the falling edge evaluates. A reset pulse from the rising edge drives RST (about 0.34 ns at tt), which empties the lines, and clears PREDICT one stage ahead of RST. Each predict latch is cleared while PREDICT is low, so no latch can still be set when RST lets go. The same pulse clears the strobe's arm latch and the strobe itself inside timing_gen, so PREDICT cannot rise again until the replica line has been seen empty and has then crossed its trip point. PRE follows the pulse and turns the sources on 0.69 ns after CLK rises at tt, as RST lets go. When the replica line passes its trip inverter, PREDICT follows about 0.3 ns later (tt) and every line still below its own trip point is cut. SAE rises when CLK is low and the strobe has fired, each StrongARM latch compares its line with VREF, and MATCH holds the decision until the next evaluation unless a write slot comes first. The encoder registers MATCH on the next rising edge. Writes use 2.5 ns slots with CLK held low. A write that turns a matched entry into a miss can take its MATCH low before the next rising edge, because the predict latch stays open while PREDICT is high and a cut line's MATCH is forced low through the whole low phase. The result registered on the first rising edge after a write slot is therefore not valid, and a search's result must be registered before the write slots that follow it. No bench of the project writes after a search.
 
-CLK may be high for 45% to 55% of its 5 ns period, and the slice bench searches at 45%, 50% and 55%. At tt SAE follows CLK falling. At ss_cold the strobe comes after CLK falls and SAE rises shortly after PREDICT, so a shorter high phase adds to the delay from CLK falling. With the drawn slice at ss_cold and 0 C, eval_delay is 1.434 ns at 55%, 1.678 ns at 50% and 1.944 ns at 45%. At tt and 27 C it is 0.75 ns at every duty. A one-bit miss is a line that the predict latch has cut, and a cut line's sense amplifier is held off and its MATCH written low at SAE, so its MATCH falls through three gates after SAE. With the replica's source and trip devices three sigma weak, or with the slice extracted with wire resistance, the 45% case went over 2.0 ns before that change (recorded runs, doc/notes/eval_delay_duty.md); these runs have not been repeated.
+CLK may be high for 45% to 55% of its 5 ns period, and the slice bench searches at 45%, 50% and 55%. At tt SAE follows CLK falling. At ss_cold the strobe comes after CLK falls and SAE rises shortly after PREDICT, so a shorter high phase adds to the delay from CLK falling. With the drawn slice at ss_cold and 0 C, eval_delay is 1.434 ns at 55%, 1.678 ns at 50% and 1.944 ns at 45%. At tt and 27 C it is 0.75 ns at every duty. A one-bit miss is a line that the predict latch has cut, and a cut line's sense amplifier is held off and its MATCH written low at SAE, so its MATCH falls through three gates after SAE.
+
+With mismatch, the one-bit-miss delay at ss_cold, 0 C and 45% duty goes over 2.0 ns on some samples of the present circuit. The 2.0 ns rows are met with nominal devices, with 56 ps to spare at 45% duty. The spread of the replica's strobe under mismatch (ml_bias's replica stack, the replica's source and its trip inverter) adds one for one to that delay, because SAE follows the strobe there. No bench of the project measures this delay under mismatch. On an earlier circuit, before a cut line's sense amplifier was held off and the RST driver was widened, the 45% case took 2.075 ns with the replica's source and trip devices three sigma weak and 2.024 ns with the slice extracted with wire resistance, against 1.958 ns nominal (recorded runs, doc/notes/eval_delay_duty.md).
 
 | Stored value | X | Y | Matches key bit |
 | --- | --- | --- | --- |
@@ -48,14 +50,14 @@ CLK may be high for 45% to 55% of its 5 ns period, and the slice bench searches 
 
 | Port | Direction | Description |
 | --- | --- | --- |
-| CLK | input | Search clock, 200 MHz, high for 45% to 55% of the period. Held low during writes. |
+| CLK | input | Search clock, 200 MHz, high for 45% to 55% of the period. Held low during write slots, which start only after the last search's result is registered. |
 | KEY[15:0] | input | Search key, valid within 0.3 ns after the rising edge |
 | VREF | input | Sense reference, 0.5 VDD, from up to 2 kOhm |
 | WL_SEL[15:0] | input | One-hot write row select, pulse of at least 1.5 ns |
 | WDX[15:0], WDY[15:0] | input | Write data for the X and Y planes |
 | MATCH[15:0] | output | Latched sense result of each line |
 | VDD, VDDT, VSS | supply | 1.62 to 1.98 V. VDDT feeds timing_gen alone. |
-| HIT, ADDR[3:0] | output | From tcam_prienc, registered on the rising edge after evaluation |
+| HIT, ADDR[3:0] | output | From tcam_prienc, registered on the rising edge after evaluation. Not valid on the first rising edge after a write slot. |
 
 ## Results
 
@@ -79,9 +81,9 @@ Every bench of signoff/daematchsense.toml runs the drawn slice, extracted with i
 | predict_runt (project row): highest PREDICT from its clear until the replica crosses its trip point | at most 10% of VDD | 1.1% | ff_hot at 0 C | slice |
 | replica_reset (project row): replica line below 10% of VDD before RST falls | at least 100 ps | 172 ps | ff_hot at 0 C | slice |
 | slice_decisions, slice_decisions_typical (project rows), judged at the encoder's capture edge less 0.36 ns | 128 | 128 | every run | slice |
-| offset_sigma: sense amplifier, 30 fixed-seed samples | at most 8 mV | 6.04 mV | tt | offset |
+| offset_sigma: sense amplifier, 30 fixed-seed samples, line driven through 5 kOhm onto 50 fF | at most 8 mV | 6.04 mV | tt | offset |
 | offset_sigma_stretch | at most 5 mV (stretch) | 6.04 mV, missed | tt | offset |
-| offset_mean (project row): mean of the same samples | within 3 mV of zero | +8.14 mV, missed (pending) | tt | offset |
+| offset_mean (project row): mean of the same samples, with the same drive | within 3 mV of zero | +8.14 mV, missed (pending) | tt | offset |
 | slice_alone_decisions (project row of signoff/ml_slice.toml), extracted slice alone | 8 | 8 | all five corners | slice_alone |
 | model_delay, model_addresses | at most 15%, 16 keys | 0.06% (0.7047 ns model, 0.7051 ns transistors), 16 | tt | model |
 | model_missed_hits, model_false_hits (project rows), 10,000 random searches | 0, 0 | 0, 0 | tt | model_random |
@@ -91,6 +93,8 @@ Every bench of signoff/daematchsense.toml runs the drawn slice, extracted with i
 | flow_setup_slack, flow_hold_slack, 5% derate | at least 0 ns | 1.009 ns setup, 0.741 ns hold, both at slow | ss_100C_1v60, ff_n40C_1v95 | flow |
 
 The two missed project rows, ip_power and offset_mean, stand in signoff/pending, so the configuration ends SIGNOFF OPEN rather than SIGNOFF PASS. Their causes and the attempts made are in doc/notes/power_drawn.md and doc/notes/offset_mean.md. The slice bench also prints the one-bit miss below the trip point at PREDICT. The specification states power at tt only.
+
+The offset bench drives the line through 5 kOhm onto a 5 x 5 um MIM capacitor (about 50 fF), and its offset figures hold for that drive. A line held only by its current source, as in the macro, takes more of the latch's kickback, so its offset mean and sigma are larger.
 
 Power with the drawn slice first came to 3.06 mW, and trimming the sense amplifier's reset devices and SAE buffer brought it to 2.96 mW. A cut line's sense amplifier is now held off, since it could only confirm the miss, and its MATCH is written low at SAE, which took the search bench from 2.986 to 2.540 mW. The RST driver's PMOS then went from 8 to 16 um, so the replica line empties well before RST falls (rows replica_reset and, through the replica's TRIP, dynamic_margin), which costs 88 uW in deeper line resets. The routed encoder draws 0.293 mW at tt with the search table's MATCH activity (OpenROAD `report_power` in the flow bench), so the whole IP draws 2.92 mW against the 2.7 mW of the row ip_power. With every key the complement of the one before (`make search-complement`, a recorded run) the search bench draws 2.734 mW. doc/notes/power_drawn.md records the supply split and the variants tried.
 

@@ -4,7 +4,7 @@ daematchsense is a 16-entry by 16-bit NOR ternary CAM search macro for SKY130 at
 
 The match lines use early predict-and-terminate precharge. Each line charges through a current-limited PMOS source that is weaker than one compare stack. A replica line, as heavy as the heaviest real line, times a predict strobe. Every line that is still below its own trip inverter's threshold at that strobe is judged a miss and has its source cut, so a missing line never swings to the rail. Each line then has its own StrongARM sense amplifier, which compares it with the reference VREF.
 
-The macro is simulated with its drawn match-line slices, extracted with their wiring capacitance, in every bench of the sign-off configuration (signoff/daematchsense.toml). The figures below come from the clean-clone CI run of commit d7caa4f, with the extracted slice in every transistor bench, unless a row names another run. The whole table of a CI run on the extracted slice is left in `build/signoff/daematchsense/spec/table.md`. The section on open figures states what is unmet.
+The macro is simulated with its drawn match-line slices, extracted with their wiring capacitance, in every bench of the sign-off configuration (signoff/daematchsense.toml). The figures below come from the clean-clone CI run of commit 52d4432, with the extracted slice in every transistor bench, unless a table or row names another run. The whole table of a CI run on the extracted slice is left in `build/signoff/daematchsense/spec/table.md`. The section on open figures states what is unmet.
 
 ## Block diagram
 
@@ -36,13 +36,13 @@ The macro is simulated with its drawn match-line slices, extracted with their wi
 
 | Port | Direction | Description |
 | --- | --- | --- |
-| CLK | input | Search clock, 200 MHz, high for 45% to 55% of the period, held low during writes |
+| CLK | input | Search clock, 200 MHz, high for 45% to 55% of the period, held low during write slots, which start only after the last search's result is registered |
 | KEY[15:0] | input | Search key, valid within 0.3 ns after CLK rises |
 | VREF | input | Sense reference, 0.5 VDD, from a source of up to 2 kOhm |
 | WL_SEL[15:0] | input | One-hot write row select, a pulse of at least 1.5 ns |
 | WDX[15:0], WDY[15:0] | input | Write data of the X and Y planes |
 | MATCH[15:0] | output | Latched sense result of each line |
-| HIT, ADDR[3:0] | output | Registered on the rising edge after evaluation |
+| HIT, ADDR[3:0] | output | Registered on the rising edge after evaluation, not valid on the first rising edge after a write slot |
 | VDD, VDDT, VSS | supply | 1.62 to 1.98 V. VDDT feeds timing_gen alone. |
 
 | Stored bit | X | Y | Matches key bit |
@@ -54,22 +54,22 @@ The macro is simulated with its drawn match-line slices, extracted with their wi
 
 ## Search and write cycles
 
-CLK rising starts a search. A reset pulse empties every match line and clears PREDICT one stage ahead of RST, so that no predict latch can still be set when RST ends. The same pulse clears the strobe inside timing_gen, so PREDICT cannot rise again before the replica line has crossed its trip point. PRE follows the pulse and turns the sources on, 0.69 ns after CLK rises at tt. When the replica line passes its trip inverter, PREDICT fires about 0.3 ns later at tt, and every line still below its own trip point is cut. SAE rises once CLK is low and the strobe has fired. Each sense amplifier compares its line with VREF, and MATCH holds the decision until the next evaluation. The encoder registers MATCH on the next rising edge, and its setup time (0.36 ns for dfxtp_1 from the kit's Liberty) is taken off the time that MATCH is given.
+CLK rising starts a search. A reset pulse empties every match line and clears PREDICT one stage ahead of RST, so that no predict latch can still be set when RST ends. The same pulse clears the strobe inside timing_gen, so PREDICT cannot rise again before the replica line has crossed its trip point. PRE follows the pulse and turns the sources on, 0.69 ns after CLK rises at tt. When the replica line passes its trip inverter, PREDICT fires about 0.3 ns later at tt, and every line still below its own trip point is cut. SAE rises once CLK is low and the strobe has fired. Each sense amplifier compares its line with VREF, and MATCH holds the decision until the next evaluation unless a write slot comes first. The encoder registers MATCH on the next rising edge, and its setup time (0.36 ns for dfxtp_1 from the kit's Liberty) is taken off the time that MATCH is given.
 
-| Timing figure | tt | ss_cold | Run |
-| --- | --- | --- | --- |
-| CLK falling to MATCH, one-bit miss, 50% duty | 0.90 ns | 1.686 ns at 0 C | slice bench, CI |
-| The same, 45% duty | 0.89 ns | 1.958 ns at 0 C | slice bench, CI |
-| The same, 55% duty | 0.90 ns | 1.473 ns at 0 C | slice bench, CI |
-| The same, 45% duty, replica's source and trip devices 3 sigma weak | | 2.075 ns | recorded run, drawn slice |
-| The same, 45% duty, slice extracted with wire resistance | | 2.024 ns | recorded run, drawn slice |
-| PREDICT low before RST falls | 203 ps | 347 ps at 0 C | slice bench, CI |
-| Highest PREDICT from its clear until the replica crosses its trip point | 0.9% of VDD | 0.5% of VDD at 0 C | slice bench, CI |
-| Replica line below 10% of VDD before RST falls | 64 ps | 127 ps at 0 C | slice bench, CI (row unmet, 100 ps) |
+| Timing figure | tt, 27 C | ss_cold, 0 C |
+| --- | --- | --- |
+| CLK falling to MATCH, one-bit miss, 50% duty | 0.746 ns | 1.678 ns |
+| The same, 45% duty | 0.752 ns | 1.944 ns |
+| The same, 55% duty | 0.746 ns | 1.434 ns |
+| PREDICT low before RST falls | 249 ps | 405 ps |
+| Highest PREDICT from its clear until the replica crosses its trip point | 0.9% of VDD | 0.7% of VDD |
+| Replica line below 10% of VDD before RST falls | 221 ps | 343 ps |
 
-At tt SAE follows CLK falling. At ss_cold the strobe comes after CLK falls and SAE follows it through the SAE NAND, so a shorter high phase adds its shortfall to the delay from CLK falling. CLK may be high for 45% to 55% of the period, and the slice bench searches at both ends of that range. The weak-replica and resistance runs are `signoff sim` of the slice bench at ss_cold and 0 C from scratch configurations with the drawn slice. The weak replica has DC sources in series with the gates of its source units (11 mV) and trip inverter (10 mV on the NMOS, 33 mV on the PMOS) in a copy of the extracted slice that only the replica uses (doc/notes/eval_delay_duty.md). Both go over the 2.0 ns row.
+The table comes from `signoff sim` of the slice bench at tt and at ss_cold on commit 916dd23, whose circuit is that of the CI run of commit 52d4432, and its delays at ss_cold equal those of that run. Every row over the five corners and at 0 and 100 C is in the Results table of the README.
 
-Writes use 2.5 ns slots with CLK held low. WL_SEL selects one row, and WDX and WDY drive its X and Y bit lines. The search bench writes the complement of the table first and then the table, and every one of the 512 storage nodes holds the table at every corner.
+At tt SAE follows CLK falling. At ss_cold the strobe comes after CLK falls and SAE follows it through the SAE NAND, so a shorter high phase adds its shortfall to the delay from CLK falling. CLK may be high for 45% to 55% of the period, and the slice bench searches at both ends of that range. With mismatch, the one-bit-miss delay at ss_cold, 0 C and 45% duty goes over 2.0 ns on some samples of the present circuit. The 2.0 ns rows are met with nominal devices, with 56 ps to spare at 45% duty. The spread of the replica's strobe under mismatch adds one for one to that delay, because SAE follows the strobe there. No bench of the project measures this delay under mismatch. On an earlier circuit, before a cut line's sense amplifier was held off and the RST driver was widened, `signoff sim` of the slice bench at ss_cold and 0 C with 45% duty gave 1.958 ns nominal, 2.075 ns with the replica's source units (11 mV) and trip inverter (10 mV on the NMOS, 33 mV on the PMOS) weak by DC sources in series with their gates, and 2.024 ns with the slice extracted with wire resistance (doc/notes/eval_delay_duty.md).
+
+Writes use 2.5 ns slots with CLK held low, after the last search's result is registered. WL_SEL selects one row, and WDX and WDY drive its X and Y bit lines. A write that turns a matched entry into a miss can take its MATCH low before the next rising edge, because the predict latch stays open while PREDICT is high and a cut line's MATCH is forced low through the whole low phase. The result registered on the first rising edge after a write slot is therefore not valid. No bench of the project writes after a search. The search bench writes the complement of the table first and then the table, and every one of the 512 storage nodes holds the table at every corner.
 
 ## Electrical figures
 
@@ -94,7 +94,7 @@ Delay is CLK falling to MATCH of the one-bit miss. The sense margin is the full-
 | Power, 200 MHz searches, keys toggling 8.6 bits a search | 2.629 mW at tt (limit 3 mW), timing_gen 0.487 mW | search bench, CI |
 | Power of the IP, the search bench and the routed encoder (0.293 mW) | 2.922 mW at tt (project row 2.7 mW, missed) | flow bench, CI |
 | Power of the IP, every key the complement of the one before | 2.990 mW at tt | make search-complement (doc/notes/power_drawn.md) |
-| Sense amplifier offset, 30 fixed seeds | sigma 6.04 mV at tt (limit 8 mV, stretch 5 mV missed), mean +8.14 mV (project row, 3 mV, missed) | offset bench, CI |
+| Sense amplifier offset, 30 fixed seeds, line driven through 5 kOhm onto 50 fF | sigma 6.04 mV at tt (limit 8 mV, stretch 5 mV missed), mean +8.14 mV (project row, 3 mV, missed) | offset bench, CI |
 | Matched line above its trip at PREDICT | at least 508 mV (ss_cold at 100 C) | slice bench, CI |
 | Matched line above the level where its own TRIP fell, at PREDICT | at least 332 mV (ss_cold at 100 C), project row 288 mV | slice bench, CI |
 | One-bit miss below its trip at PREDICT | at least 204 mV (ff_hot at 100 C) | slice bench, CI |
@@ -158,7 +158,7 @@ The plot is drawn by `doc/plots/model_trace.gp` from the model bench of the CI r
 ## Open figures
 
 - The delay stretch of 1.5 ns is missed (1.678 ns at ss_cold and 0 C).
-- Offset sigma misses its 5 mV stretch (6.04 mV). The mean offset of the drawn slice is +8.1 mV, against 3 mV in the row `offset_mean`, which is pending (doc/notes/offset_mean.md).
+- Offset sigma misses its 5 mV stretch (6.04 mV). The mean offset of the drawn slice is +8.1 mV, against 3 mV in the row `offset_mean`, which is pending (doc/notes/offset_mean.md). Both hold with the line driven through 5 kOhm onto a 5 x 5 um MIM capacitor (about 50 fF), as in the offset bench. A line held only by its current source, as in the macro, takes more of the latch's kickback, so its offset mean and sigma are larger.
 - The IP draws 2.92 mW at tt, the search bench's 2.629 mW and the encoder's 0.293 mW, against 2.7 mW in the row `ip_power`, which is pending. With every key the complement of the one before it draws 2.990 mW (doc/notes/power_drawn.md).
-- The runs with the replica three sigma weak and with the slice's wire resistance were made before the sense amplifier was held off on cut lines, when they took 45% duty at ss_cold over 2.0 ns (doc/notes/eval_delay_duty.md). They have not been repeated. The rows are judged on the capacitance-only extraction.
+- The one-bit-miss delay at ss_cold, 0 C and 45% duty goes over 2.0 ns on some mismatch samples, and no bench measures it under mismatch (Search and write cycles). The rows are judged on the capacitance-only extraction.
 - A cut line costs 1.0 of a matched line, and a conventional precharge-high design of the same array drew 14% less energy in the energy bench (doc/energy.md).
