@@ -81,9 +81,9 @@ Every bench of signoff/daematchsense.toml runs the drawn slice, extracted with i
 | predict_runt (project row): highest PREDICT from its clear until the replica crosses its trip point | at most 10% of VDD | 1.1% | ff_hot at 0 C | slice |
 | replica_reset (project row): replica line below 10% of VDD before RST falls | at least 100 ps | 172 ps | ff_hot at 0 C | slice |
 | slice_decisions, slice_decisions_typical (project rows), judged at the encoder's capture edge less 0.36 ns | 128 | 128 | every run | slice |
-| offset_sigma: sense amplifier, 30 fixed-seed samples, line driven through 5 kOhm onto 50 fF | at most 8 mV | 6.04 mV | tt | offset |
+| offset_sigma: sense amplifier, 30 fixed-seed samples, with the offset bench's line drive (below) | at most 8 mV | 6.04 mV | tt | offset |
 | offset_sigma_stretch | at most 5 mV (stretch) | 6.04 mV, missed | tt | offset |
-| offset_mean (project row): mean of the same samples, with the same drive | within 3 mV of zero | +8.14 mV, missed (pending) | tt | offset |
+| offset_mean (project row): mean of the same samples | within 3 mV of zero | +8.14 mV, missed (pending) | tt | offset |
 | slice_alone_decisions (project row of signoff/ml_slice.toml), extracted slice alone | 8 | 8 | all five corners | slice_alone |
 | model_delay, model_addresses | at most 15%, 16 keys | 0.06% (0.7047 ns model, 0.7051 ns transistors), 16 | tt | model |
 | model_missed_hits, model_false_hits (project rows), 10,000 random searches | 0, 0 | 0, 0 | tt | model_random |

@@ -158,7 +158,7 @@ The plot is drawn by `doc/plots/model_trace.gp` from the model bench of the CI r
 ## Open figures
 
 - The delay stretch of 1.5 ns is missed (1.678 ns at ss_cold and 0 C).
-- Offset sigma misses its 5 mV stretch (6.04 mV). The mean offset of the drawn slice is +8.1 mV, against 3 mV in the row `offset_mean`, which is pending (doc/notes/offset_mean.md). Both hold with the line driven through 5 kOhm onto a 5 x 5 um MIM capacitor (about 50 fF), as in the offset bench. A line held only by its current source, as in the macro, takes more of the latch's kickback, so its offset mean and sigma are larger.
+- Offset sigma misses its 5 mV stretch (6.04 mV). The mean offset of the drawn slice is +8.1 mV, against 3 mV in the row `offset_mean`, which is pending (doc/notes/offset_mean.md). Both hold for the offset bench's drive (a 5 x 5 um MIM capacitor through 5 kOhm). A line held only by its current source, as in the macro, takes more of the latch's kickback, so its offset mean and sigma are larger.
 - The IP draws 2.92 mW at tt, the search bench's 2.629 mW and the encoder's 0.293 mW, against 2.7 mW in the row `ip_power`, which is pending. With every key the complement of the one before it draws 2.990 mW (doc/notes/power_drawn.md).
 - The one-bit-miss delay at ss_cold, 0 C and 45% duty goes over 2.0 ns on some mismatch samples, and no bench measures it under mismatch (Search and write cycles). The rows are judged on the capacitance-only extraction.
 - A cut line costs 1.0 of a matched line, and a conventional precharge-high design of the same array drew 14% less energy in the energy bench (doc/energy.md).
