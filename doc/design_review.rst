@@ -305,7 +305,7 @@ row says otherwise.
        were tried and not kept (doc/notes/power_drawn.md). With every key
        the complement of the one before the IP draws 2.990 mW
        (``make search-complement``, recorded there).
-     - Row ``ip_power`` (``flow.ip_power_mw``, the search bench's power
+     - Row ``ip_power`` (``flow.ip_power_mw``, the search deck's power
        plus the encoder's, at most 2.7 mW), in signoff/pending.
    * - G6
      - The input pair is routed asymmetrically and the drawn slice's mean

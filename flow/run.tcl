@@ -1,18 +1,10 @@
 set flow_dir [file dirname [file normalize [info script]]]
 set root [file dirname $flow_dir]
 source [file join $root tcl stim.tcl]
+source [file join $root tcl run_env.tcl]
+source [file join $root tcl spice_run.tcl]
 
 # READERS
-
-proc read_text {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # Each marker of the detailed router is a "violation type" line, a "srcs" line
 # and a "bbox" line. An empty report is a clean route.
@@ -167,15 +159,64 @@ proc encoder_power {path} {
     return $value
 }
 
-# Power of the whole IP: the search bench's macro at tt plus the encoder.
-# Under signoff the search bench has run before this command, in the run
-# folder beside this one.
+# Power of the whole IP: the macro in this bench's own search run plus the
+# encoder
 proc ip_power {search_log encoder_mw} {
     set macro [figure_line $search_log power_mw]
     if {$macro <= 0} {
         error "$search_log: macro power $macro is not positive"
     }
     expr {$macro + $encoder_mw}
+}
+
+# MACRO SEARCH
+
+# The search bench's deck, with the run's models and cells, and the encoder
+# wrapper copied into the run folder
+proc write_search_deck {directory} {
+    global root
+    set lines [split [read_text [file join $root benches search.sp]] \n]
+    set map [list {$ROOT/spice/tcam_prienc_cosim.spice} prienc_cosim.spice {$ROOT} $root]
+    set channel [open [file join $directory search.sp] w]
+    puts $channel [lindex $lines 0]
+    puts $channel ".include [setting SIGNOFF_HEADER]"
+    puts $channel ".include [setting SIGNOFF_NETLIST]"
+    puts -nonewline $channel [string map $map [join [lrange $lines 1 end] \n]]
+    close $channel
+    encoder_wrapper $directory
+    spice_init $directory
+}
+
+proc start_search {directory} {
+    file delete -force $directory
+    file mkdir $directory
+    write_search_deck $directory
+    set here [pwd]
+    cd $directory
+    set channel [ngspice_start search.sp search.log]
+    cd $here
+    return $channel
+}
+
+# The search bench's post reads the run folder that SIGNOFF_DIR names
+proc finish_search {channel directory} {
+    global env root
+    set here [pwd]
+    cd $directory
+    set status [catch {ngspice_finish $channel search.sp search.log {search.dat storage.dat cpu.txt}} message]
+    cd $here
+    if {$status} {
+        error $message
+    }
+    set log [file join $directory post.log]
+    set outer $env(SIGNOFF_DIR)
+    set env(SIGNOFF_DIR) $directory
+    set status [catch {exec tclsh [file join $root tcl search_post.tcl] >& $log}]
+    set env(SIGNOFF_DIR) $outer
+    if {$status} {
+        error "the search post failed, see $log"
+    }
+    return $log
 }
 
 # FLOW
@@ -194,6 +235,25 @@ proc openroad_session {script log args} {
 }
 
 proc run_flow {} {
+    global env
+    if {![info exists env(SIGNOFF_DIR)]} {
+        return [flow_figures]
+    }
+
+    # The macro's search runs beside the flow, for the row ip_power
+    set directory [file normalize [file join $env(SIGNOFF_DIR) search]]
+    set search [start_search $directory]
+    if {[catch {flow_figures} figures options]} {
+        catch {exec kill {*}[pid $search]}
+        catch {close $search}
+        return -options $options $figures
+    }
+    set search_log [finish_search $search $directory]
+    dict set figures ip_power_mw [ip_power $search_log [dict get $figures encoder_power_mw]]
+    return $figures
+}
+
+proc flow_figures {} {
     global env flow_dir root
 
     if {![info exists env(FLOW_HOME)] || ![info exists env(PDK_ROOT)]} {
@@ -271,12 +331,6 @@ proc run_flow {} {
         FLOW_SDC [file join $flow_dir tcam_prienc constraint.sdc] \
         FLOW_ACTIVITY $activity_file
     dict set figures encoder_power_mw [encoder_power $power_log]
-
-    if {[info exists env(SIGNOFF_DIR)]} {
-        set search_log [file join $env(SIGNOFF_DIR) .. .. search tt post.log]
-        dict set figures ip_power_mw [ip_power $search_log [dict get $figures encoder_power_mw]]
-    }
-
     return $figures
 }
 

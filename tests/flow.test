@@ -172,8 +172,36 @@ test flow-35 {a search run that drew nothing} -body {
     ip_power [case flow_search_post_zero.txt] 0.2932
 } -returnCodes error -match glob -result {*macro power 0.0000 is not positive}
 
-test flow-36 {no search run beside the flow} -body {
+test flow-36 {search run without a post log} -body {
     ip_power [case flow_search_absent.txt] 0.2932
 } -returnCodes error -match glob -result {cannot read *flow_search_absent.txt}
+
+# MACRO SEARCH DECK
+
+test flow-37 {the search bench's deck with the run's models and cells} -setup {
+    set directory [makeDirectory flow_search_deck]
+    set env(SIGNOFF_HEADER) /run/header.spice
+    set env(SIGNOFF_NETLIST) /run/cells.spice
+} -body {
+    write_search_deck $directory
+    set lines [split [read_text [file join $directory search.sp]] \n]
+    list [string match {*search bench*} [lindex $lines 0]] [lrange $lines 1 2] \
+        [lsearch -inline [lrange $lines 3 end] {*prienc_cosim*}] \
+        [string first {$ROOT} [join $lines \n]] \
+        [file exists [file join $directory prienc_cosim.spice]] \
+        [file exists [file join $directory .spiceinit]]
+} -cleanup {
+    unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
+    removeDirectory flow_search_deck
+} -result {1 {{.include /run/header.spice} {.include /run/cells.spice}} {.include prienc_cosim.spice} -1 1 1}
+
+test flow-38 {no models for the search deck} -setup {
+    set directory [makeDirectory flow_search_deck]
+    unset -nocomplain env(SIGNOFF_HEADER)
+} -body {
+    write_search_deck $directory
+} -cleanup {
+    removeDirectory flow_search_deck
+} -returnCodes error -result {SIGNOFF_HEADER is not set}
 
 cleanupTests

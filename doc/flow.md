@@ -68,7 +68,7 @@ The flow warns that a target density of 0.60 is too low for the free area (GPL-0
 
 ## Power
 
-After the two timing corners the script opens the routed encoder once more with the typical library (tt, 25 C, 1.80 V) and the nominal extraction rules, and runs `report_power` (`flow/power.tcl`). The clock is the SDC's 200 MHz clock, RST_N is held high, and each MATCH bit gets the transitions per period and the duty that it has when the search table's 16 keys repeat in order (`match_activity`, the last search wrapping to the first). The script prints `encoder_power_mw`, checked against the report's Total line. Under signoff it also prints `ip_power_mw`, the search bench's `power_mw` at tt from the run folder beside its own plus the encoder's, which the row `ip_power` holds to 2.7 mW.
+After the two timing corners the script opens the routed encoder once more with the typical library (tt, 25 C, 1.80 V) and the nominal extraction rules, and runs `report_power` (`flow/power.tcl`). The clock is the SDC's 200 MHz clock, RST_N is held high, and each MATCH bit gets the transitions per period and the duty that it has when the search table's 16 keys repeat in order (`match_activity`, the last search wrapping to the first). The script prints `encoder_power_mw`, checked against the report's Total line. Under signoff it also runs the search bench's deck at tt with the run's own models and cells, beside the flow, and reads its `power_mw` with the search bench's post. It prints `ip_power_mw`, that power plus the encoder's, which the row `ip_power` holds to 2.7 mW.
 
 | Run | Sequential (mW) | Combinational (mW) | Clock (mW) | Total (mW) |
 | --- | --- | --- | --- | --- |
