@@ -67,7 +67,7 @@ Every bench of signoff/daematchsense.toml runs the drawn slice, extracted with i
 | --- | --- | --- | --- | --- |
 | search_typical, search_corners: keys answered right | 16 keys | 16 at every corner | all five corners | search |
 | write_all_bits (project row): storage nodes holding the table after an overwrite | 512 | 512 at every corner | all five corners | search |
-| power at 200 MHz searches, keys toggling 8.6 bits a search | at most 3 mW | 2.629 mW, of which timing_gen 0.487 mW | tt | search |
+| power at 200 MHz searches, keys toggling 8.6 bits a search | at most 3 mW | 2.629 mW, of which timing_gen 0.509 mW | tt | search |
 | ip_power (project row): the search deck's power plus the routed encoder's (0.293 mW), both run by the flow bench | at most 2.7 mW | 2.922 mW, missed (pending) | tt | flow |
 | eval_delay: CLK falling to MATCH for a one-bit miss, 50% duty | at most 2.0 ns | 1.678 ns | ss_cold at 0 C | slice |
 | eval_delay_stretch | at most 1.5 ns (stretch) | 1.678 ns, missed | ss_cold at 0 C | slice |
@@ -98,7 +98,7 @@ The offset bench drives the line through 5 kOhm onto a 5 x 5 um MIM capacitor (a
 
 Power with the drawn slice first came to 3.06 mW, and trimming the sense amplifier's reset devices and SAE buffer brought it to 2.96 mW. A cut line's sense amplifier is now held off, since it could only confirm the miss, and its MATCH is written low at SAE, which took the search bench from 2.986 to 2.540 mW. The RST driver's PMOS then went from 8 to 16 um, so the replica line empties well before RST falls (rows replica_reset and, through the replica's TRIP, dynamic_margin), which costs 88 uW in deeper line resets. The routed encoder draws 0.293 mW at tt with the search table's MATCH activity (OpenROAD `report_power` in the flow bench), so the whole IP draws 2.92 mW against the 2.7 mW of the row ip_power. With every key the complement of the one before (`make search-complement`, a recorded run) the search bench draws 2.734 mW. doc/notes/power_drawn.md records the supply split and the variants tried.
 
-The clean-clone CI run of commit 52d4432 (`.ci/run` with an empty HOME) took 40 minutes of wall time on 8 cores: 35 minutes for the specification rows of signoff/daematchsense.toml, 2.5 for its three planted faults, and about 2 for the 453 tests, netlists, layout and signoff/ml_slice.toml. Its 51 ngspice runs that print `cpu_s` (5 searches, 15 slice runs, 30 offset samples and the array fault's slice run) used 118 minutes of CPU. That is within the 46 minutes measured before the slow-corner rows and over the 30 minutes aimed at. A slice run takes 130 to 160 CPU seconds, a search run 570 to 740 CPU seconds (about 5,500 time points) and an offset sample about 5 s. Only four ngspice runs go at a time, because a macro run holds 4.6 GB, most of it taken while the kit's models are set up for each device. signoff starts the command benches only once the deck benches are done; the model bench runs its transistor search beside its block runs, so it takes about 6 minutes, and the flow bench runs the search deck at tt beside the OpenROAD flow for the row ip_power. The array fault is aimed at slice_decisions_typical, which the patch fails through entry 11 matching keys 0 and 2 of the slice bench, so it reruns one slice run. Four of the 15 slice runs repeat another at the same temperature, because the locked rows without a temperature list run at each corner's own temperature.
+The clean-clone CI run of commit 52d4432 (`.ci/run` with an empty HOME) took 40 minutes of wall time on 8 cores: 35 minutes for the specification rows of signoff/daematchsense.toml, 2.5 for its three planted faults, and about 2 for the 453 tests, netlists, layout and signoff/ml_slice.toml. Its 51 ngspice runs that print `cpu_s` (5 searches, 15 slice runs, 30 offset samples and the array fault's slice run) used 118 minutes of CPU. That is within the 46 minutes measured before the slow-corner rows and over the 30 minutes aimed at. A slice run takes 130 to 160 CPU seconds, a search run 570 to 740 CPU seconds (about 5,500 time points) and an offset sample about 5 s. Only four ngspice runs go at a time, because a macro run holds 4.6 GB, most of it taken while the kit's models are set up for each device. signoff starts the command benches only once the deck benches are done; the model bench runs its transistor search beside its block runs, so it takes about 6 minutes, and the flow bench runs the search deck at tt beside the OpenROAD flow for the row ip_power. That search run made the clean-clone CI run of commit 55e2519 take 48 minutes, 42 of them for the specification rows. The array fault is aimed at slice_decisions_typical, which the patch fails through entry 11 matching keys 0 and 2 of the slice bench, so it reruns one slice run. Four of the 15 slice runs repeat another at the same temperature, because the locked rows without a temperature list run at each corner's own temperature.
 
 ### Drawn slice
 

@@ -91,7 +91,7 @@ Delay is CLK falling to MATCH of the one-bit miss. The sense margin is the full-
 | Figure | Value | Run |
 | --- | --- | --- |
 | Search keys answered right | 16 of 16 at every corner, 512 of 512 storage nodes | search bench, CI |
-| Power, 200 MHz searches, keys toggling 8.6 bits a search | 2.629 mW at tt (limit 3 mW), timing_gen 0.487 mW | search bench, CI |
+| Power, 200 MHz searches, keys toggling 8.6 bits a search | 2.629 mW at tt (limit 3 mW), timing_gen 0.509 mW | search bench, CI |
 | Power of the IP, the search deck and the routed encoder (0.293 mW) | 2.922 mW at tt (project row 2.7 mW, missed) | flow bench, CI |
 | Power of the IP, every key the complement of the one before | 2.990 mW at tt | make search-complement (doc/notes/power_drawn.md) |
 | Sense amplifier offset, 30 fixed seeds, line driven through 5 kOhm onto 50 fF | sigma 6.04 mV at tt (limit 8 mV, stretch 5 mV missed), mean +8.14 mV (project row, 3 mV, missed) | offset bench, CI |
